@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile  loizcd build, benches and tests
+# ------------------------------------------------------------------------------
+
+CORNER ?= tt
+VBAT   ?= 3.0
+ILOAD  ?= 5e-3
+
+COSIM := build/cosim/pfm_cosim.vvp
+
+.PHONY: all setup cosim stage plots test unit clean
+
+all: cosim
+
+# Debian packages of the flow; ngspice, Icarus Verilog, the PDK and signoff
+# come with the machine
+setup:
+	apt-get update -qq
+	apt-get install -y -qq make tcl gnuplot-nox >/dev/null
+
+# ------------------------------------------------------------------------------
+# Co-simulated sequencer
+# ------------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/pfm_seq.sv benches/cosim/pfm_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ benches/cosim/pfm_cosim.sv rtl/pfm_seq.sv
+
+# ------------------------------------------------------------------------------
+# Stage and block benches
+# ------------------------------------------------------------------------------
+
+stage: cosim
+	signoff sim signoff/loizcd.toml stage --corner $(CORNER) --at vbat=$(VBAT) --at iload=$(ILOAD) --samples 0
+
+bench-%:
+	tclsh scripts/blockbench.tcl benches/blocks/$*.sp $(CORNER)
+
+# offset code per pulse, from the stage runs at tt, 3.3 V, 5 mA that
+# `signoff sim signoff/loizcd.toml stage --corner tt --at vbat=3.3
+# --at iload=5e-3 --samples 0` leaves in build/signoff/loizcd.sim.stage
+RUNS := build/signoff/loizcd.sim.stage/spec/stage
+
+plots:
+	tclsh scripts/plot_code.tcl doc/code_convergence.png \
+	    "Offset code per pulse, stage at tt, 3.3 V, 5 mA (schematic)" \
+	    "reset code 8=$(RUNS)/tt_iload_0.005_vbat_3.3/logic_activity.log" \
+	    "start code 0=$(RUNS)/tt_iload_0.005_start_code_0_vbat_3.3/logic_activity.log" \
+	    "start code 15=$(RUNS)/tt_iload_0.005_start_code_15_vbat_3.3/logic_activity.log"
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+unit:
+	tclsh tests/all.tcl
+
+test: cosim
+	tclsh scripts/check.tcl
+
+clean:
+	rm -rf build

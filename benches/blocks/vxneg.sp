@@ -1,0 +1,150 @@
+loizcd_vxneg testbench
+* ------------------------------------------------------------------------------
+* vxneg.sp  VX-negative and VX-high detector thresholds, delays, current
+* ------------------------------------------------------------------------------
+
+.include corner.spice
+.include spice/loizcd_vxneg.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ------------------------------------------------------------------------------
+* supplies and bias
+* ------------------------------------------------------------------------------
+
+vsupply   vdd_source 0       {vdd}
+rsupply   vdd_source vdd18   0.5
+cdecap    vdd18      0       100p
+
+* stands in for the loizcd_bias branch, which follows the enable
+ibias     ib         0       pwl(0 0 50n 0 51n 1u 1900n 1u 1901n 0)
+
+* ------------------------------------------------------------------------------
+* enable and loads
+* ------------------------------------------------------------------------------
+
+ven_in    en_in      0       pwl(0 0 50n 0 50.2n {vdd} 1900n {vdd} 1900.2n 0)
+xen_buf   en_in 0 0 vdd18 vdd18 en sky130_fd_sc_hd__buf_2
+cen       en         0       20f
+
+cvxn      vxn        0       20f
+cvxh      vxh        0       20f
+xvxn_buf  vxn 0 0 vdd18 vdd18 vxn_out sky130_fd_sc_hd__buf_2
+xvxh_buf  vxh 0 0 vdd18 vdd18 vxh_out sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* switch node
+* ------------------------------------------------------------------------------
+
+* 97 ns   2 ns fall to -0.65 V, 0.5 V past the VXN threshold, 48 ns after EN
+* 250 ns  low-side conduction at -0.1 V for 100 ns
+* 400 ns  2 ns dip to -0.3 V
+* 500 ns  2 ns rise to 1.5 V, 0.5 V past the VXH threshold
+* 700 ns  1 mV/ns ramp to -0.3 V for the VXN threshold
+* 1100 ns 5 mV/ns ramp to 1.5 V for the VXH threshold
+* 1500 ns 10 ns edges to -0.5 V and to 1.5 V, then VOUT
+* 1845 ns full swing, VBAT + 0.9 V then -0.8 V in 1 ns edges
+vvx       vx_source  0       pwl(0 1.7 97n 1.7 99n -0.65 150n -0.65 152n 0
++                            250n 0 252n -0.1 350n -0.1 352n 0
++                            400n 0 400.5n -0.3 402n -0.3 402.5n 0
++                            500n 0 502n 1.5 600n 1.5 602n 0
++                            700n 0 1000n -0.3 1002n 0
++                            1100n 0 1400n 1.5 1402n 0
++                            1500n 0 1510n -0.5 1600n -0.5 1610n 0
++                            1700n 0 1710n 1.5 1800n 1.5 1802n 1.7
++                            1845n 1.7 1846n {vbat + 0.9} 1860n {vbat + 0.9}
++                            1861n -0.8 1875n -0.8 1876n 1.7)
+rvx       vx_source  vx      5
+cvx       vx         0       1p
+
+* ------------------------------------------------------------------------------
+* detector
+* ------------------------------------------------------------------------------
+
+xvxneg    vx en vxn vxh ib vdd18 0 0 loizcd_vxneg
+
+* ------------------------------------------------------------------------------
+* measurements
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+option noinit
+option method=gear
+save v(vx) v(vxn) v(vxh) v(en) i(vsupply)
++ v(xvxneg.low_flag) v(xvxneg.high_flag) v(xvxneg.vxn_b) v(xvxneg.vxh_b)
+tran 0.05n 2000n 0 0.1n
+
+* thresholds from the slow ramps
+meas tran vxn_rise when v(vxn) = 0.9 rise = 1 from = 700n to = 1000n
+meas tran vxn_threshold find v(vx) at = vxn_rise
+meas tran vxh_rise when v(vxh) = 0.9 rise = 1 from = 1100n to = 1400n
+meas tran vxh_threshold find v(vx) at = vxh_rise
+echo "vxh_threshold_v = $&vxh_threshold"
+let value = vxn_threshold * 1e3
+echo "vxn_threshold_mv = $&value"
+
+* delays from the threshold crossing at 0.5 V overdrive, 2 ns edges
+meas tran cross_low when v(vx) = $&vxn_threshold fall = 1 from = 95n to = 110n
+meas tran out_low when v(vxn) = 0.9 rise = 1 from = 95n to = 150n
+let value = (out_low - cross_low) * 1e9
+echo "vxn_delay_ns = $&value"
+meas tran en_rise when v(en) = 0.9 rise = 1
+let value = (cross_low - en_rise) * 1e9
+echo "vxn_after_enable_ns = $&value"
+
+meas tran cross_high when v(vx) = $&vxh_threshold rise = 1 from = 500n to = 510n
+meas tran out_high when v(vxh) = 0.9 rise = 1 from = 500n to = 550n
+let value = (out_high - cross_high) * 1e9
+echo "vxh_delay_ns = $&value"
+
+* slower edges, 10 ns
+meas tran cross_low_slow when v(vx) = $&vxn_threshold fall = 1 from = 1500n to = 1520n
+meas tran out_low_slow when v(vxn) = 0.9 rise = 1 from = 1500n to = 1550n
+let value = (out_low_slow - cross_low_slow) * 1e9
+echo "vxn_delay_slow_ns = $&value"
+meas tran cross_high_slow when v(vx) = $&vxh_threshold rise = 1 from = 1700n to = 1720n
+meas tran out_high_slow when v(vxh) = 0.9 rise = 1 from = 1700n to = 1750n
+let value = (out_high_slow - cross_high_slow) * 1e9
+echo "vxh_delay_slow_ns = $&value"
+
+* 2 ns dip must fire, conduction must not
+meas tran dip_peak max v(vxn) from = 400n to = 450n
+meas tran dip_width trig v(vxn) val = 0.9 rise = 1 from = 400n targ v(vxn) val = 0.9 fall = 1 from = 400n
+let value = dip_width * 1e9
+echo "vxn_dip_peak_v = $&dip_peak"
+echo "vxn_dip_width_ns = $&value"
+meas tran conduction_peak max v(vxn) from = 255n to = 350n
+echo "vxn_conduction_peak_v = $&conduction_peak"
+
+* supply current: idle, VXN load on, VXH load on, disabled
+meas tran supply_idle avg i(vsupply) from = 450n to = 495n
+meas tran supply_low avg i(vsupply) from = 130n to = 148n
+meas tran supply_high avg i(vsupply) from = 1810n to = 1840n
+meas tran supply_off avg i(vsupply) from = 1950n to = 2000n
+meas tran supply_before avg i(vsupply) from = 20n to = 48n
+let value = -supply_idle * 1e6
+echo "ivdd_idle_ua = $&value"
+let value = -supply_low * 1e6
+echo "ivdd_vx_low_ua = $&value"
+let value = -supply_high * 1e6
+echo "ivdd_vx_high_ua = $&value"
+let value = -supply_off * 1e6
+echo "ivdd_disabled_ua = $&value"
+let value = -supply_before * 1e6
+echo "ivdd_before_enable_ua = $&value"
+
+* largest excursion on nodes that reach 1.8 V devices
+let lv_max = 0
+let lv_min = 0
+foreach node xvxneg.low_flag xvxneg.high_flag xvxneg.vxn_b xvxneg.vxh_b vxn vxh
+  meas tran node_max max v($node)
+  meas tran node_min min v($node)
+  let lv_max = max(lv_max, node_max)
+  let lv_min = min(lv_min, node_min)
+  echo "$node $&node_max $&node_min"
+end
+echo "lv_node_max_v = $&lv_max"
+echo "lv_node_min_v = $&lv_min"
+.endc
+
+.end

@@ -1,0 +1,132 @@
+// -----------------------------------------------------------------------------
+// pfm_cosim.sv  d_cosim wrapper with clock and activity log
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ns
+
+module pfm_cosim (
+    input  logic [11:0] inputs,  // rst_n en set ipk zc vxn vxh start_load start_code[3:0]
+    output logic [11:0] outputs  // done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en damp_en code[3:0]
+);
+
+    localparam int  CLOCKED_FLOPS  = 25;
+
+    logic       clk;
+    logic       hs_on;
+    logic       ls_on;
+    logic       azcd_en;
+    logic       ipk_en;
+    logic       vxneg_en;
+    logic       damp_en;
+    logic [3:0] code;
+    logic       done_short;
+    logic       done_long;
+
+    // The clock keeps to its 32 MHz grid, each edge rounded to the 1 ns
+    // precision, but pauses while the sequencer's clock gate is closed. The
+    // gated flops see the same edges as from a free clock. The 1 ns precision
+    // is also the co-simulator's tolerance when ngspice rejects a timestep and
+    // steps back behind the Verilog time.
+    integer edge_index;
+    integer edge_time;
+
+    initial begin
+        clk = 1'b0;
+        edge_index = 0;
+    end
+
+    always begin
+        wait (sequencer.gate_enable || clk);
+        edge_time = (edge_index * 15625 + 500) / 1000;
+        while (edge_time <= $time) begin
+            edge_index = edge_index + 1;
+            edge_time = (edge_index * 15625 + 500) / 1000;
+        end
+        #(edge_time - $time) clk = !clk;
+    end
+
+    pfm_seq sequencer (
+        .clk      (clk),
+        .rst_n    (inputs[11]),
+        .en       (inputs[10]),
+        .set      (inputs[9]),
+        .ipk      (inputs[8]),
+        .zc       (inputs[7]),
+        .vxn      (inputs[6]),
+        .vxh      (inputs[5]),
+        .hs_on    (hs_on),
+        .ls_on    (ls_on),
+        .azcd_en  (azcd_en),
+        .ipk_en   (ipk_en),
+        .vxneg_en (vxneg_en),
+        .damp_en  (damp_en),
+        .code     (code)
+    );
+
+    assign outputs = {done_long, done_short, hs_on, ls_on, azcd_en, ipk_en, vxneg_en, damp_en, code};
+
+    // -------------------------------------------------------------------------
+    // Activity log
+    // -------------------------------------------------------------------------
+
+    // Every stored bit of the sequencer, for the logic power estimate
+    logic [30:0] state;
+    logic [30:0] last_state;
+    integer      log;
+
+    assign state = {sequencer.pulse, sequencer.hs_timeout, sequencer.ls_timeout,
+                    sequencer.hs_count, sequencer.ls_count, sequencer.code,
+                    sequencer.set_sync, sequencer.hs_end_sync, sequencer.ls_end_sync, sequencer.ready,
+                    sequencer.hs_done, sequencer.window, sequencer.ls_done,
+                    sequencer.sign_down, sequencer.sign_up, sequencer.gate_latched};
+
+    initial begin
+        log = $fopen("logic_activity.log", "w");
+        $fdisplay(log, "flops %0d", CLOCKED_FLOPS);
+        last_state = '0;
+    end
+
+    always @(posedge sequencer.gclk) $fdisplay(log, "%0.3f clock", $realtime);
+
+    always @(state) begin
+        $fdisplay(log, "%0.3f toggle %0d", $realtime, $countones(state ^ last_state));
+        last_state = state;
+    end
+
+    // -------------------------------------------------------------------------
+    // Pulse count and start code
+    // -------------------------------------------------------------------------
+
+    // done_short and done_long rise once +short=N and +long=N sequences have
+    // ended, so the deck can stop the transient there. With start_load high
+    // the code is loaded from start_code when reset ends.
+    integer short_run;
+    integer long_run;
+    integer pulses_seen;
+
+    initial begin
+        done_short = 1'b0;
+        done_long = 1'b0;
+        pulses_seen = 0;
+        if (!$value$plusargs("short=%d", short_run)) short_run = 1 << 30;
+        if (!$value$plusargs("long=%d", long_run)) long_run = 1 << 30;
+    end
+
+    always @(posedge sequencer.decide) begin
+        pulses_seen = pulses_seen + 1;
+        if (sequencer.hs_timeout || sequencer.ls_timeout)
+            $fdisplay(log, "%0.3f timeout", $realtime);
+        $fdisplay(log, "%0.3f pulse %0d code %0d", $realtime, pulses_seen, sequencer.code);
+        $fflush(log);
+        if (pulses_seen >= short_run) done_short = 1'b1;
+        if (pulses_seen >= long_run) done_long = 1'b1;
+    end
+
+    always @(posedge inputs[11]) begin
+        if (inputs[4]) begin
+            #0.001;
+            sequencer.code = inputs[3:0];
+        end
+    end
+
+endmodule

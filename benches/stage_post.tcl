@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# stage_post.tcl  efficiency and rail current with logic power
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. scripts logic_energy.tcl]
+
+proc fail {message} {
+    puts stderr "stage_post: $message"
+    exit 1
+}
+
+# figures printed by the deck, one value each
+proc figures {text names} {
+    set found [dict create]
+    foreach name $names {
+        set values [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
+        if {[llength $values] != 2} {
+            error "expected one line '$name = number', found [expr {[llength $values] / 2}]"
+        }
+        set value [lindex $values 1]
+        if {![string is double -strict $value]} {
+            error "'$name' is '$value', not a number"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+proc read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc main {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set vdd $::env(SIGNOFF_VDD)
+
+    set deck [figures [read_file [file join $folder run.log]] \
+        {window_start_s window_end_s e_bat_j e_vdd_j e_load_j e_cap_j}]
+    dict with deck {}
+    set seconds [expr {$window_end_s - $window_start_s}]
+    if {$seconds <= 0} {
+        error "window of $seconds s is empty"
+    }
+
+    set liberty [read_file [logic_energy::liberty_path $::env(SIGNOFF_CORNER)]]
+    set energies [logic_energy::energies $liberty]
+    set activity [logic_energy::activity [read_file [file join $folder logic_activity.log]] \
+        [expr {$window_start_s * 1e9}] [expr {$window_end_s * 1e9}]]
+    set e_logic [logic_energy::total $energies $activity $seconds 32e6]
+
+    set e_out [expr {$e_load_j + $e_cap_j}]
+    set e_in  [expr {$e_bat_j + $e_vdd_j + $e_logic}]
+    if {$e_in <= 0} {
+        error "input energy $e_in J is not positive"
+    }
+
+    puts [format "logic_energy_j = %.6g" $e_logic]
+    puts [format "eff_pct = %.4f" [expr {100.0 * $e_out / $e_in}]]
+    puts [format "ivdd_ua = %.4f" [expr {1e6 * ($e_vdd_j + $e_logic) / ($vdd * $seconds)}]]
+    puts [format "timeouts = %d" [dict get $activity timeouts]]
+}
+
+if {[catch main message]} {
+    fail $message
+}

@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# blockbench.tcl  run one block testbench at one corner
+# ------------------------------------------------------------------------------
+# usage: tclsh scripts/blockbench.tcl DECK CORNER [NAME=VALUE ...]
+
+# corner table
+# name      process  temp  vdd18  vbat  res   cap
+set corners {
+    tt        tt       25    1.80   3.0   nom   nom
+    ss_hot    ss       85    1.71   2.2   high  high
+    ss_cold   ss      -40    1.71   2.2   high  high
+    ff_cold   ff      -40    1.89   3.3   low   low
+    ff_hot_lv ff       85    1.71   2.2   low   low
+    ss_res_lo ss       25    1.80   3.0   low   low
+    ff_res_hi ff       25    1.80   3.0   high  high
+}
+
+proc die {message} {
+    puts stderr "blockbench: $message"
+    exit 1
+}
+
+if {[llength $argv] < 2} {
+    die "usage: blockbench.tcl DECK CORNER \[NAME=VALUE ...\]"
+}
+lassign $argv deck corner
+set overrides [lrange $argv 2 end]
+
+if {![info exists ::env(PDK_ROOT)]} {
+    die "PDK_ROOT is not set"
+}
+set combined [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+if {![file isdirectory $combined]} {
+    die "no combined model library under $combined"
+}
+if {![file readable $deck]} {
+    die "no deck $deck"
+}
+
+set found 0
+foreach {name process temp vdd vbat res cap} $corners {
+    if {$name eq $corner} {
+        set found 1
+        break
+    }
+}
+if {!$found} {
+    die "unknown corner $corner"
+}
+
+# run folder
+set root  [pwd]
+set block [file rootname [file tail $deck]]
+set run   [file join $root build blocks $block-$corner]
+file delete -force $run
+file mkdir $run
+
+set init [open [file join $run .spiceinit] w]
+puts $init "set ngbehavior=hsa"
+puts $init "set ng_nomodcheck"
+puts $init "set num_threads=1"
+close $init
+
+# corner header
+set header [open [file join $run corner.spice] w]
+puts $header "* corner $corner"
+puts $header ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+foreach part [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
+                  models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+    puts $header ".include $combined/continuous/$part.spice"
+}
+puts $header ".include $combined/corners/$process.spice"
+puts $header ".include $combined/corners/$process/specialized_cells.spice"
+puts $header ".temp $temp"
+puts $header ".param vdd=$vdd vbat=$vbat"
+foreach pair $overrides {
+    lassign [split $pair =] key value
+    puts $header ".param $key=$value"
+}
+close $header
+
+file link -symbolic [file join $run spice] [file join $root spice]
+file link -symbolic [file join $run rtl] [file join $root rtl]
+
+cd $run
+set status [catch {exec ngspice -b [file join $root $deck] >@ stdout 2>@ stderr} message]
+if {$status} {
+    die "ngspice failed on $deck at $corner: $message"
+}

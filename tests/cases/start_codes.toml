@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------------------
+# start_codes.toml  stage runs started at the ends of the code
+# ------------------------------------------------------------------------------
+
+# The loop must bring the turn-off current into the band within 16 pulses
+# from either end of the code, not only from the reset code.
+
+[[spec]]
+name    = "turnoff_from_code0"
+figure  = "stage.ioff_ma"
+min     = -3
+max     = 10
+unit    = "mA"
+about   = "Turn-off current, pulses 17 to 20, started at code 0"
+corners = ["tt"]
+reason  = "a convergence case, run at the typical corner"
+at      = { vbat = 3.3, iload = 5e-3, start_code = 0 }
+
+[[spec]]
+name    = "turnoff_from_code15"
+figure  = "stage.ioff_ma"
+min     = -3
+max     = 10
+unit    = "mA"
+about   = "Turn-off current, pulses 17 to 20, started at code 15"
+corners = ["tt"]
+reason  = "a convergence case, run at the typical corner"
+at      = { vbat = 3.3, iload = 5e-3, start_code = 15 }

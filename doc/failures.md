@@ -1,0 +1,134 @@
+# loizcd design failures
+
+Each entry is a failure met while designing, with its cause and its fix. Figures come from the
+block testbench or stage run named in the entry, on the schematic.
+
+## 1. Power path
+
+1.1 Dead time above 8 ns at ss_hot (9.4 and 8.3 ns) with 50 kohm delay resistors. The sense
+inverters, the tapers and the RC delay all slow down together at ss and 2.2 V, with resistors and
+capacitors at their high corner. The resistors were cut to 34 and 41 kohm, and both dead times now
+lie between 3.15 ns (ff_cold) and 7.37 ns (ss_hot) (``make bench-drv``).
+
+1.2 VDD18 detector 33 ns late on a fast VDD18 cut. When VDD18 fell in 20 ns, the gate-to-channel
+charge of the W 1 L 20 NMOS pulled the detector output to -0.64 V. The NMOS was shrunk to 0.42/12,
+about six times less gate area, and the first buffer's threshold lowered to about 1 V. The delay is
+now 23 ns at tt (``make bench-powerseq``).
+
+1.3 Slow turn-off through the shifter, 1.1 to 1.4 ns. OUTB was an inverter of OUT, so the turn-off
+waited on the weak cross-coupled pull-up. OUTB is now taken from the fast-falling latch node, and
+LS_ON to LSG went from 2.48 to 1.59 ns at tt.
+
+1.4 Shifter not flipping at VDD18 0.9 V with VBAT 2.2 V, above the detector trip there. The
+pull-downs were widened from 8 to 12 um. A gap remains at ss_cold, where the shifter needs about
+1.1 V and the detector trips near 0.94 V at VBAT 2.2 V.
+
+1.5 False VBAT idle current of 0.9 to 6 uA in the driver testbench. The VX ring's displacement
+current through the high-side gate, and the settling of the 50 mohm and 10 uF supply network after
+the ramp, were read as idle current. The idle windows now lie before the first pulse, and the
+detector current is read from its own device.
+
+## 2. AZCD and VX-negative detector
+
+2.1 Mirror ratios off by 20 to 50 %. Thick-oxide PMOS mirrors ratioed by width missed, because the
+kit's width bins differ between widths. Every mirror is now built from identical 0.42/0.5 um fingers
+and its ratio is set by the finger count.
+
+2.2 Bias line kicked at enable. Switching the IDAC and load sources kicked the 1 uA bias line by
++55 mV, and it took about 110 ns to recover, so every current fell to about 25 %. Smaller
+high-density fingers cut the gate charge and two 30 x 30 um MIM capacitors decouple the line. The
+kick is now about 5 mV and a droop of about 5 % after enable remains.
+
+2.3 Enable-switch drop. The 27 mV across the enable switches cut the mirrored currents by about 40 %
+in moderate inversion. Each mirror finger now has its own 2 um switch finger, and an always-on
+matching switch sits in the reference diode, so every drop is the same.
+
+2.4 AZCD delay of 15 to 18 ns. The high-gain first stage lags a ramp by A C / gm (about 17 ns) and
+rests near 0 V far from the trip. A 61 kohm res_high_po from the first-stage output to the diode node
+sets a gain near 8 with a 1.3 ns time constant and no offset, since it carries no current at balance.
+With a shorter second stage the delay is 5 to 6 ns (``make bench-azcd``).
+
+2.5 Trip offset of +1.2 mA. The inverter threshold at the compare node sat above the balance level
+of the second stage. A third stage now copies the mirror diode and the reference-side NMOS, so it
+balances exactly at the mirror level.
+
+2.6 ZC glitch at enable. The second-stage mirror diode is unbiased in standby, so the input device
+pulled its output low before the mirror turned on. That output is held high, and the compare node
+low, until the ready flag rises.
+
+2.7 Wrong figures in the AZCD and vxneg testbenches. ``option interp`` returned 8.0 mA for a 2.2 mA
+trip on the long run, trapezoidal integration at a 0.25 ns step showed false 2.0 V peaks, and
+``destroy all`` deleted a vector computed in a loop. Interpolation was dropped, the vxneg testbench
+uses Gear with a 0.1 ns step, and loop values are carried in control variables.
+
+2.8 ZC glitch at ff_cold when the AZCD is enabled in the dead time. The ready flag fired 1.6 ns
+after LSG rose, while the comparator was still leaving the state that it floats to with LSG low. A
+thick NMOS now holds the ready ramp reset while LSG is low.
+
+2.9 Over-voltage on 1.8 V gates. In the AZCD the 3.3 V LSG edge kicked ``lsg_low`` to 1.94 V, so a
+12 fF MIM load and a thick-oxide inverter now take ``ls_on``. In vxneg ``high_drain`` swings from
+-0.7 to 2.2 V through the VX-gated input, so every device on it is thick and a 12 fF MIM on
+``high_flag`` keeps the edge off the following 1.8 V gates.
+
+2.10 Standby gate node dragged down. A long standby with LSG low and VX at -0.6 V pulled the shared
+common-gate node to -0.38 V, which the 0.1 uA trickle cannot restore. The ramp testbenches start
+with LSG high. In the stage this state lasts only the dead time, and the ready flag, reset while LSG
+is low, covers the recovery.
+
+## 3. Peak-current comparator, set comparator and bias
+
+3.1 ipk sense current of 25 uA instead of 40 uA. Thick-oxide devices of different widths carry
+different currents per um (a W 1 pfet carries about 2.4 times the current per um of a W 4 one), so
+the ratioed mirrors missed and the static trip fell to 24 mA. The mirrors are now built from identical
+unit devices.
+
+3.2 ipk trip dependent on VBAT. The sense-node sinks ran at a drain voltage near VBAT while their
+diode sat at 0.9 V, and thick L 1 devices gain about 10 % of current per 2 V. Thick cascodes with
+their gates on VDD18 now hold every sink at the diode's drain voltage.
+
+3.3 ipk comparator too slow. The voltage-mode common-gate output swung almost to VBAT and was pulled
+back by microamps, taking 20 to 28 ns. Diode loads now sit on both common-gate drains, the comparison
+is made in current, and an NMOS threshold detector limits the output swing to about 0.8 V. The delay
+is 2 to 12 ns (``make bench-ipk``).
+
+3.4 ipk bias settling of 30 to 35 ns after enable, stretching the blanking to 70 ns. 1 uA charged the
+thick mirror gates. A one-shot of about 4 ns from EN now pulls IB down and pushes the NMOS bias node
+up.
+
+3.5 Blanking cut to 3 ns by the first one-shot. The kick overshot the NMOS bias to 1.48 V and the
+PMOS bias to 0.97 V, so the blanking timer charged too fast. The kick is weaker (L 10 pull, L 1 push,
+20 fF delay) and the timer is held clear while the kick is active.
+
+3.6 set second stage drawing 0.35 uA instead of 0.125 uA. The narrow W 0.5 pfet copy carried far
+more current per um than the W 2 mirror. A matched pair of W 0.42 L 6 devices now forms the copy and
+the gain transistor, and the VDD18 current fell from 1.35 to 1.11 uA (``make bench-set``).
+
+3.7 Bias settling read as 0.3 ns. Charge sharing when the drain switch closes makes the copied
+current overshoot at once, so a first crossing of 95 % fired at once. Settling is now the last time
+the copy lies outside a 5 % band (``make bench-bias``).
+
+## 4. Stage, sequencer and testbench
+
+4.1 Stage runs about 20 times over their CPU budget. The VX ring (Q near 2500, period about 24 ns)
+kept the timestep near 0.25 ns through every idle, and each Newton iteration of the 350-device stage
+costs about 1.8 ms, so the first run at tt, 3.3 V, 5 mA took 63 CPU-seconds per simulated
+microsecond. ``loizcd_damp`` now connects VX to VOUT through about 800 ohm between pulses, which
+lets the step grow to 20 ns about 400 ns after each burst. The stage deck also runs with KLU and a
+relative tolerance of 1e-2, which moved the turn-off currents of the first three pulses by less
+than 0.1 mA against 1e-3. A run at tt, 3.3 V, 5 mA now takes about 5 CPU-minutes.
+
+4.2 Runs voided by "time reversal in Icarus Shim VPI". The sequencer's clock ran freely inside the
+co-simulation, so the pulse started on a clock edge after a quiet stretch in which ngspice's step had
+grown to 10 or 20 ns. When ngspice shortened that step, the co-simulator was already 0.6 to 5.8 ns
+ahead and reported an error. A pulse now starts directly on the set level, the clock pauses while
+the clock gate is closed, and the Verilog precision is 1 ns, which is also the co-simulator's
+tolerance for such a step back.
+
+4.3 Figures missing from the first stage runs. In the ngspice control language ``<`` and ``>`` are
+redirections (``lt`` and ``gt`` compare), ``meas ... find`` must name FIND before WHEN, and FROM and
+TO take numbers, so measured times are passed as ``$&name``. A ``.if`` block in the netlist made
+ngspice evaluate the kit's parameters before they existed, so the run length is chosen in the
+control block instead.
+
+4.4 Sequencer not loaded. d_cosim takes the compiled file's name as given, so ``sim_args`` must
+name ``pfm_cosim.vvp`` with its extension.
