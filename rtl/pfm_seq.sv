@@ -44,7 +44,7 @@ module pfm_seq #(
     // and the clocked logic takes it over once set has been synchronised.
     // ready drops for one clock after each pulse so that the flags clear
     // even when set stays high through a burst.
-    assign kick   = set && ready;
+    assign kick   = set && ready && !off;
     assign active = pulse || kick;
 
     assign gate_enable = set || pulse || !ready;

@@ -132,3 +132,9 @@ control block instead.
 
 4.4 Sequencer not loaded. d_cosim takes the compiled file's name as given, so ``sim_args`` must
 name ``pfm_cosim.vvp`` with its extension.
+
+4.5 First pulse run to the 2 us high-side timeout at ss_cold, 3.3 V. The asynchronous pulse start
+was not gated by reset, so a set that was already high while RST_N was low turned the high side on
+before ipk was enabled. ipk then rose while its flag was still held clear, no edge reached the
+sequencer afterwards, and the coil current reached about 0.5 A. The start is now gated by reset.
+The same case appeared in one mismatch sample at tt.
