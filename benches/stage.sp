@@ -115,7 +115,7 @@ aseq_out [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
 
 .control
 set num_threads=1
-save v(xstage.lsg) i(lcoil) v(vout_board) v(vcap) v(bat_src) i(vbat_src) v(vdd_src) i(vdd_src) i(vload) v(done_short) v(done_long) v(set) v(code3) v(code2) v(code1) v(code0)
+save v(xstage.lsg) i(lcoil) v(vout_board) v(vcap) v(bat_src) v(bat_board) i(vbat_src) v(vdd_src) i(vdd_src) i(vload) v(done_short) v(done_long) v(set) v(code3) v(code2) v(code1) v(code0)
 * 1.8 V device terminals, for vmax_lv_v
 * begin generated save lines (scripts/lv_probe.tcl)
 save v(azcd_en) v(code0) v(code1) v(code2) v(code3) v(damp_en)
@@ -125,13 +125,13 @@ save v(xstage.azcd_en_core) v(xstage.code0_core) v(xstage.code1_core) v(xstage.c
 save v(xstage.hs_on_core) v(xstage.ib_azcd) v(xstage.ib_set) v(xstage.ib_vxneg) v(xstage.ipk_core) v(xstage.ipk_en_core)
 save v(xstage.ls_on_core) v(xstage.set_core) v(xstage.vxh_core) v(xstage.vxn_core) v(xstage.vxneg_en_core) v(xstage.xbias.ipksrc)
 save v(xstage.xbias.vxnegsrc) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.ls_on) v(xstage.xcore.xazcd.mask_stack1) v(xstage.xcore.xazcd.mask_stack2)
-save v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.select0)
-save v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.select1) v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3)
-save v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.tail) v(xstage.xcore.xazcd.zc_b) v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.low_flag) v(xstage.xcore.xvxneg.vxh_b)
-save v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb) v(xstage.xipk.andstk)
-save v(xstage.xipk.enlate) v(xstage.xipk.ipkn) v(xstage.xipk.kick) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat)
-save v(xstage.xipk.latn) v(xstage.xipk.nbias) v(xstage.xset.copy) v(xstage.xset.first) v(xstage.xset.half) v(xstage.xset.mirror)
-save v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc)
+save v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.reset_stack)
+save v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.select1) v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack)
+save v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.tail) v(xstage.xcore.xazcd.zc_b) v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.low_flag)
+save v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb)
+save v(xstage.xipk.andstk) v(xstage.xipk.enlate) v(xstage.xipk.ipkn) v(xstage.xipk.kick) v(xstage.xipk.kickn) v(xstage.xipk.kickstk)
+save v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xipk.nbias) v(xstage.xset.copy) v(xstage.xset.first) v(xstage.xset.half)
+save v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc)
 * end generated save lines
 if pulses lt 15
   stop when v(done_short) > 0.9
@@ -174,10 +174,18 @@ meas tran e_load integ p_load from=$&t_start to=$&t_end
 meas tran vcap_start find v(vcap) at=$&t_start
 meas tran vcap_end   find v(vcap) at=$&t_end
 let e_cap = 0.5 * 4.7e-6 * (vcap_end * vcap_end - vcap_start * vcap_start)
+
+* The 10 uF input capacitor carries a pulse's charge and recovers through
+* 50 mohm, so its energy differs between the window's ends. What it gives up
+* is input energy that the source did not deliver inside the window.
+meas tran vin_start find v(bat_board) at=$&t_start
+meas tran vin_end   find v(bat_board) at=$&t_end
+let e_cin = 0.5 * 10e-6 * (vin_start * vin_start - vin_end * vin_end)
 echo "e_bat_j = $&e_bat"
 echo "e_vdd_j = $&e_vdd"
 echo "e_load_j = $&e_load"
 echo "e_cap_j = $&e_cap"
+echo "e_cin_j = $&e_cin"
 
 * set must release inside the window, or the stage is not regulating
 let set_low = v(set) lt 0.5 * vdd_v
@@ -432,6 +440,8 @@ let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.ready_b)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.ready_ramp)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
+let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.reset_stack)))
+let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select0)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select0_stack)))
@@ -505,6 +515,8 @@ let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(vxneg_en) - v(xstage.vxneg_en_core)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.en_b)))
+let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
+let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.reset_stack)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.select0)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
@@ -588,6 +600,8 @@ let stress = vecmax(abs(v(xstage.xcore.xazcd.compare) - v(xstage.xcore.xazcd.out
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(xstage.xcore.xazcd.compare) - v(xstage.xcore.xazcd.ready_b)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
+let stress = vecmax(abs(v(xstage.xcore.xazcd.compare) - v(xstage.xcore.xazcd.reset_stack)))
+let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(xstage.xcore.xazcd.compare) - v(xstage.xcore.xazcd.zc_b)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(xstage.xcore.xazcd.en_b) - v(xstage.xcore.xazcd.ready_ramp)))
@@ -613,6 +627,8 @@ let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(xstage.xcore.xazcd.ready) - v(xstage.xcore.xazcd.zc_b)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(xstage.xcore.xazcd.ready_b) - v(xstage.xcore.xazcd.ready_ramp)))
+let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
+let stress = vecmax(abs(v(xstage.xcore.xazcd.ready_b) - v(xstage.xcore.xazcd.reset_stack)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
 let stress = vecmax(abs(v(xstage.xcore.xazcd.select0) - v(xstage.xcore.xazcd.select0_stack)))
 let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))

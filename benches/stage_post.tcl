@@ -47,7 +47,7 @@ proc main {} {
     set vdd $::env(SIGNOFF_VDD)
 
     set deck [figures [read_file [file join $folder run.log]] \
-        {window_start_s window_end_s e_bat_j e_vdd_j e_load_j e_cap_j}]
+        {window_start_s window_end_s e_bat_j e_vdd_j e_load_j e_cap_j e_cin_j}]
     dict with deck {}
     set seconds [expr {$window_end_s - $window_start_s}]
     if {$seconds <= 0} {
@@ -61,7 +61,7 @@ proc main {} {
     set e_logic [logic_energy::total $energies $activity $seconds 32e6]
 
     set e_out [expr {$e_load_j + $e_cap_j}]
-    set e_in  [expr {$e_bat_j + $e_vdd_j + $e_logic}]
+    set e_in  [expr {$e_bat_j + $e_cin_j + $e_vdd_j + $e_logic}]
     if {$e_in <= 0} {
         error "input energy $e_in J is not positive"
     }

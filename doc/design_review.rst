@@ -185,5 +185,7 @@ A second reading of the plan found the three cases below.
    * - C3
      - Efficiency counted the energy released by the output capacitor as delivered power.
      - The change of the output capacitor's stored energy between the window's ends is added to
-       the load energy (``e_cap_j``) before dividing by the input energy.
+       the load energy (``e_cap_j``) before dividing by the input energy. The same holds for the
+       10 uF input capacitor on the other side, whose released energy (``e_cin_j``) is added to
+       the input energy.
      - efficiency row; the post-processing tests in tests/logic_energy.test

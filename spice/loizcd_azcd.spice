@@ -270,8 +270,12 @@ xls_on_p        ls_on        lsg_low      VDD18        VDD18  sky130_fd_pr__pfet
 * output
 * ------------------------------------------------------------------------------
 
-* holds compare low until ready
-xcompare_reset      compare          ready_b      VSS          VSS    sky130_fd_pr__nfet_01v8
+* Holds compare low until ready, only while EN is high. In standby the tail
+* floats, and with VX at VOUT the first-stage output turns xgain_in on, so an
+* ungated reset would draw about 100 uA from xgain_reset through the tail.
+xcompare_reset      compare          ready_b      reset_stack  VSS    sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15 nf=1 ad=0.12 as=0.12  pd=1.42   ps=1.42
+xcompare_reset_en   reset_stack      EN           VSS          VSS    sky130_fd_pr__nfet_01v8
 + w=0.42 l=0.15 nf=1 ad=0.12 as=0.12  pd=1.42   ps=1.42
 
 * ZC needs compare, ready and ls_on

@@ -122,10 +122,19 @@ proc copy_case {} {
     return $folder
 }
 
-test post-efficiency {efficiency counts the capacitor energy as output} -body {
+test post-efficiency {output capacitor energy is output, input capacitor energy is input} -body {
     lassign [run_post [copy_case]] status output
-    list $status [near [figure $output eff_pct] [expr {100.0 * 8.1e-7 / 1.01e-6}] 1e-5]
+    list $status [near [figure $output eff_pct] [expr {100.0 * 8.1e-7 / 1.03e-6}] 1e-5]
 } -result {0 1}
+
+test post-input-capacitor {a missing input capacitor energy fails} -body {
+    set folder [copy_case]
+    set text [slurp [file join $folder run.log]]
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel [string map {{e_cin_j = 2e-08} {}} $text]
+    close $channel
+    lindex [run_post $folder] 0
+} -result 1
 
 test post-rail {rail current is the VDD18 energy over the window} -body {
     lassign [run_post [copy_case]] status output

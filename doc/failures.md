@@ -138,3 +138,15 @@ was not gated by reset, so a set that was already high while RST_N was low turne
 before ipk was enabled. ipk then rose while its flag was still held clear, no edge reached the
 sequencer afterwards, and the coil current reached about 0.5 A. The start is now gated by reset.
 The same case appeared in one mismatch sample at tt.
+
+4.6 1.8 V rail near 105 uA at 1 mA, against a limit of 40 uA. Between pulses VX rests at VOUT, so
+the AZCD's first-stage output sits high and turns on ``xgain_in``. With EN low the second-stage tail
+floats, and it joined the pull-up that holds ``out2`` high before ready to the pull-down that holds
+``compare`` low, so about 107 uA flowed from VDD18 while idle. The AZCD testbench had its standby
+with VX near ground, where the path is off. The compare reset now acts only while EN is high, and the
+AZCD draws 1.0 uA with VX at 1.73 V, LSG low and EN low.
+
+4.7 Efficiency of 102 % at ff_cold, 3.3 V, 5 mA. The 10 uF input capacitor supplies each pulse and
+recovers through the 50 mohm source resistance, so its stored energy differs between the window's
+ends, and the source alone under-counted the input energy by several percent. The energy that the
+input capacitor gives up inside the window (``e_cin_j``) is now added to the input energy.
