@@ -8,8 +8,8 @@ set when VOUT falls below 1.70 V, its high side ends at a 40 mA peak, and its lo
 adaptive zero-current detector (AZCD) trips. The AZCD trips at 2.5 mA + code x 1.5 mA of coil current,
 and the first VX excursion after each low-side turn-off steps the 4-bit code. A dip below ground means
 current was left and the code steps down, so that the next turn-off comes later. A rise above about 1 V
-means the current reversed and the code steps up. The loop so cancels the delay of comparator, logic,
-shifter and driver at every corner. The control side runs from a 1.71 to 1.89 V rail.
+means the current reversed and the code steps up. In this way the loop cancels the delay of comparator,
+logic, shifter and driver at every corner. The control side runs from a 1.71 to 1.89 V rail.
 
 The technique follows Y.-J. Park et al., "A Design of a 92.4% Efficiency Triple Mode Control DC-DC
 Buck Converter With Low Power Retention Mode and Adaptive Zero Current Detector for IoT/Wearable
@@ -61,7 +61,29 @@ VOUT through about 800 ohm, so the VX ring decays within about 400 ns instead of
 
 ## 4. Electrical characteristics
 
-CHARACTERISTICS
+The figures below come from the schematic in one run of `.ci/run` in a fresh clone (`signoff run
+signoff/loizcd.toml`, 2026-12-21). Each covers the four corners (tt at 25 C, ss at 85 C and -40 C,
+ff at -40 C) at the points named.
+
+| Parameter                              | Condition                          | Min      | Max      | Limit          |
+|----------------------------------------|------------------------------------|----------|----------|----------------|
+| Turn-off current, pulses 17 to 20      | 1, 5 and 10 mA, 2.2 and 3.3 V      | -1.67 mA | 1.96 mA  | -3 to 10 mA    |
+| Turn-off current sigma, 30 samples     | tt, 3.0 V, 5 mA                    |          | 1.69 mA  | at most 5 mA   |
+| Mean output voltage                    | 0.5 and 10 mA, 2.2 and 3.3 V       | 1.6997 V | 1.7006 V | 1.66 to 1.74 V |
+| Efficiency                             | 5 mA, 2.2 and 3.3 V                | 90.3 %   | 92.4 %   | at least 78 %  |
+| Efficiency                             | 1 mA, 2.2 and 3.3 V                | 83.0 %   | 90.2 %   |                |
+| Efficiency                             | 0.5 mA, 2.2 and 3.3 V              | 75.4 %   | 88.0 %   |                |
+| 1.8 V rail current                     | tt, 1 mA, 2.2 and 3.3 V            | 6.4 uA   | 7.5 uA   | at most 40 uA  |
+| Settled offset code                    | every point                        | 1        | 3        |                |
+| Largest voltage on a 1.8 V device      | every point                        | 2.23 V   | 2.60 V   | 1.95 V (plan)  |
+
+Efficiency counts the battery, the 10 uF input capacitor's released energy, the 1.8 V rail and the
+sequencer's logic energy (toggle and clock counts of the co-simulation times the kit Liberty's
+internal energies), and adds the output capacitor's energy change to the load energy. The loop
+settles near codes 1 to 3 because the measured delay from AZCD crossing to low-side turn-off is
+about 8 to 10 ns, not the 16 to 36 ns of the first budget.
+
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending.
 
 ## 5. Blocks
 
@@ -84,4 +106,11 @@ the schematic (``make bench-NAME CORNER=tt``), as last run while designing.
 
 ## 6. Verification
 
-VERIFICATION
+The block testbenches were run at tt, and most also at ss_hot and ff_cold, while designing (the
+failure log names the runs). The stage testbench ``benches/stage.sp`` was run at every corner by
+``signoff run`` in CI, with 30 mismatch samples at tt. The sequencer was exercised only inside the
+stage runs. It has no self-checking testbench, reset test or flow run yet, and the drawn core, the
+model and the planted faults are not built. The power-sequencing testbench was run at tt, ss_hot
+and ff_cold without the damper. Of the corner crossings, ff at 85 C and 1.71 V was run for the AZCD
+and vxneg testbenches only, and passives against transistors (ss with low resistance, ff with high
+resistance) were not run, so the corners are not closed yet.
