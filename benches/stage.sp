@@ -13,13 +13,16 @@ xstage vbat_pin pgnd_pin vx_pin vout_board vdd18_pin vss_pin vref_pin ibias_pin
 +      hs_on ls_on azcd_en ipk_en vxneg_en damp_en code0 code1 code2 code3
 +      loizcd_stage
 
+* input and output capacitors, also used by the energy figures
+.param cin_f = 10u cout_f = 4.7u
+
 * ------------------------------------------------------------------------------
 * Supplies and package
 * ------------------------------------------------------------------------------
 
 vbat_src  bat_src    0          {vbat}
 rbat_src  bat_src    bat_board  50m
-cbat      bat_board  0          10u
+cbat      bat_board  0          {cin_f}
 lbat      bat_board  bat_pkg    1n
 rbat      bat_pkg    vbat_pin   20m
 
@@ -47,7 +50,7 @@ rvx       vx_pkg     vx_board   20m
 lcoil     vx_board   coil_mid   3u
 rcoil     coil_mid   vout_board 0.314
 resr      vout_board vcap       10m
-cout      vcap       0          4.7u
+cout      vcap       0          {cout_f}
 vload     vout_board load_mid   0
 rload     load_mid   0          {1.7/iload}
 
@@ -108,6 +111,8 @@ aseq_out [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
 * A pulse of 60 mA peak bounds the run length from above.
 .csparam tmax = {20u + 20 * 0.5 * 3u * 0.06 * 0.06 * (1 / (vbat - 1.7) + 1 / 1.7) / iload}
 .csparam vdd_v = {vdd}
+.csparam cin_v = {cin_f}
+.csparam cout_v = {cout_f}
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -173,14 +178,14 @@ meas tran e_vdd  integ p_vdd  from=$&t_start to=$&t_end
 meas tran e_load integ p_load from=$&t_start to=$&t_end
 meas tran vcap_start find v(vcap) at=$&t_start
 meas tran vcap_end   find v(vcap) at=$&t_end
-let e_cap = 0.5 * 4.7e-6 * (vcap_end * vcap_end - vcap_start * vcap_start)
+let e_cap = 0.5 * cout_v * (vcap_end * vcap_end - vcap_start * vcap_start)
 
 * The 10 uF input capacitor carries a pulse's charge and recovers through
 * 50 mohm, so its energy differs between the window's ends. What it gives up
 * is input energy that the source did not deliver inside the window.
 meas tran vin_start find v(bat_board) at=$&t_start
 meas tran vin_end   find v(bat_board) at=$&t_end
-let e_cin = 0.5 * 10e-6 * (vin_start * vin_start - vin_end * vin_end)
+let e_cin = 0.5 * cin_v * (vin_start * vin_start - vin_end * vin_end)
 echo "e_bat_j = $&e_bat"
 echo "e_vdd_j = $&e_vdd"
 echo "e_load_j = $&e_load"
