@@ -150,3 +150,12 @@ AZCD draws 1.0 uA with VX at 1.73 V, LSG low and EN low.
 recovers through the 50 mohm source resistance, so its stored energy differs between the window's
 ends, and the source alone under-counted the input energy by several percent. The energy that the
 input capacitor gives up inside the window (``e_cin_j``) is now added to the input energy.
+
+4.8 Row ``regulating`` missed at ss_cold, 3.3 V, 10 mA while VOUT held 1.7000 V. The stage there
+delivers about 12 mA in a burst, so a burst outlasted the four judged pulses and SET never fell
+inside them. The check now starts after the second pulse, and the same point gives 1 (SET low for
+1.47 us of the run).
+
+4.9 Stage runs at the slow corners stopped after 20 minutes of wall time. The bench's ``minutes``
+limit was 20, and with more runs than cores the longest points need more. It is now 30, which the
+longest point meets with one run per core.
