@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # blockbench.tcl  run one block testbench at one corner
 # ------------------------------------------------------------------------------
-# usage: tclsh scripts/blockbench.tcl DECK CORNER [NAME=VALUE ...]
+# usage: tclsh scripts/blockbench.tcl DECK CORNER [seed=N] [NAME=VALUE ...]
 
 # corner table
 # name      process  temp  vdd18  vbat  res   cap
@@ -25,7 +25,23 @@ if {[llength $argv] < 2} {
     die "usage: blockbench.tcl DECK CORNER \[NAME=VALUE ...\]"
 }
 lassign $argv deck corner
-set overrides [lrange $argv 2 end]
+
+# seed=N draws one fixed mismatch sample, the rest become parameters
+set seed ""
+set overrides {}
+foreach pair [lrange $argv 2 end] {
+    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $pair -> key value]} {
+        die "override '$pair' is not NAME=VALUE"
+    }
+    if {$key eq "seed"} {
+        if {![string is integer -strict $value] || $value < 1} {
+            die "seed must be a positive integer, not '$value'"
+        }
+        set seed $value
+    } else {
+        lappend overrides $key $value
+    }
+}
 
 if {![info exists ::env(PDK_ROOT)]} {
     die "PDK_ROOT is not set"
@@ -53,6 +69,9 @@ if {!$found} {
 set root  [pwd]
 set block [file rootname [file tail $deck]]
 set run   [file join $root build blocks $block-$corner]
+if {$seed ne ""} {
+    append run -seed$seed
+}
 file delete -force $run
 file mkdir $run
 
@@ -63,19 +82,31 @@ puts $init "set num_threads=1"
 close $init
 
 # corner header
+# A mismatch sample follows the kit's tt_mm, ss_mm and ff_mm sections, with
+# the corner's own resistor and capacitor parameters in place of nominal.
+set rescap [dict get {nom typical low low high high} $res]__cap_[dict get {nom typical low low high high} $cap]
 set header [open [file join $run corner.spice] w]
 puts $header "* corner $corner"
-puts $header ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+if {$seed eq ""} {
+    puts $header ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+} else {
+    puts $header "* mismatch sample, seed $seed"
+    puts $header ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+}
 foreach part [list parameters_fet_$process parameters_res_$res parameters_cap_$cap \
                   models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
     puts $header ".include $combined/continuous/$part.spice"
 }
 puts $header ".include $combined/corners/$process.spice"
 puts $header ".include $combined/corners/$process/specialized_cells.spice"
+if {$seed ne ""} {
+    puts $header ".include $combined/rescap/res_$rescap.spice"
+    puts $header ".include $combined/rescap/res_${rescap}__lin.spice"
+    puts $header ".option seed=$seed"
+}
 puts $header ".temp $temp"
 puts $header ".param vdd=$vdd vbat=$vbat"
-foreach pair $overrides {
-    lassign [split $pair =] key value
+foreach {key value} $overrides {
     puts $header ".param $key=$value"
 }
 close $header

@@ -66,55 +66,69 @@ xvxneg    vx en vxn vxh ib vdd18 0 0 loizcd_vxneg
 * measurements
 * ------------------------------------------------------------------------------
 
+* Every measure is preset to a sentinel and checked before anything is
+* printed, because a failed meas keeps the old value. A failed measure ends
+* ngspice with exit 1.
 .control
 set num_threads=1
 option noinit
 option method=gear
 save v(vx) v(vxn) v(vxh) v(en) i(vsupply)
-+ v(xvxneg.low_flag) v(xvxneg.high_flag) v(xvxneg.vxn_b) v(xvxneg.vxh_b)
+* begin 1.8 V device nodes of loizcd_vxneg
+save v(en) v(vdd18) v(vxh) v(vxn) v(xvxneg.high_flag) v(xvxneg.low_flag)
+save v(xvxneg.vxh_b) v(xvxneg.vxh_stack) v(xvxneg.vxn_b) v(xvxneg.vxn_stack)
+* end 1.8 V device nodes
 tran 0.05n 2000n 0 0.1n
+let missing = -1e30
+let vxn_rise = missing
+let vxn_threshold = missing
+let vxh_rise = missing
+let vxh_threshold = missing
+let cross_low = missing
+let out_low = missing
+let en_rise = missing
+let cross_high = missing
+let out_high = missing
+let cross_low_slow = missing
+let out_low_slow = missing
+let cross_high_slow = missing
+let out_high_slow = missing
+let dip_peak = missing
+let dip_width = missing
+let conduction_peak = missing
+let supply_idle = missing
+let supply_low = missing
+let supply_high = missing
+let supply_off = missing
+let supply_before = missing
 
 * thresholds from the slow ramps
 meas tran vxn_rise when v(vxn) = 0.9 rise = 1 from = 700n to = 1000n
 meas tran vxn_threshold find v(vx) at = vxn_rise
 meas tran vxh_rise when v(vxh) = 0.9 rise = 1 from = 1100n to = 1400n
 meas tran vxh_threshold find v(vx) at = vxh_rise
-echo "vxh_threshold_v = $&vxh_threshold"
-let value = vxn_threshold * 1e3
-echo "vxn_threshold_mv = $&value"
+if (vxn_threshold eq missing) or (vxh_threshold eq missing)
+  echo "vxneg: threshold measure failed"
+  quit 1
+end
 
 * delays from the threshold crossing at 0.5 V overdrive, 2 ns edges
 meas tran cross_low when v(vx) = $&vxn_threshold fall = 1 from = 95n to = 110n
 meas tran out_low when v(vxn) = 0.9 rise = 1 from = 95n to = 150n
-let value = (out_low - cross_low) * 1e9
-echo "vxn_delay_ns = $&value"
 meas tran en_rise when v(en) = 0.9 rise = 1
-let value = (cross_low - en_rise) * 1e9
-echo "vxn_after_enable_ns = $&value"
-
 meas tran cross_high when v(vx) = $&vxh_threshold rise = 1 from = 500n to = 510n
 meas tran out_high when v(vxh) = 0.9 rise = 1 from = 500n to = 550n
-let value = (out_high - cross_high) * 1e9
-echo "vxh_delay_ns = $&value"
 
 * slower edges, 10 ns
 meas tran cross_low_slow when v(vx) = $&vxn_threshold fall = 1 from = 1500n to = 1520n
 meas tran out_low_slow when v(vxn) = 0.9 rise = 1 from = 1500n to = 1550n
-let value = (out_low_slow - cross_low_slow) * 1e9
-echo "vxn_delay_slow_ns = $&value"
 meas tran cross_high_slow when v(vx) = $&vxh_threshold rise = 1 from = 1700n to = 1720n
 meas tran out_high_slow when v(vxh) = 0.9 rise = 1 from = 1700n to = 1750n
-let value = (out_high_slow - cross_high_slow) * 1e9
-echo "vxh_delay_slow_ns = $&value"
 
 * 2 ns dip must fire, conduction must not
 meas tran dip_peak max v(vxn) from = 400n to = 450n
 meas tran dip_width trig v(vxn) val = 0.9 rise = 1 from = 400n targ v(vxn) val = 0.9 fall = 1 from = 400n
-let value = dip_width * 1e9
-echo "vxn_dip_peak_v = $&dip_peak"
-echo "vxn_dip_width_ns = $&value"
 meas tran conduction_peak max v(vxn) from = 255n to = 350n
-echo "vxn_conduction_peak_v = $&conduction_peak"
 
 * supply current: idle, VXN load on, VXH load on, disabled
 meas tran supply_idle avg i(vsupply) from = 450n to = 495n
@@ -122,6 +136,41 @@ meas tran supply_low avg i(vsupply) from = 130n to = 148n
 meas tran supply_high avg i(vsupply) from = 1810n to = 1840n
 meas tran supply_off avg i(vsupply) from = 1950n to = 2000n
 meas tran supply_before avg i(vsupply) from = 20n to = 48n
+
+if (cross_low eq missing) or (out_low eq missing) or (en_rise eq missing) or (cross_high eq missing) or (out_high eq missing)
+  echo "vxneg: delay measure failed"
+  quit 1
+end
+if (cross_low_slow eq missing) or (out_low_slow eq missing) or (cross_high_slow eq missing) or (out_high_slow eq missing)
+  echo "vxneg: slow-edge delay measure failed"
+  quit 1
+end
+if (dip_peak eq missing) or (dip_width eq missing) or (conduction_peak eq missing)
+  echo "vxneg: dip measure failed"
+  quit 1
+end
+if (supply_idle eq missing) or (supply_low eq missing) or (supply_high eq missing) or (supply_off eq missing) or (supply_before eq missing)
+  echo "vxneg: supply measure failed"
+  quit 1
+end
+
+echo "vxh_threshold_v = $&vxh_threshold"
+let value = vxn_threshold * 1e3
+echo "vxn_threshold_mv = $&value"
+let value = (out_low - cross_low) * 1e9
+echo "vxn_delay_ns = $&value"
+let value = (cross_low - en_rise) * 1e9
+echo "vxn_after_enable_ns = $&value"
+let value = (out_high - cross_high) * 1e9
+echo "vxh_delay_ns = $&value"
+let value = (out_low_slow - cross_low_slow) * 1e9
+echo "vxn_delay_slow_ns = $&value"
+let value = (out_high_slow - cross_high_slow) * 1e9
+echo "vxh_delay_slow_ns = $&value"
+let value = dip_width * 1e9
+echo "vxn_dip_peak_v = $&dip_peak"
+echo "vxn_dip_width_ns = $&value"
+echo "vxn_conduction_peak_v = $&conduction_peak"
 let value = -supply_idle * 1e6
 echo "ivdd_idle_ua = $&value"
 let value = -supply_low * 1e6
@@ -133,18 +182,71 @@ echo "ivdd_disabled_ua = $&value"
 let value = -supply_before * 1e6
 echo "ivdd_before_enable_ua = $&value"
 
-* largest excursion on nodes that reach 1.8 V devices
-let lv_max = 0
-let lv_min = 0
-foreach node xvxneg.low_flag xvxneg.high_flag xvxneg.vxn_b xvxneg.vxh_b vxn vxh
-  meas tran node_max max v($node)
-  meas tran node_min min v($node)
-  let lv_max = max(lv_max, node_max)
-  let lv_min = min(lv_min, node_min)
-  echo "$node $&node_max $&node_min"
-end
-echo "lv_node_max_v = $&lv_max"
-echo "lv_node_min_v = $&lv_min"
+* largest voltage across any 1.8 V device terminal pair
+set lv_value = 0
+* begin 1.8 V device pairs of loizcd_vxneg
+let lv_run = 0
+let stress = vecmax(abs(0 - v(en)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(0 - v(vxh)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(0 - v(vxn)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(0 - v(xvxneg.high_flag)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(0 - v(xvxneg.low_flag)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(0 - v(xvxneg.vxh_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(0 - v(xvxneg.vxh_stack)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(0 - v(xvxneg.vxn_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(0 - v(xvxneg.vxn_stack)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(en) - v(vdd18)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(en) - v(xvxneg.vxh_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(en) - v(xvxneg.vxh_stack)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(en) - v(xvxneg.vxn_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(en) - v(xvxneg.vxn_stack)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(vdd18) - v(vxh)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(vdd18) - v(vxn)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(vdd18) - v(xvxneg.high_flag)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(vdd18) - v(xvxneg.low_flag)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(vdd18) - v(xvxneg.vxh_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(vdd18) - v(xvxneg.vxn_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(vxh) - v(xvxneg.vxh_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(vxn) - v(xvxneg.vxn_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(xvxneg.high_flag) - v(xvxneg.vxh_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(xvxneg.high_flag) - v(xvxneg.vxh_stack)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(xvxneg.low_flag) - v(xvxneg.vxn_b)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(xvxneg.low_flag) - v(xvxneg.vxn_stack)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(xvxneg.vxh_b) - v(xvxneg.vxh_stack)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let stress = vecmax(abs(v(xvxneg.vxn_b) - v(xvxneg.vxn_stack)))
+let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
+let lv_prev = $lv_value
+let lv_run = 0.5 * (lv_run + lv_prev + abs(lv_run - lv_prev))
+set lv_value = "$&lv_run"
+* end 1.8 V device pairs
+echo "lv_stress_v = $lv_value"
 .endc
 
 .end
