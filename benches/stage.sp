@@ -1,56 +1,15 @@
 * loizcd stage: PFM pulses at one load and battery voltage
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Stage on its board with the sequencer
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/loizcd_stage.spice
-.include $ROOT/spice/loizcd_core.spice
-.include $ROOT/spice/loizcd_drv.spice
-
-xstage vbat_pin pgnd_pin vx_pin vout_board vdd18_pin vss_pin vref_pin ibias_pin
-+      set ipk zc vxn vxh
-+      hs_on ls_on azcd_en ipk_en vxneg_en damp_en code0 code1 code2 code3
-+      loizcd_stage
-
-* input and output capacitors, also used by the energy figures
-.param cin_f = 10u cout_f = 4.7u
+.include $ROOT/benches/stage_fixture.spice
 
 * ------------------------------------------------------------------------------
-* Supplies and package
+* Load
 * ------------------------------------------------------------------------------
 
-vbat_src  bat_src    0          {vbat}
-rbat_src  bat_src    bat_board  50m
-cbat      bat_board  0          {cin_f}
-lbat      bat_board  bat_pkg    1n
-rbat      bat_pkg    vbat_pin   20m
-
-vdd_src   vdd_src    0          {vdd}
-lvdd      vdd_src    vdd_pkg    1n
-rvdd      vdd_pkg    vdd18_pin  20m
-cvdd      vdd18_pin  0          100p
-
-lpgnd     pgnd_pin   pgnd_pkg   1n
-rpgnd     pgnd_pkg   0          20m
-lvss      vss_pin    vss_pkg    1n
-rvss      vss_pkg    0          20m
-
-* bias and reference
-ibias     vdd_src    ibias_pin  1u
-vref_src  vref_src   0          0.85
-rref      vref_src   vref_pin   10k
-
-* ------------------------------------------------------------------------------
-* Coil, output capacitor and load
-* ------------------------------------------------------------------------------
-
-lvx       vx_pin     vx_pkg     1n
-rvx       vx_pkg     vx_board   20m
-lcoil     vx_board   coil_mid   3u
-rcoil     coil_mid   vout_board 0.314
-resr      vout_board vcap       10m
-cout      vcap       0          {cout_f}
 vload     vout_board load_mid   0
 rload     load_mid   0          {1.7/iload}
 
@@ -62,54 +21,17 @@ rload     load_mid   0          {1.7/iload}
 .option klu reltol=1e-2
 
 * ------------------------------------------------------------------------------
-* Sequencer
+* Run length
 * ------------------------------------------------------------------------------
-
-vrst_src  rst_src    0          pwl(0 0 100n 0 101n {vdd})
-rrst      rst_src    rst_n      100
-ven_src   en_src     0          {vdd}
-ren       en_src     en         100
-
-* start code, -1 for the reset code
-.param start_code = -1
-.param start3 = {start_code >= 8 ? 1 : 0}
-.param start2 = {start_code - 8 * start3 >= 4 ? 1 : 0}
-.param start1 = {start_code - 8 * start3 - 4 * start2 >= 2 ? 1 : 0}
-.param start0 = {start_code - 8 * start3 - 4 * start2 - 2 * start1 >= 1 ? 1 : 0}
-vstart_load start_load 0 {start_code >= 0 ? vdd : 0}
-vstart3     start3     0 {start3 * vdd}
-vstart2     start2     0 {start2 * vdd}
-vstart1     start1     0 {start1 * vdd}
-vstart0     start0     0 {start0 * vdd}
-
-aseq_in  [rst_n en set ipk zc vxn vxh start_load start3 start2 start1 start0]
-+        [d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
-+         d_start_load d_start3 d_start2 d_start1 d_start0] seq_in
-aseq     [d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
-+         d_start_load d_start3 d_start2 d_start1 d_start0]
-+        [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
-+         d_damp_en d_code3 d_code2 d_code1 d_code0] sequencer
-aseq_out [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
-+         d_damp_en d_code3 d_code2 d_code1 d_code0]
-+        [done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en
-+         damp_en code3 code2 code1 code0] seq_out
-
-* Bridge delays stand for the kit cells of the synthesised fast paths.
-.model seq_in  adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
-+                         rise_delay=0.15n fall_delay=0.15n
-.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
-+                         t_rise=0.2n t_fall=0.2n
-
-* The co-simulator's output delay stands for a kit flop and gate (0.5 ns).
-.model sequencer d_cosim simulation="ivlng" delay=0.5n
-+ sim_args=["$ROOT/build/cosim/pfm_cosim.vvp" "+short=10" "+long=20"]
 
 * judged pulses: 17 to 20 at 1 mA and above, 3 to 10 below
 .csparam pulses = {iload < 1e-3 ? 10 : 20}
 .csparam first  = {iload < 1e-3 ? 3 : 17}
 
-* A pulse of 60 mA peak bounds the run length from above.
-.csparam tmax = {20u + 20 * 0.5 * 3u * 0.06 * 0.06 * (1 / (vbat - 1.7) + 1 / 1.7) / iload}
+* The run is bounded by a droop of VOUT to 1.66 V before the first pulse,
+* because a low set trip delays it that long, and by 20 pulses of 60 mA peak.
+.csparam tmax = {20u + cout_f * 0.04 / iload
++               + 20 * 0.5 * 3u * 0.06 * 0.06 * (1 / (vbat - 1.7) + 1 / 1.7) / iload}
 .csparam vdd_v = {vdd}
 .csparam cin_v = {cin_f}
 .csparam cout_v = {cout_f}
@@ -203,495 +125,78 @@ echo "regulating = $&regulating"
 
 * largest voltage across any 1.8 V device over the run
 * begin generated stress lines (scripts/lv_probe.tcl)
+set lv_pairs = ( )
+set lv_pairs = ( $lv_pairs v(azcd_en) v(vdd18_pin) v(azcd_en) v(vss_pin) v(azcd_en) v(xstage.azcd_en_core) v(code0) v(vdd18_pin) )
+set lv_pairs = ( $lv_pairs v(code0) v(vss_pin) v(code0) v(xstage.code0_core) v(code1) v(vdd18_pin) v(code1) v(vss_pin) )
+set lv_pairs = ( $lv_pairs v(code1) v(xstage.code1_core) v(code2) v(vdd18_pin) v(code2) v(vss_pin) v(code2) v(xstage.code2_core) )
+set lv_pairs = ( $lv_pairs v(code3) v(vdd18_pin) v(code3) v(vss_pin) v(code3) v(xstage.code3_core) v(damp_en) v(vdd18_pin) )
+set lv_pairs = ( $lv_pairs v(damp_en) v(vss_pin) v(damp_en) v(xstage.damp_en_core) v(hs_on) v(vdd18_pin) v(hs_on) v(vss_pin) )
+set lv_pairs = ( $lv_pairs v(hs_on) v(xstage.hs_on_core) v(ibias_pin) v(vss_pin) v(ibias_pin) v(xstage.ib_azcd) v(ibias_pin) v(xstage.ib_set) )
+set lv_pairs = ( $lv_pairs v(ibias_pin) v(xstage.xbias.ipksrc) v(ibias_pin) v(xstage.xbias.vxnegsrc) v(ipk) v(vdd18_pin) v(ipk) v(vss_pin) )
+set lv_pairs = ( $lv_pairs v(ipk) v(xstage.ipk_core) v(ipk_en) v(vdd18_pin) v(ipk_en) v(vss_pin) v(ipk_en) v(xstage.ipk_en_core) )
+set lv_pairs = ( $lv_pairs v(ls_on) v(vdd18_pin) v(ls_on) v(vss_pin) v(ls_on) v(xstage.ls_on_core) v(set) v(vdd18_pin) )
+set lv_pairs = ( $lv_pairs v(set) v(vss_pin) v(set) v(xstage.set_core) v(vdd18_pin) v(vss_pin) v(vdd18_pin) v(vxh) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(vxn) v(vdd18_pin) v(vxneg_en) v(vdd18_pin) v(xstage.azcd_en_core) v(vdd18_pin) v(xstage.code0_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.code1_core) v(vdd18_pin) v(xstage.code2_core) v(vdd18_pin) v(xstage.code3_core) v(vdd18_pin) v(xstage.damp_en_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.hs_on_core) v(vdd18_pin) v(xstage.ipk_core) v(vdd18_pin) v(xstage.ipk_en_core) v(vdd18_pin) v(xstage.ls_on_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.set_core) v(vdd18_pin) v(xstage.vxh_core) v(vdd18_pin) v(xstage.vxn_core) v(vdd18_pin) v(xstage.vxneg_en_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.compare) v(vdd18_pin) v(xstage.xcore.xazcd.en_b) v(vdd18_pin) v(xstage.xcore.xazcd.ls_on) v(vdd18_pin) v(xstage.xcore.xazcd.mirror) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.out2) v(vdd18_pin) v(xstage.xcore.xazcd.ready) v(vdd18_pin) v(xstage.xcore.xazcd.ready_b) v(vdd18_pin) v(xstage.xcore.xazcd.ready_ramp) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.select0) v(vdd18_pin) v(xstage.xcore.xazcd.select1) v(vdd18_pin) v(xstage.xcore.xazcd.select2) v(vdd18_pin) v(xstage.xcore.xazcd.select3) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.zc_b) v(vdd18_pin) v(xstage.xcore.xvxneg.high_flag) v(vdd18_pin) v(xstage.xcore.xvxneg.low_flag) v(vdd18_pin) v(xstage.xcore.xvxneg.vxh_b) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xvxneg.vxn_b) v(vdd18_pin) v(xstage.xdrv.xshifths.inb) v(vdd18_pin) v(xstage.xdrv.xshiftls.inb) v(vdd18_pin) v(xstage.xipk.enlate) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.ipkn) v(vdd18_pin) v(xstage.xipk.kick) v(vdd18_pin) v(xstage.xipk.kickn) v(vdd18_pin) v(xstage.xipk.lat) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.latn) v(vdd18_pin) v(xstage.xipk.nbias) v(vdd18_pin) v(xstage.xset.copy) v(vdd18_pin) v(xstage.xset.first) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.mirror) v(vdd18_pin) v(xstage.xset.second) v(vdd18_pin) v(xstage.xset.setn) v(vdd18_pin) v(xstage.zc_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(zc) v(vref_pin) v(vss_pin) v(vref_pin) v(xstage.ib_set) v(vref_pin) v(xstage.xset.first) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(vxh) v(vss_pin) v(vxn) v(vss_pin) v(vxneg_en) v(vss_pin) v(xstage.azcd_en_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.code0_core) v(vss_pin) v(xstage.code1_core) v(vss_pin) v(xstage.code2_core) v(vss_pin) v(xstage.code3_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.damp_en_core) v(vss_pin) v(xstage.hs_on_core) v(vss_pin) v(xstage.ib_azcd) v(vss_pin) v(xstage.ib_set) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ib_vxneg) v(vss_pin) v(xstage.ipk_core) v(vss_pin) v(xstage.ipk_en_core) v(vss_pin) v(xstage.ls_on_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.set_core) v(vss_pin) v(xstage.vxh_core) v(vss_pin) v(xstage.vxn_core) v(vss_pin) v(xstage.vxneg_en_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xbias.ipksrc) v(vss_pin) v(xstage.xbias.vxnegsrc) v(vss_pin) v(xstage.xcore.xazcd.compare) v(vss_pin) v(xstage.xcore.xazcd.en_b) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.ls_on) v(vss_pin) v(xstage.xcore.xazcd.mask_stack1) v(vss_pin) v(xstage.xcore.xazcd.mask_stack2) v(vss_pin) v(xstage.xcore.xazcd.ready) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.ready_b) v(vss_pin) v(xstage.xcore.xazcd.ready_ramp) v(vss_pin) v(xstage.xcore.xazcd.reset_stack) v(vss_pin) v(xstage.xcore.xazcd.select0) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select0_stack) v(vss_pin) v(xstage.xcore.xazcd.select1) v(vss_pin) v(xstage.xcore.xazcd.select1_stack) v(vss_pin) v(xstage.xcore.xazcd.select2) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select2_stack) v(vss_pin) v(xstage.xcore.xazcd.select3) v(vss_pin) v(xstage.xcore.xazcd.select3_stack) v(vss_pin) v(xstage.xcore.xazcd.tail) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.zc_b) v(vss_pin) v(xstage.xcore.xvxneg.high_flag) v(vss_pin) v(xstage.xcore.xvxneg.low_flag) v(vss_pin) v(xstage.xcore.xvxneg.vxh_b) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xvxneg.vxh_stack) v(vss_pin) v(xstage.xcore.xvxneg.vxn_b) v(vss_pin) v(xstage.xcore.xvxneg.vxn_stack) v(vss_pin) v(xstage.xdrv.xshifths.inb) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xdrv.xshiftls.inb) v(vss_pin) v(xstage.xipk.andstk) v(vss_pin) v(xstage.xipk.enlate) v(vss_pin) v(xstage.xipk.ipkn) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.kick) v(vss_pin) v(xstage.xipk.kickn) v(vss_pin) v(xstage.xipk.kickstk) v(vss_pin) v(xstage.xipk.lat) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.copy) v(vss_pin) v(xstage.xset.first) v(vss_pin) v(xstage.xset.half) v(vss_pin) v(xstage.xset.mirror) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.second) v(vss_pin) v(xstage.xset.setn) v(vss_pin) v(xstage.zc_core) v(vss_pin) v(zc) )
+set lv_pairs = ( $lv_pairs v(vxh) v(xstage.vxh_core) v(vxn) v(xstage.vxn_core) v(vxneg_en) v(xstage.vxneg_en_core) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.en_b) )
+set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.reset_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select1) )
+set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select1_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select2) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select2_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3) )
+set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.tail) v(xstage.code0_core) v(xstage.xcore.xazcd.select0) v(xstage.code0_core) v(xstage.xcore.xazcd.select0_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.code1_core) v(xstage.xcore.xazcd.select1) v(xstage.code1_core) v(xstage.xcore.xazcd.select1_stack) v(xstage.code2_core) v(xstage.xcore.xazcd.select2) v(xstage.code2_core) v(xstage.xcore.xazcd.select2_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.code3_core) v(xstage.xcore.xazcd.select3) v(xstage.code3_core) v(xstage.xcore.xazcd.select3_stack) v(xstage.hs_on_core) v(xstage.xdrv.xshifths.inb) v(xstage.ib_set) v(xstage.xset.first) )
+set lv_pairs = ( $lv_pairs v(xstage.ib_set) v(xstage.xset.half) v(xstage.ib_set) v(xstage.xset.mirror) v(xstage.ib_vxneg) v(xstage.vxneg_en_core) v(xstage.ib_vxneg) v(xstage.xbias.vxnegsrc) )
+set lv_pairs = ( $lv_pairs v(xstage.ipk_core) v(xstage.xipk.ipkn) v(xstage.ipk_en_core) v(xstage.xipk.andstk) v(xstage.ipk_en_core) v(xstage.xipk.enlate) v(xstage.ipk_en_core) v(xstage.xipk.ipkn) )
+set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.kickn) v(xstage.ipk_en_core) v(xstage.xipk.kickstk) v(xstage.ls_on_core) v(xstage.xdrv.xshiftls.inb) v(xstage.set_core) v(xstage.xset.setn) )
+set lv_pairs = ( $lv_pairs v(xstage.vxh_core) v(xstage.xcore.xvxneg.vxh_b) v(xstage.vxn_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xbias.vxnegsrc) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_b) )
+set lv_pairs = ( $lv_pairs v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.mask_stack1) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.reset_stack) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.zc_b) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.ls_on) v(xstage.xcore.xazcd.mask_stack2) v(xstage.xcore.xazcd.ls_on) v(xstage.xcore.xazcd.zc_b) v(xstage.xcore.xazcd.mask_stack1) v(xstage.xcore.xazcd.mask_stack2) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.mask_stack1) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.mask_stack1) v(xstage.xcore.xazcd.zc_b) v(xstage.xcore.xazcd.mask_stack2) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.zc_b) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.reset_stack) v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.select1) v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.zc_b) v(xstage.zc_core) v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.vxh_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xvxneg.low_flag) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.low_flag) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.andstk) v(xstage.xipk.ipkn) v(xstage.xipk.andstk) v(xstage.xipk.lat) v(xstage.xipk.enlate) v(xstage.xipk.kickn) v(xstage.xipk.enlate) v(xstage.xipk.kickstk) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.ipkn) v(xstage.xipk.lat) v(xstage.xipk.kick) v(xstage.xipk.kickn) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.kickn) v(xstage.xipk.nbias) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy) v(xstage.xset.mirror) v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) )
+set lv_pairs = ( $lv_pairs v(xstage.xset.first) v(xstage.xset.second) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
 let vmax_lv = 0
-let stress = vecmax(abs(v(azcd_en) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(azcd_en) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(azcd_en) - v(xstage.azcd_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code0) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code0) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code0) - v(xstage.code0_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code1) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code1) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code1) - v(xstage.code1_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code2) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code2) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code2) - v(xstage.code2_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code3) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code3) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(code3) - v(xstage.code3_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(damp_en) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(damp_en) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(damp_en) - v(xstage.damp_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(hs_on) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(hs_on) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(hs_on) - v(xstage.hs_on_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ibias_pin) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ibias_pin) - v(xstage.ib_azcd)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ibias_pin) - v(xstage.ib_set)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ibias_pin) - v(xstage.xbias.ipksrc)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ibias_pin) - v(xstage.xbias.vxnegsrc)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ipk) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ipk) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ipk) - v(xstage.ipk_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ipk_en) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ipk_en) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ipk_en) - v(xstage.ipk_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ls_on) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ls_on) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(ls_on) - v(xstage.ls_on_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(set) - v(vdd18_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(set) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(set) - v(xstage.set_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(vxh)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(vxn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(vxneg_en)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.azcd_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.code0_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.code1_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.code2_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.code3_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.damp_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.hs_on_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.ipk_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.ipk_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.ls_on_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.set_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.vxh_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.vxn_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.vxneg_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.compare)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.en_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.ls_on)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.mirror)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.out2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.ready)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.ready_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.ready_ramp)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.select0)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.select1)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.select2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.select3)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xazcd.zc_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xvxneg.high_flag)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xvxneg.low_flag)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xvxneg.vxh_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xcore.xvxneg.vxn_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xdrv.xshifths.inb)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xdrv.xshiftls.inb)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xipk.enlate)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xipk.ipkn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xipk.kick)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xipk.kickn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xipk.lat)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xipk.latn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xipk.nbias)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xset.copy)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xset.first)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xset.mirror)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xset.second)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.xset.setn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(xstage.zc_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vdd18_pin) - v(zc)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vref_pin) - v(vss_pin)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vref_pin) - v(xstage.ib_set)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vref_pin) - v(xstage.xset.first)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(vxh)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(vxn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(vxneg_en)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.azcd_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.code0_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.code1_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.code2_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.code3_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.damp_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.hs_on_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.ib_azcd)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.ib_set)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.ib_vxneg)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.ipk_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.ipk_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.ls_on_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.set_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.vxh_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.vxn_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.vxneg_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xbias.ipksrc)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xbias.vxnegsrc)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.compare)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.en_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.ls_on)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.mask_stack1)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.mask_stack2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.ready)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.ready_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.ready_ramp)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.reset_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select0)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select0_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select1)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select1_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select2_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select3)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.select3_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.tail)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xazcd.zc_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xvxneg.high_flag)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xvxneg.low_flag)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xvxneg.vxh_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xvxneg.vxh_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xvxneg.vxn_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xcore.xvxneg.vxn_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xdrv.xshifths.inb)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xdrv.xshiftls.inb)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xipk.andstk)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xipk.enlate)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xipk.ipkn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xipk.kick)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xipk.kickn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xipk.kickstk)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xipk.lat)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xset.copy)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xset.first)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xset.half)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xset.mirror)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xset.second)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.xset.setn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(xstage.zc_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vss_pin) - v(zc)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vxh) - v(xstage.vxh_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vxn) - v(xstage.vxn_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(vxneg_en) - v(xstage.vxneg_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.en_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.reset_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.select0)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.select0_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.select1)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.select1_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.select2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.select2_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.select3)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.select3_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.azcd_en_core) - v(xstage.xcore.xazcd.tail)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.code0_core) - v(xstage.xcore.xazcd.select0)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.code0_core) - v(xstage.xcore.xazcd.select0_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.code1_core) - v(xstage.xcore.xazcd.select1)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.code1_core) - v(xstage.xcore.xazcd.select1_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.code2_core) - v(xstage.xcore.xazcd.select2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.code2_core) - v(xstage.xcore.xazcd.select2_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.code3_core) - v(xstage.xcore.xazcd.select3)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.code3_core) - v(xstage.xcore.xazcd.select3_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.hs_on_core) - v(xstage.xdrv.xshifths.inb)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ib_set) - v(xstage.xset.first)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ib_set) - v(xstage.xset.half)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ib_set) - v(xstage.xset.mirror)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ib_vxneg) - v(xstage.vxneg_en_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ib_vxneg) - v(xstage.xbias.vxnegsrc)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ipk_core) - v(xstage.xipk.ipkn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ipk_en_core) - v(xstage.xipk.andstk)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ipk_en_core) - v(xstage.xipk.enlate)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ipk_en_core) - v(xstage.xipk.ipkn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ipk_en_core) - v(xstage.xipk.kickn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ipk_en_core) - v(xstage.xipk.kickstk)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.ls_on_core) - v(xstage.xdrv.xshiftls.inb)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.set_core) - v(xstage.xset.setn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.vxh_core) - v(xstage.xcore.xvxneg.vxh_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.vxn_core) - v(xstage.xcore.xvxneg.vxn_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.vxneg_en_core) - v(xstage.xbias.vxnegsrc)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.vxneg_en_core) - v(xstage.xcore.xvxneg.vxh_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.vxneg_en_core) - v(xstage.xcore.xvxneg.vxh_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.vxneg_en_core) - v(xstage.xcore.xvxneg.vxn_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.vxneg_en_core) - v(xstage.xcore.xvxneg.vxn_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.compare) - v(xstage.xcore.xazcd.mask_stack1)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.compare) - v(xstage.xcore.xazcd.out2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.compare) - v(xstage.xcore.xazcd.ready_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.compare) - v(xstage.xcore.xazcd.reset_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.compare) - v(xstage.xcore.xazcd.zc_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.en_b) - v(xstage.xcore.xazcd.ready_ramp)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.ls_on) - v(xstage.xcore.xazcd.mask_stack2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.ls_on) - v(xstage.xcore.xazcd.zc_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.mask_stack1) - v(xstage.xcore.xazcd.mask_stack2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.mask_stack1) - v(xstage.xcore.xazcd.ready)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.mask_stack1) - v(xstage.xcore.xazcd.zc_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.mask_stack2) - v(xstage.xcore.xazcd.ready)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.mirror) - v(xstage.xcore.xazcd.out2)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.out2) - v(xstage.xcore.xazcd.ready)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.ready) - v(xstage.xcore.xazcd.ready_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.ready) - v(xstage.xcore.xazcd.zc_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.ready_b) - v(xstage.xcore.xazcd.ready_ramp)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.ready_b) - v(xstage.xcore.xazcd.reset_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.select0) - v(xstage.xcore.xazcd.select0_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.select1) - v(xstage.xcore.xazcd.select1_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.select2) - v(xstage.xcore.xazcd.select2_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.select3) - v(xstage.xcore.xazcd.select3_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xazcd.zc_b) - v(xstage.zc_core)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xvxneg.high_flag) - v(xstage.xcore.xvxneg.vxh_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xvxneg.high_flag) - v(xstage.xcore.xvxneg.vxh_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xvxneg.low_flag) - v(xstage.xcore.xvxneg.vxn_b)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xvxneg.low_flag) - v(xstage.xcore.xvxneg.vxn_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xvxneg.vxh_b) - v(xstage.xcore.xvxneg.vxh_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xcore.xvxneg.vxn_b) - v(xstage.xcore.xvxneg.vxn_stack)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xipk.andstk) - v(xstage.xipk.ipkn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xipk.andstk) - v(xstage.xipk.lat)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xipk.enlate) - v(xstage.xipk.kickn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xipk.enlate) - v(xstage.xipk.kickstk)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xipk.ipkn) - v(xstage.xipk.lat)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xipk.kick) - v(xstage.xipk.kickn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xipk.kickn) - v(xstage.xipk.kickstk)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xipk.kickn) - v(xstage.xipk.nbias)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xipk.lat) - v(xstage.xipk.latn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xset.copy) - v(xstage.xset.mirror)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xset.copy) - v(xstage.xset.second)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xset.first) - v(xstage.xset.mirror)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xset.first) - v(xstage.xset.second)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xset.half) - v(xstage.xset.mirror)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.xset.second) - v(xstage.xset.setn)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
-let stress = vecmax(abs(v(xstage.zc_core) - v(zc)))
-let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
+let lv_index = 0
+let lv_count = $#lv_pairs
+while lv_index lt lv_count
+  let lvfirst = lv_index + 1
+  let lvsecond = lv_index + 2
+  let stress = vecmax(abs($lv_pairs[$&lvfirst] - $lv_pairs[$&lvsecond]))
+  let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
+  let lv_index = lv_index + 2
+end
 * end generated stress lines
 echo "vmax_lv_v = $&vmax_lv"
 

@@ -69,8 +69,10 @@ module pfm_seq #(
     logic ls_done;
     logic ls_timeout;
     logic ls_end;
+    logic left_at_zc;
     logic sign_down;
     logic sign_up;
+    logic current_left;
 
     assign flag_clear = off || !active;
 
@@ -92,6 +94,14 @@ module pfm_seq #(
         else            ls_done <= window;
     end
 
+    // A low side so short that VX never rose above the vxn threshold gives
+    // no vxn edge after it ends, so a vxn still high at zc counts as current
+    // left. Sampled on zc with ls_done, ahead of any excursion after turn-off.
+    always_ff @(posedge zc or posedge flag_clear) begin
+        if (flag_clear) left_at_zc <= 1'b0;
+        else            left_at_zc <= window && vxn;
+    end
+
     // first excursion after the low side opens decides the sign
     always_ff @(posedge vxn or posedge flag_clear) begin
         if (flag_clear) sign_down <= 1'b0;
@@ -100,8 +110,10 @@ module pfm_seq #(
 
     always_ff @(posedge vxh or posedge flag_clear) begin
         if (flag_clear) sign_up <= 1'b0;
-        else            sign_up <= ls_end && !sign_down;
+        else            sign_up <= ls_end && !sign_down && !left_at_zc;
     end
+
+    assign current_left = sign_down || left_at_zc;
 
     // -------------------------------------------------------------------------
     // Synchronisers
@@ -159,8 +171,8 @@ module pfm_seq #(
             pulse <= 1'b0;
             ready <= 1'b0;
             if (!hs_timeout && !ls_timeout) begin
-                if (sign_up && !sign_down && code != 4'd15) code <= code + 4'd1;
-                if (sign_down && !sign_up && code != 4'd0)  code <= code - 4'd1;
+                if (sign_up && !current_left && code != 4'd15) code <= code + 4'd1;
+                if (current_left && !sign_up && code != 4'd0)  code <= code - 4'd1;
             end
         end else begin
             if (!hs_end) begin

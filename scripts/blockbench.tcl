@@ -83,8 +83,23 @@ close $header
 file link -symbolic [file join $run spice] [file join $root spice]
 file link -symbolic [file join $run rtl] [file join $root rtl]
 
+# Decks that signoff also runs carry no corner include and name the project
+# as $ROOT, so the header goes in after their title line.
+set channel [open $deck]
+set text [read $channel]
+close $channel
+if {![regexp -line {^\.include\s+corner\.spice} $text]} {
+    set lines [split $text \n]
+    set text [join [linsert $lines 1 ".include corner.spice"] \n]
+}
+set text [string map [list {$ROOT} $root] $text]
+set copy [file join $run [file tail $deck]]
+set channel [open $copy w]
+puts -nonewline $channel $text
+close $channel
+
 cd $run
-set status [catch {exec ngspice -b [file join $root $deck] >@ stdout 2>@ stderr} message]
+set status [catch {exec ngspice -b $copy >@ stdout 2>@ stderr} message]
 if {$status} {
     die "ngspice failed on $deck at $corner: $message"
 }

@@ -164,13 +164,30 @@ proc lv_probe::save_lines {pairs} {
     return $lines
 }
 
+# The pairs go into one list variable, four to a line, and a short loop
+# takes the largest difference over the run. The subscripts use vector names
+# without underscores, because ngspice expands none inside the brackets.
 proc lv_probe::stress_lines {pairs} {
-    set lines [list "let vmax_lv = 0"]
+    set words {}
     foreach pair $pairs {
         lassign $pair a b
-        lappend lines "let stress = vecmax(abs([vector $a] - [vector $b]))"
-        lappend lines "let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))"
+        lappend words [vector $a] [vector $b]
     }
+    set lines [list "set lv_pairs = ( )"]
+    for {set i 0} {$i < [llength $words]} {incr i 8} {
+        lappend lines "set lv_pairs = ( \$lv_pairs [join [lrange $words $i [expr {$i + 7}]] { }] )"
+    }
+    lappend lines \
+        "let vmax_lv = 0" \
+        "let lv_index = 0" \
+        "let lv_count = \$#lv_pairs" \
+        "while lv_index lt lv_count" \
+        "  let lvfirst = lv_index + 1" \
+        "  let lvsecond = lv_index + 2" \
+        "  let stress = vecmax(abs(\$lv_pairs\[\$&lvfirst\] - \$lv_pairs\[\$&lvsecond\]))" \
+        "  let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))" \
+        "  let lv_index = lv_index + 2" \
+        "end"
     return $lines
 }
 
@@ -195,7 +212,7 @@ proc lv_probe::region {text begin end lines} {
     return "$head[join $lines \n]\n$tail"
 }
 
-# stage instance of the deck: its nodes and master
+# stage instance of the fixture: its nodes and master
 proc lv_probe::top_instance {deck name} {
     foreach line [lines $deck] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
@@ -203,12 +220,12 @@ proc lv_probe::top_instance {deck name} {
             return [list [lrange $words 1 end-1] [lindex $words end]]
         }
     }
-    error "no instance $name in the deck"
+    error "no instance $name in the fixture"
 }
 
-proc lv_probe::generate {deck netlist_text} {
+proc lv_probe::generate {deck fixture netlist_text} {
     set circuits [subcircuits $netlist_text]
-    lassign [top_instance $deck xstage] nodes master
+    lassign [top_instance $fixture xstage] nodes master
     return [splice $deck [pairs [devices $circuits $master xstage $nodes]]]
 }
 
@@ -227,11 +244,12 @@ proc lv_probe::main {arguments} {
     set root [file normalize [file join [file dirname [info script]] ..]]
     set deck_path [file join $root benches stage.sp]
     set deck [slurp $deck_path]
+    set fixture [slurp [file join $root benches stage_fixture.spice]]
     set netlist ""
     foreach path [lsort [glob [file join $root spice *.spice]]] {
         append netlist [slurp $path] \n
     }
-    set updated [generate $deck $netlist]
+    set updated [generate $deck $fixture $netlist]
     if {[lindex $arguments 0] eq "--check"} {
         if {$updated ne $deck} {
             puts stderr "lv_probe: benches/stage.sp is out of date, run tclsh scripts/lv_probe.tcl"

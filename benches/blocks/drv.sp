@@ -3,11 +3,10 @@ loizcd gate driver testbench
 * drv.sp  gate driver on the real switches and coil
 * ------------------------------------------------------------------------------
 
-.include corner.spice
-.include spice/loizcd_lvlsh.spice
-.include spice/loizcd_drv.spice
-.include spice/loizcd_hs.spice
-.include spice/loizcd_ls.spice
+.include $ROOT/spice/loizcd_lvlsh.spice
+.include $ROOT/spice/loizcd_drv.spice
+.include $ROOT/spice/loizcd_hs.spice
+.include $ROOT/spice/loizcd_ls.spice
 
 * ------------------------------------------------------------------------------
 * supplies

@@ -70,14 +70,14 @@ module pfm_cosim (
     // -------------------------------------------------------------------------
 
     // Every stored bit of the sequencer, for the logic power estimate
-    logic [30:0] state;
-    logic [30:0] last_state;
+    logic [31:0] state;
+    logic [31:0] last_state;
     integer      log;
 
     assign state = {sequencer.pulse, sequencer.hs_timeout, sequencer.ls_timeout,
                     sequencer.hs_count, sequencer.ls_count, sequencer.code,
                     sequencer.set_sync, sequencer.hs_end_sync, sequencer.ls_end_sync, sequencer.ready,
-                    sequencer.hs_done, sequencer.window, sequencer.ls_done,
+                    sequencer.hs_done, sequencer.window, sequencer.ls_done, sequencer.left_at_zc,
                     sequencer.sign_down, sequencer.sign_up, sequencer.gate_latched};
 
     initial begin

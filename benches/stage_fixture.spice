@@ -1,0 +1,107 @@
+* ------------------------------------------------------------------------------
+* stage_fixture.spice  stage, board, supplies and co-simulated sequencer
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/loizcd_stage.spice
+.include $ROOT/spice/loizcd_core.spice
+.include $ROOT/spice/loizcd_azcd.spice
+.include $ROOT/spice/loizcd_vxneg.spice
+.include $ROOT/spice/loizcd_drv.spice
+.include $ROOT/spice/loizcd_lvlsh.spice
+.include $ROOT/spice/loizcd_hs.spice
+.include $ROOT/spice/loizcd_ls.spice
+.include $ROOT/spice/loizcd_damp.spice
+.include $ROOT/spice/loizcd_ipk.spice
+.include $ROOT/spice/loizcd_set.spice
+.include $ROOT/spice/loizcd_bias.spice
+
+xstage vbat_pin pgnd_pin vx_pin vout_board vdd18_pin vss_pin vref_pin ibias_pin
++      set ipk zc vxn vxh
++      hs_on ls_on azcd_en ipk_en vxneg_en damp_en code0 code1 code2 code3
++      loizcd_stage
+
+* input and output capacitors, also used by the energy figures
+.param cin_f = 10u cout_f = 4.7u
+
+* ------------------------------------------------------------------------------
+* Supplies and package
+* ------------------------------------------------------------------------------
+
+vbat_src  bat_src    0          {vbat}
+rbat_src  bat_src    bat_board  50m
+cbat      bat_board  0          {cin_f}
+lbat      bat_board  bat_pkg    1n
+rbat      bat_pkg    vbat_pin   20m
+
+vdd_src   vdd_src    0          {vdd}
+lvdd      vdd_src    vdd_pkg    1n
+rvdd      vdd_pkg    vdd18_pin  20m
+cvdd      vdd18_pin  0          100p
+
+lpgnd     pgnd_pin   pgnd_pkg   1n
+rpgnd     pgnd_pkg   0          20m
+lvss      vss_pin    vss_pkg    1n
+rvss      vss_pkg    0          20m
+
+* bias and reference
+ibias     vdd_src    ibias_pin  1u
+vref_src  vref_src   0          0.85
+rref      vref_src   vref_pin   10k
+
+* ------------------------------------------------------------------------------
+* Coil and output capacitor
+* ------------------------------------------------------------------------------
+
+lvx       vx_pin     vx_pkg     1n
+rvx       vx_pkg     vx_board   20m
+lcoil     vx_board   coil_mid   3u
+rcoil     coil_mid   vout_board 0.314
+resr      vout_board vcap       10m
+cout      vcap       0          {cout_f}
+* ------------------------------------------------------------------------------
+* Sequencer
+* ------------------------------------------------------------------------------
+
+vrst_src  rst_src    0          pwl(0 0 100n 0 101n {vdd})
+rrst      rst_src    rst_n      100
+ven_src   en_src     0          {vdd}
+ren       en_src     en         100
+
+* start code, -1 for the reset code
+.param start_code = -1
+.param start3 = {start_code >= 8 ? 1 : 0}
+.param start2 = {start_code - 8 * start3 >= 4 ? 1 : 0}
+.param start1 = {start_code - 8 * start3 - 4 * start2 >= 2 ? 1 : 0}
+.param start0 = {start_code - 8 * start3 - 4 * start2 - 2 * start1 >= 1 ? 1 : 0}
+vstart_load start_load 0 {start_code >= 0 ? vdd : 0}
+vstart3     start3     0 {start3 * vdd}
+vstart2     start2     0 {start2 * vdd}
+vstart1     start1     0 {start1 * vdd}
+vstart0     start0     0 {start0 * vdd}
+
+aseq_in  [rst_n en set ipk zc vxn vxh start_load start3 start2 start1 start0]
++        [d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
++         d_start_load d_start3 d_start2 d_start1 d_start0] seq_in
+aseq     [d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
++         d_start_load d_start3 d_start2 d_start1 d_start0]
++        [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
++         d_damp_en d_code3 d_code2 d_code1 d_code0] sequencer
+aseq_out [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
++         d_damp_en d_code3 d_code2 d_code1 d_code0]
++        [done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en
++         damp_en code3 code2 code1 code0] seq_out
+
+* Bridge delays stand for the kit cells of the synthesised fast paths.
+.model seq_in  adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
++                         rise_delay=0.15n fall_delay=0.15n
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++                         t_rise=0.2n t_fall=0.2n
+
+* The co-simulator's output delay stands for a kit flop and gate (0.5 ns).
+.model sequencer d_cosim simulation="ivlng" delay=0.5n
++ sim_args=["$ROOT/build/cosim/pfm_cosim.vvp" "+short=10" "+long=20"]
+
