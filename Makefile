@@ -8,7 +8,7 @@ ILOAD  ?= 5e-3
 
 COSIM := build/cosim/pfm_cosim.vvp
 
-.PHONY: all setup cosim stage plots test unit clean
+.PHONY: all setup cosim stage plots losses mismatch-ss-hot test unit clean
 
 all: cosim
 
@@ -49,6 +49,19 @@ plots:
 	    "reset code 8=$(RUNS)/tt_iload_0.005_vbat_3.3/logic_activity.log" \
 	    "start code 0=$(RUNS)/tt_iload_0.005_start_code_0_vbat_3.3/logic_activity.log" \
 	    "start code 15=$(RUNS)/tt_iload_0.005_start_code_15_vbat_3.3/logic_activity.log"
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+
+# losses by block at the light-load points of the design review
+losses: cosim
+	tclsh scripts/loss_breakdown.tcl tt 2.2 0.5e-3
+	tclsh scripts/loss_breakdown.tcl tt 2.2 1e-3
+
+# ten fixed-seed mismatch samples at the slow corner and full load
+mismatch-ss-hot: cosim
+	signoff sim signoff/loizcd.toml stage --corner ss_hot --at vbat=2.2 --at iload=10e-3 --samples 10 -j 4
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

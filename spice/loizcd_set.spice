@@ -8,17 +8,18 @@
 * divider
 * ------------------------------------------------------------------------------
 
-* 2 x 500 kohm in matched 100 kohm segments, 1.7 uA from VOUT
-xtop1     VOUT    top1    VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
-xtop2     top1    top2    VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
-xtop3     top2    top3    VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
-xtop4     top3    top4    VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
-xtop5     top4    half    VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
-xbottom1  half    bottom1 VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
-xbottom2  bottom1 bottom2 VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
-xbottom3  bottom2 bottom3 VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
-xbottom4  bottom3 bottom4 VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
-xbottom5  bottom4 VSS     VSS    sky130_fd_pr__res_high_po w=0.35 l=99.35
+* 2 x 650 kohm in matched 130 kohm segments, 1.3 uA from VOUT, so that the
+* whole block stays within 3 uA with the resistors at their low corner
+xtop1     VOUT    top1    VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+xtop2     top1    top2    VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+xtop3     top2    top3    VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+xtop4     top3    top4    VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+xtop5     top4    half    VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+xbottom1  half    bottom1 VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+xbottom2  bottom1 bottom2 VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+xbottom3  bottom2 bottom3 VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+xbottom4  bottom3 bottom4 VSS    sky130_fd_pr__res_high_po w=0.35 l=130
+xbottom5  bottom4 VSS     VSS    sky130_fd_pr__res_high_po w=0.35 l=130
 
 * ------------------------------------------------------------------------------
 * first stage
