@@ -99,13 +99,13 @@ xreplica_ref        ref            LSG            PGND           PGND   sky130_f
 + w=10    l=0.5  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * While LSG is low the replicas are open and the loads would pull both
-* inputs up. The stand-ins hold them near PGND instead, the sense side twelve
-* times stiffer than the reference side, so the first stage rests biased and
-* on the no-trip side until the replicas take over.
+* inputs up. The stand-ins hold them near PGND instead, the sense side about
+* 24 times stiffer than the reference side, so the first stage rests biased
+* and on the no-trip side until the replicas take over.
 xstandin_sense      sense          stand_in       PGND           PGND   sky130_fd_pr__nfet_g5v0d10v5
 + w=10    l=0.5  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58  mult=6 m=6
 xstandin_ref        ref            stand_in       PGND           PGND   sky130_fd_pr__nfet_g5v0d10v5
-+ w=10    l=1    nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
++ w=10    l=2    nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * ------------------------------------------------------------------------------
 * common-gate input pair
@@ -147,11 +147,13 @@ xgate_kick          kick           gate           sky130_fd_pr__cap_mim_m3_1 w=6
 * bipolar offset current DAC
 * ------------------------------------------------------------------------------
 
-* 10.5 uA into the reference replica sets code 0 near -2.7 mA
+* 2 uA into the reference replica sets code 0 near -1 mA. The loop settles
+* at codes 7 to 10 over the corners (stage runs on the schematic), which
+* leaves 3 sigma of offset and one code at each end inside the span.
 xfloor_switch       dac_floor      en_b           VDD18          VDD18  sky130_fd_pr__pfet_g5v0d10v5
-+ w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=21 m=21
++ w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=4 m=4
 xfloor              ref            IB             dac_floor      VDD18  sky130_fd_pr__pfet_g5v0d10v5
-+ w=0.42  l=2    nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42   mult=21 m=21
++ w=0.42  l=2    nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42   mult=4 m=4
 
 * code units, 6.5 uA each, one switch per unit
 xbit0_switch        dac_bit0       select0        VDD18          VDD18  sky130_fd_pr__pfet_g5v0d10v5

@@ -117,7 +117,7 @@ option noinit
 let missing = -1e30
 
 * Static trip at 20 uA/ns. Each ramp starts 18 mA above the expected trip
-* of its code (-2.7 mA + 1.3 mA x code) to leave room for mismatch.
+* of its code (-1 mA + 1.3 mA x code) to leave room for mismatch.
 let codes = vector(5)
 let codes[0] = 0
 let codes[1] = 4
@@ -137,7 +137,7 @@ repeat 5
   alterparam bit1 = $&b1
   alterparam bit2 = $&b2
   alterparam bit3 = $&b3
-  let expected = -2.7m + 1.3m * code
+  let expected = -1m + 1.3m * code
   let start = expected + 18m
   let stop = expected - 18m
   alterparam current_start = $&start
