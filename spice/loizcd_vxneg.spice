@@ -88,9 +88,12 @@ xhigh_filter    high_flag    VSS          sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * outputs, low while disabled
 * ------------------------------------------------------------------------------
 
-xvxn_nand_n1    vxn_b        low_flag     vxn_stack      PGND   sky130_fd_pr__nfet_01v8
+* EN sits at the top of each stack. With EN at the bottom, its falling edge
+* kicked the stack node 0.2 V below VSS while the output rose to VDD18.
+
+xvxn_nand_n1    vxn_b        EN           vxn_stack      PGND   sky130_fd_pr__nfet_01v8
 + w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
-xvxn_nand_n2    vxn_stack      EN           VSS          PGND   sky130_fd_pr__nfet_01v8
+xvxn_nand_n2    vxn_stack      low_flag     VSS          PGND   sky130_fd_pr__nfet_01v8
 + w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
 xvxn_nand_p1    vxn_b        low_flag     VDD18        VDD18  sky130_fd_pr__pfet_01v8
 + w=0.7  l=0.15 nf=1 ad=0.2  as=0.2   pd=1.98   ps=1.98
@@ -101,9 +104,9 @@ xvxn_n          VXN          vxn_b        VSS          PGND   sky130_fd_pr__nfet
 xvxn_p          VXN          vxn_b        VDD18        VDD18  sky130_fd_pr__pfet_01v8
 + w=2    l=0.15 nf=1 ad=0.58 as=0.58  pd=4.58   ps=4.58
 
-xvxh_nand_n1    vxh_b        high_flag    vxh_stack      PGND   sky130_fd_pr__nfet_01v8
+xvxh_nand_n1    vxh_b        EN           vxh_stack      PGND   sky130_fd_pr__nfet_01v8
 + w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
-xvxh_nand_n2    vxh_stack      EN           VSS          PGND   sky130_fd_pr__nfet_01v8
+xvxh_nand_n2    vxh_stack      high_flag    VSS          PGND   sky130_fd_pr__nfet_01v8
 + w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
 xvxh_nand_p1    vxh_b        high_flag    VDD18        VDD18  sky130_fd_pr__pfet_01v8
 + w=0.7  l=0.15 nf=1 ad=0.2  as=0.2   pd=1.98   ps=1.98
