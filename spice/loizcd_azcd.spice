@@ -4,8 +4,9 @@
 
 .subckt loizcd_azcd VX LSG PGND EN C0 C1 C2 C3 ZC IB VDD18 VSS
 
-* Every NMOS body and resistor body sits on PGND, the one substrate net of the
-* core, and VSS is a source net only.
+* Every NMOS body and resistor body sits on VSS, the one substrate net of the
+* core, and PGND is a source net only. With the bodies on PGND its package
+* bounce put up to 2.19 V across the 1.8 V devices at ff_cold.
 
 * ------------------------------------------------------------------------------
 * bias and standby trickle
@@ -36,7 +37,7 @@ xtrickle_sense      out1           IB             VDD18          VDD18  sky130_f
 * enable and code decode
 * ------------------------------------------------------------------------------
 
-xen_inv_n           en_b           EN             VSS            PGND   sky130_fd_pr__nfet_01v8
+xen_inv_n           en_b           EN             VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xen_inv_p           en_b           EN             VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=2     l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -44,44 +45,44 @@ xen_inv_p           en_b           EN             VDD18          VDD18  sky130_f
 * select0 to select3 are active low: EN and the code bit. The code steps
 * while EN is low, so a keeper holds each stack node at VSS then. A floating
 * stack node was kicked 0.3 V below VSS by the falling code bit.
-xselect0_n1         select0        EN             select0_stack  PGND   sky130_fd_pr__nfet_01v8
+xselect0_n1         select0        EN             select0_stack  VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xselect0_n2         select0_stack  C0             VSS            PGND   sky130_fd_pr__nfet_01v8
+xselect0_n2         select0_stack  C0             VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xselect0_keep       select0_stack  en_b           VSS            PGND   sky130_fd_pr__nfet_01v8
+xselect0_keep       select0_stack  en_b           VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xselect0_p1         select0        EN             VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xselect0_p2         select0        C0             VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-xselect1_n1         select1        EN             select1_stack  PGND   sky130_fd_pr__nfet_01v8
+xselect1_n1         select1        EN             select1_stack  VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xselect1_n2         select1_stack  C1             VSS            PGND   sky130_fd_pr__nfet_01v8
+xselect1_n2         select1_stack  C1             VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xselect1_keep       select1_stack  en_b           VSS            PGND   sky130_fd_pr__nfet_01v8
+xselect1_keep       select1_stack  en_b           VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xselect1_p1         select1        EN             VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xselect1_p2         select1        C1             VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-xselect2_n1         select2        EN             select2_stack  PGND   sky130_fd_pr__nfet_01v8
+xselect2_n1         select2        EN             select2_stack  VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xselect2_n2         select2_stack  C2             VSS            PGND   sky130_fd_pr__nfet_01v8
+xselect2_n2         select2_stack  C2             VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xselect2_keep       select2_stack  en_b           VSS            PGND   sky130_fd_pr__nfet_01v8
+xselect2_keep       select2_stack  en_b           VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xselect2_p1         select2        EN             VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xselect2_p2         select2        C2             VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-xselect3_n1         select3        EN             select3_stack  PGND   sky130_fd_pr__nfet_01v8
+xselect3_n1         select3        EN             select3_stack  VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xselect3_n2         select3_stack  C3             VSS            PGND   sky130_fd_pr__nfet_01v8
+xselect3_n2         select3_stack  C3             VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xselect3_keep       select3_stack  en_b           VSS            PGND   sky130_fd_pr__nfet_01v8
+xselect3_keep       select3_stack  en_b           VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xselect3_p1         select3        EN             VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -93,18 +94,18 @@ xselect3_p2         select3        C3             VDD18          VDD18  sky130_f
 * ------------------------------------------------------------------------------
 
 * one 10 um finger of the 2 mm switch, 200 x its Ron
-xreplica_sense      sense          LSG            VX             PGND   sky130_fd_pr__nfet_g5v0d10v5
+xreplica_sense      sense          LSG            VX             VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=10    l=0.5  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
-xreplica_ref        ref            LSG            PGND           PGND   sky130_fd_pr__nfet_g5v0d10v5
+xreplica_ref        ref            LSG            PGND           VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=10    l=0.5  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * While LSG is low the replicas are open and the loads would pull both
 * inputs up. The stand-ins hold them near PGND instead, the sense side about
 * 24 times stiffer than the reference side, so the first stage rests biased
 * and on the no-trip side until the replicas take over.
-xstandin_sense      sense          stand_in       PGND           PGND   sky130_fd_pr__nfet_g5v0d10v5
+xstandin_sense      sense          stand_in       PGND           VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=10    l=0.5  nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58  mult=6 m=6
-xstandin_ref        ref            stand_in       PGND           PGND   sky130_fd_pr__nfet_g5v0d10v5
+xstandin_ref        ref            stand_in       PGND           VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=10    l=2    nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * ------------------------------------------------------------------------------
@@ -123,21 +124,21 @@ xload_sense         out1           IB             load_supply    VDD18  sky130_f
 
 * Wide for weak inversion, where the load mismatch enters at its least,
 * and 90 um2 each for about 1.2 mV of offset between them.
-xinput_ref          gate           gate           ref            PGND   sky130_fd_pr__nfet_g5v0d10v5
+xinput_ref          gate           gate           ref            VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=10    l=1    nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58  mult=9 m=9
-xinput_sense        out1           gate           sense          PGND   sky130_fd_pr__nfet_g5v0d10v5
+xinput_sense        out1           gate           sense          VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=10    l=1    nf=1 ad=2.9    as=2.9    pd=20.58  ps=20.58  mult=9 m=9
 
 * The resistor from out1 to the diode node sets the first-stage gain and
 * its time constant. It carries no current at balance, so it adds no offset.
-xgain_set           out1           gate           PGND           sky130_fd_pr__res_high_po w=0.35 l=40
+xgain_set           out1           gate           VSS            sky130_fd_pr__res_high_po w=0.35 l=40
 
 * The enable edge lifts the diode node about 0.3 V through this capacitor,
 * past its operating point. The diode then discharges the excess within a
 * nanosecond, whereas the 14 uA load alone would need about 7 ns to charge
 * the pair's gates from the trickle level. An unsettled diode node errs on
 * the no-trip side.
-xkick_n             kick           en_b           VSS            PGND   sky130_fd_pr__nfet_01v8
+xkick_n             kick           en_b           VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xkick_p             kick           en_b           VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=2     l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -225,9 +226,9 @@ xbit3_unit_h        sense          IB             dac_bit3       VDD18  sky130_f
 * ------------------------------------------------------------------------------
 
 * thick pair because out1 follows VX, about 8 uA a side
-xgain_in            out2           out1           tail           PGND   sky130_fd_pr__nfet_g5v0d10v5
+xgain_in            out2           out1           tail           VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=21    l=0.5  nf=1 ad=6.09   as=6.09   pd=42.58  ps=42.58
-xgain_ref           mirror         gate           tail           PGND   sky130_fd_pr__nfet_g5v0d10v5
+xgain_ref           mirror         gate           tail           VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=21    l=0.5  nf=1 ad=6.09   as=6.09   pd=42.58  ps=42.58
 xgain_diode         mirror         mirror         VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -240,10 +241,10 @@ xgain_load          out2           mirror         VDD18          VDD18  sky130_f
 * through the floating tail to the compare reset in standby.
 xcompare_up         compare        out2           VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=1     l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xcompare_down       compare        gate           VSS            PGND   sky130_fd_pr__nfet_g5v0d10v5
+xcompare_down       compare        gate           VSS            VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=10.5  l=0.5  nf=1 ad=3.045  as=3.045  pd=21.58  ps=21.58
 
-xtail_switch        tail           EN             VSS            PGND   sky130_fd_pr__nfet_01v8
+xtail_switch        tail           EN             VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=4     l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * Holds out2 high until ready, not just until EN. The mirror diode is
@@ -265,21 +266,21 @@ xready_cap          ready_ramp     VSS            sky130_fd_pr__cap_mim_m3_1 w=2
 * Weak on purpose, so that the disable edge ramps ready down over about a
 * nanosecond. A hard reset kicked ready_b, zc_b and ZC up to 0.2 V past the
 * rails through the gates that follow.
-xready_reset        ready_ramp     en_b           VSS            PGND   sky130_fd_pr__nfet_01v8
+xready_reset        ready_ramp     en_b           VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=0.42  l=1    nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * Also held while LSG is low, so the mask counts from the later of EN and
 * LSG, and the stand-ins have handed over to the replicas before it ends.
-xready_hold         ready_ramp     lsg_low        VSS            PGND   sky130_fd_pr__nfet_g5v0d10v5
+xready_hold         ready_ramp     lsg_low        VSS            VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=0.42  l=0.5  nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-xready_inv1_n       ready_b        ready_ramp     VSS            PGND   sky130_fd_pr__nfet_01v8
+xready_inv1_n       ready_b        ready_ramp     VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xready_inv1_p       ready_b        ready_ramp     VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 * 8 fF on ready_b and ready holds the disable edges within the rails
 xready_b_filter     ready_b        VSS            sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xready_inv2_n       ready          ready_b        VSS            PGND   sky130_fd_pr__nfet_01v8
+xready_inv2_n       ready          ready_b        VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xready_inv2_p       ready          ready_b        VDD18          VDD18  sky130_fd_pr__pfet_01v8
 + w=1     l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -293,7 +294,7 @@ xready_filter       ready          VSS            sky130_fd_pr__cap_mim_m3_1 w=2
 * ls_on until the replicas conduct, and the strong pull-up drops it at once.
 xlsg_up             lsg_low        LSG            VDD18          VDD18  sky130_fd_pr__pfet_g5v0d10v5
 + w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xlsg_down           lsg_low        LSG            VSS            PGND   sky130_fd_pr__nfet_g5v0d10v5
+xlsg_down           lsg_low        LSG            VSS            VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=0.42  l=2    nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * The 3.3 V LSG edge couples into lsg_low through both overlaps and lifts it
@@ -301,13 +302,13 @@ xlsg_down           lsg_low        LSG            VSS            PGND   sky130_f
 xlsg_filter         lsg_low        VSS            sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * thick, since lsg_low can still sit a little above VDD18
-xls_on_n            ls_on          lsg_low        VSS            PGND   sky130_fd_pr__nfet_g5v0d10v5
+xls_on_n            ls_on          lsg_low        VSS            VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=0.42  l=0.5  nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 xls_on_p            ls_on          lsg_low        VDD18          VDD18  sky130_fd_pr__pfet_g5v0d10v5
 + w=1     l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * stand-in drive, one gate after ls_on so that the replicas conduct first
-xstandin_inv_n      stand_in       ls_on          VSS            PGND   sky130_fd_pr__nfet_g5v0d10v5
+xstandin_inv_n      stand_in       ls_on          VSS            VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xstandin_inv_p      stand_in       ls_on          VDD18          VDD18  sky130_fd_pr__pfet_g5v0d10v5
 + w=4     l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -317,16 +318,16 @@ xstandin_inv_p      stand_in       ls_on          VDD18          VDD18  sky130_f
 * ------------------------------------------------------------------------------
 
 * Holds compare low until ready, in standby too, so compare never floats.
-xcompare_reset      compare        ready_b        VSS            PGND   sky130_fd_pr__nfet_01v8
+xcompare_reset      compare        ready_b        VSS            VSS    sky130_fd_pr__nfet_01v8
 + w=0.42  l=0.15 nf=1 ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * ZC needs compare, ready and ls_on. Thick devices, because the stack nodes
 * float between edges and ls_on is kicked past VDD18 when LSG falls.
-xmask_n1            zc_b           compare        mask_stack1    PGND   sky130_fd_pr__nfet_g5v0d10v5
+xmask_n1            zc_b           compare        mask_stack1    VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmask_n2            mask_stack1    ready          mask_stack2    PGND   sky130_fd_pr__nfet_g5v0d10v5
+xmask_n2            mask_stack1    ready          mask_stack2    VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmask_n3            mask_stack2    ls_on          VSS            PGND   sky130_fd_pr__nfet_g5v0d10v5
+xmask_n3            mask_stack2    ls_on          VSS            VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmask_p1            zc_b           compare        VDD18          VDD18  sky130_fd_pr__pfet_g5v0d10v5
 + w=1     l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -339,7 +340,7 @@ xmask_p3            zc_b           ls_on          VDD18          VDD18  sky130_f
 * charge kicks zc_b 0.2 V below VSS when EN falls. The filter keeps the
 * kick off ZC, which drives a buf_2 input and about 20 fF of wire.
 xzc_filter          zc_b           VSS            sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xzc_n               ZC             zc_b           VSS            PGND   sky130_fd_pr__nfet_g5v0d10v5
+xzc_n               ZC             zc_b           VSS            VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=2     l=0.5  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xzc_p               ZC             zc_b           VDD18          VDD18  sky130_fd_pr__pfet_g5v0d10v5
 + w=4     l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58

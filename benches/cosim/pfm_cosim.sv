@@ -122,9 +122,12 @@ module pfm_cosim (
         if (pulses_seen >= long_run) done_long = 1'b1;
     end
 
+    // The load waits 1 ns after reset ends. Made in the same time step as
+    // the release, it reached the code outputs at some corners and not at
+    // others.
     always @(posedge inputs[11]) begin
         if (inputs[4]) begin
-            #0.001;
+            #1;
             sequencer.code = inputs[3:0];
         end
     end

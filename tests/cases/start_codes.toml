@@ -66,3 +66,25 @@ about   = "Largest voltage across any 1.8 V device, started at code 15"
 corners = ["tt"]
 reason  = "a convergence case, run at the typical corner"
 at      = { vbat = 3.3, iload = 5e-3, start_code = 15 }
+
+# The start code must reach the AZCD before the first pulse, or the two cases
+# above would only repeat the run from the reset code.
+[[spec]]
+name    = "start_code_loaded_code0"
+figure  = "stage.code_first"
+min     = 0
+max     = 0
+about   = "Offset code at the first low side, started at code 0"
+corners = ["tt"]
+reason  = "a convergence case, run at the typical corner"
+at      = { vbat = 3.3, iload = 5e-3, start_code = 0 }
+
+[[spec]]
+name    = "start_code_loaded_code15"
+figure  = "stage.code_first"
+min     = 15
+max     = 15
+about   = "Offset code at the first low side, started at code 15"
+corners = ["tt"]
+reason  = "a convergence case, run at the typical corner"
+at      = { vbat = 3.3, iload = 5e-3, start_code = 15 }

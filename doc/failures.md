@@ -28,6 +28,12 @@ current through the high-side gate, and the settling of the 50 mohm and 10 uF su
 the ramp, were read as idle current. The idle windows now lie before the first pulse, and the
 detector current is read from its own device.
 
+1.6 Set comparator above its 3 uA budget at the crossings with low resistance. With a 1 Mohm
+divider the block drew 3.11 uA at ff, 85 C, 1.71 V and 3.33 uA at ss with low resistance
+(`make bench-set CORNER=ff_hot_lv` and `CORNER=ss_res_lo`), because the divider alone then takes
+1.9 to 2.1 uA. The divider is now 1.3 Mohm, and the block draws 2.34 to 2.83 uA over the four
+corners and the three crossings with the same trip error.
+
 ## 2. AZCD and VX-negative detector
 
 2.1 Mirror ratios off by 20 to 50 %. Thick-oxide PMOS mirrors ratioed by width missed, because the
@@ -74,6 +80,19 @@ thick NMOS now holds the ready ramp reset while LSG is low.
 common-gate node to -0.38 V, which the 0.1 uA trickle cannot restore. The ramp testbenches start
 with LSG high. In the stage this state lasts only the dead time, and the ready flag, reset while LSG
 is low, covers the recovery.
+
+2.11 Stress across the 1.8 V devices from the core's bodies on PGND. With every NMOS body of the
+core on PGND, so that the core has one substrate net, the package bounce of PGND appeared across
+their body junctions, up to 2.19 V against nodes at VDD18 at ff_cold (stage runs of the AZCD
+redesign). The bodies are now on VSS, which bounces by less than 30 mV, and PGND is a source net
+only. The thick replicas and common-gate devices tolerate the bounce.
+
+2.12 1.8 V stress in the vxneg output gates, two attempts. The NAND stacks and the inverter inputs
+are kicked up to 0.2 V past the rails by the steep EN and flag edges (2.02 V at ff_cold in
+`make bench-vxneg CORNER=ff_cold`). Thick NANDs with thin inverters moved the kick to the inverter
+input (2.12 V). Thick gates throughout, three times as wide, left the outputs 0.1 V above VDD18 and
+lost the 2 ns dip at ss_hot (peak 2 mV). The thin gates of the first design are kept and the miss
+is listed.
 
 ## 3. Peak-current comparator, set comparator and bias
 
@@ -159,3 +178,35 @@ inside them. The check now starts after the second pulse, and the same point giv
 4.9 Stage runs at the slow corners stopped after 20 minutes of wall time. The bench's ``minutes``
 limit was 20, and with more runs than cores the longest points need more. It is now 30, which the
 longest point meets with one run per core.
+
+4.10 Runs voided by time reversal after a change of the bench's rail decoupling. With the 100 pF
+on-chip capacitor of VDD18 moved from ground to the VSS pin, two of the three stage runs at tt,
+3.3 V, 1 mA reported "time reversal" from the co-simulator, and all three did with 2 ohm in series
+with it (`signoff sim signoff/loizcd.toml stage --corner tt --at vbat=3.3 --at iload=1e-3`). The
+capacitor rang with the two 1 nH package leads, and the analog solver then rejected steps that lay
+more than the co-simulator's 1 ns tolerance behind the sequencer's last output. The capacitor stays
+between VDD18 and ground.
+
+4.11 Time reversal with the transient error tolerance restored. ngspice lowers trtol to 1 once the
+deck holds XSPICE devices. `set xtrtol=7` cut the CPU time of the three runs at tt, 3.3 V, 5 mA
+from 345 s to 53 s, but every run reported time reversals, because the longer steps were rejected
+further back. The default of 1 is kept.
+
+4.12 Stress figure of 0 V from the compact 1.8 V stress loop. ngspice expands no vector whose name
+holds an underscore inside a list subscript, so `$lv_pairs[$&lv_first]` was empty and every
+difference read 0. The loop now uses the names `lvfirst` and `lvsecond`, and the stress tests in
+tests/lv_probe.test caught the fault.
+
+4.13 Planted driver fault not caught at the slow corners. A shorted 34 kohm dead-time resistor cut
+the high-to-low dead time to 1.3 and 1.9 ns at ff_cold and tt, but left 3.6 and 4.2 ns at ss_cold
+and ss_hot, inside the 3 to 8 ns band, because the sense inverters and the low-side taper alone take
+that long there (`make bench-drv` on a patched copy). The planted slip is now the low-side NOR
+wired to the inverted wait net, which gives 0.1 to 1.6 ns at every corner.
+
+4.14 Start code lost at ss_cold. In the run from code 0 at ss_cold, 2.2 V, 1 mA the sequencer held
+codes 0 to 2 while the AZCD's code inputs followed 8 to 10, so the run repeated the reset case to
+every printed digit. The bench loaded the code by a hierarchical assignment in the same time step
+as the reset release, and while the clock ran through reset (SET high at ss_cold) that change never
+reached the co-simulator's outputs. The load now waits 1 ns after the release, and the deck prints
+`code_first`, the code at the first low side, which rows of the start-code cases hold to the start
+code (0 and 15 at ss_cold after the change).
