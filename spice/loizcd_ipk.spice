@@ -31,7 +31,7 @@ xsink     sinkcas  nbias    PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
 xsinkcas  sense    VDD18    sinkcas  PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 4 uA PMOS bias for loads and the timer
+* 4 uA PMOS bias for the comparator load
 xpsink    pcas     nbias    PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcas     pbias    VDD18    pcas     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
@@ -39,12 +39,15 @@ xpcas     pbias    VDD18    pcas     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0
 xpdiode   pbias    pbias    VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 
-* enable kick, one pulse of about 4 ns charges both bias nodes
-xdelayp   enlate   EN       VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+* enable kick, one pulse of about 3 ns charges both bias nodes
+* The delay comes from the MIM capacitor and short devices. An L 8 pull-down
+* dumped its channel charge on each EN edge and threw enlate 0.6 V past the
+* rails.
+xdelayp   enlate   EN       VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdelayn   enlate   EN       VSS      VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+xdelayn   enlate   EN       VSS      VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdelaycap enlate   VSS      sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xdelaycap enlate   VSS      sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xkickp1   kickn    EN       VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkickp2   kickn    enlate   VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
@@ -80,10 +83,19 @@ xcgref1   refd     cgbias   sense    VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcgref2   refd     cgbias   sense    VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcgvx1    vxd      cgbias   VX       VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1
+xcgvx1    vxp      cgbias   VX       VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcgvx2    vxd      cgbias   VX       VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1
+xcgvx2    vxp      cgbias   VX       VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* VX side opened between pulses
+* cgbias is at ground while ipk is off, and VX at rest drove the diode loads
+* through xcgvx. HSG keeps this switch off with VX below VBAT. In a pulse
+* it drops about 0.5 V at the trip, which leaves xcgvx saturated. The gates
+* are not pulled up instead, because a VX side that starts off reads as a
+* trip until the bias settles.
+xvxswitch vxd      HSG      vxp      VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode loads keep both drains at low swing
 xrefd1    refd     refd     PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2
@@ -125,36 +137,65 @@ xcmpn     cmp      over     PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0
 xcmpp     cmp      pbias    VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 
+* each pulse starts on the side of no trip
+* The 2 uA pull-up of cmp needs about 20 ns to recover once cmp has fallen.
+* over is held low as well, so that the hold on cmp draws no current.
+xoverhold over     HSG      PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmphold  cmp      hsgn     VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ------------------------------------------------------------------------------
 * blanking timer
 * ------------------------------------------------------------------------------
 
-* HSG inverted for the hold device
+* HSG inverted for the switches that act between pulses
 xhsgp     hsgn     HSG      VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhsgn     hsgn     HSG      PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 2 uA into 49 fF, cleared while HSG is high
-xtsrc     timer    pbias    VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-xtclear   timer    HSG      PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+* timer, held at VBAT while HSG is high
+* It falls from VBAT by one PMOS gate voltage, so a cascoded sink discharges
+* it at the same rate at any VBAT. The capacitor is a thick NMOS gate, which
+* stays in inversion over that swing. A MIM capacitor charged from VBAT
+* spread the blank from 21 to 36 ns over the corners.
+xtclear   timer    hsgn     VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* also cleared during the kick, whose bias overshoot would shorten the blank
-xtkick    timer    kick     PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtcap     timer    PGND     sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+* 36 fF, about 24 ns at tt
+xtcap     PGND     timer    PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=3.5 nf=1
++ ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* threshold of one NMOS gate voltage, independent of VBAT
-xdetn     held     timer    PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
+* one bias unit of 4 uA
+* kickn stops the sink during the kick, whose bias overshoot would shorten
+* the blank. Its switch sits at the foot, because at the top the timer reset
+* lifted kickn 0.1 V above VDD18.
+xtcas     timer    VDD18    tcas     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtsink    tcas     nbias    tsink    PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtswitch  tsink    kickn    PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* done rises once the timer is one PMOS gate voltage below VBAT
+* At 4 uA the L 2 device runs near its zero temperature coefficient, where
+* its gate voltage spreads by 0.2 V over the corners, against about 0.3 V
+* for a W 1 L 1 device at 1 uA.
+xdetp     done     timer    VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdetp     held     pbias    VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetsink  done     nbias    PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * holds the blank while the high side is off, biased or not
-xhold     held     hsgn     VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+xdonehold done     HSG      PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* low threshold, so done need rise only one NMOS gate voltage
+xheldp    held     done     VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xheldn    held     done     PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * gating and level shift to VDD18
@@ -165,25 +206,39 @@ xnorp1    norstk   cmp      VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnorp2    trip     held     norstk   VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnorn1    trip     cmp      PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+xnorn1    trip     cmp      PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnorn2    trip     held     PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+xnorn2    trip     held     PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xtripp    tripn    trip     VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtripn    tripn    trip     PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+xtripp    tripn    trip     VBAT     VBAT   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtripn    tripn    trip     PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * thick pull-downs take the VBAT swing, the 1.8 V latch never sees it
-xdownn    latn     trip     VSS      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
+* The cascodes keep the gate edges off a latch node that is high. A
+* pull-down that turns off under a low node still leaves its channel charge
+* there, 0.44 V below ground with W 2 and fast edges, so the pull-downs are
+* W 1 and trip and tripn move slowly (L 8 in the NOR, L 2 and L 4 above).
+xdownn    downn    trip     VSS      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdownp    downp    tripn    VSS      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasn     latn     VDD18    downn    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdownp    lat      tripn    VSS      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
+xcasp     lat      VDD18    downp    VSS    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatn     latn     lat      VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlatp     lat      latn     VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
+* short, since lat carries the trip and rose 2 ns late at L 0.5
+xlatp     lat      latn     VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* The latch flips fast, and the edge of one node, coupled through the gate
+* of the other PMOS, pulled the low node 0.12 V below ground at ff_cold.
+xlatncap  latn     VSS      sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xlatcap   lat      VSS      sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * IPK low whenever EN is low
 xandp1    ipkn     EN       VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
@@ -194,6 +249,10 @@ xandn1    ipkn     lat      andstk   VSS    sky130_fd_pr__nfet_01v8 w=0.84 l=0.1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 xandn2    andstk   EN       VSS      VSS    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* With lat low the stack node floats when EN falls, and the channel charge
+* of xandn2 pulled it 0.25 V below ground.
+xandcap   andstk   VSS      sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 xoutbp    IPK      ipkn     VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1
 + ad=0.377 as=0.377 pd=3.18 ps=3.18
