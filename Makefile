@@ -8,7 +8,7 @@ ILOAD  ?= 5e-3
 
 COSIM := build/cosim/pfm_cosim.vvp
 
-.PHONY: all setup cosim stage plots test unit clean
+.PHONY: all setup cosim stage plots layout test unit clean
 
 all: cosim
 
@@ -49,6 +49,21 @@ plots:
 	    "reset code 8=$(RUNS)/tt_iload_0.005_vbat_3.3/logic_activity.log" \
 	    "start code 0=$(RUNS)/tt_iload_0.005_start_code_0_vbat_3.3/logic_activity.log" \
 	    "start code 15=$(RUNS)/tt_iload_0.005_start_code_15_vbat_3.3/logic_activity.log"
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/loizcd_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && $(MAGIC) ../../layout/core.tcl </dev/null >core.log 2>&1
+	test -s $@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,622 @@
+# ------------------------------------------------------------------------------
+# core.tcl  Magic drawing of the AZCD core loizcd_core
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# One line a device of the schematic, its parallel copies merged into fingers.
+# MOS lines give drain, gate and source, and the body is that of the row.
+# Resistors give both ends and their snake segments in place of fingers, and
+# capacitors give the top plate first.
+#   name             model w     l     fingers  nets
+set device_table {
+    replica_sense    nmv   10    0.5   1        {sense LSG VX}
+    replica_ref      nmv   10    0.5   1        {ref LSG PGND}
+    input_ref        nmv   5     1     4        {gate gate ref}
+    input_sense      nmv   5     1     4        {out1 gate sense}
+}
+
+set devices [dict create]
+foreach {name kind w l fingers nets} $device_table {
+    dict set devices $name [list $kind $w $l $fingers $nets]
+}
+
+# ------------------------------------------------------------------------------
+# Rows, bottom to top
+# ------------------------------------------------------------------------------
+
+# Each group is a device and its fingers (g adds a guard ring, s puts the
+# source on the outer contacts), a dummy with its fingers, width and length,
+# or a tap.
+#   name       kind  body   x     groups
+set rows {
+    {replicas  nmv   PGND   0     {{tap} {replica_ref 1 g} {replica_sense 1 g} {tap}}}
+    {inputs    nmv   PGND   0     {{tap} {dummy 1 5 1} {input_ref 2} {input_sense 2}
+                                   {input_sense 2} {input_ref 2} {dummy 1 5 1} {tap}}}
+}
+
+# port, edge of the core that it leaves by
+set ports {
+    VX       bottom
+    LSG      bottom
+    PGND     bottom
+    EN_AZCD  top
+    EN_VXNEG top
+    C0       top
+    C1       top
+    C2       top
+    C3       top
+    ZC       top
+    VXN      top
+    VXH      top
+    IB_AZCD  top
+    IB_VXNEG top
+    VDD18    top
+    VSS      top
+}
+
+# left edge of the trunk columns
+set spine_x 2.0
+
+# ------------------------------------------------------------------------------
+# Drawing rules
+# ------------------------------------------------------------------------------
+
+set rule(strap)        0.26   ;# m1 strap, as wide as a via1
+set rule(track)        0.30   ;# m2 track width
+set rule(track_pitch)  0.60
+set rule(trunk)        0.40   ;# m3 trunk width
+set rule(trunk_pitch)  0.80
+set rule(clear)        0.50   ;# row outline to the nearest track
+set rule(gap_mv)       0.50   ;# between groups of a thick row
+set rule(gap_lv)       0.35
+set rule(well_mv)      0.45   ;# nwell beyond thick diffusion
+set rule(well_lv)      0.25
+
+array set model {
+    nmv  sky130_fd_pr__nfet_g5v0d10v5
+    pmv  sky130_fd_pr__pfet_g5v0d10v5
+    nlv  sky130_fd_pr__nfet_01v8
+    plv  sky130_fd_pr__pfet_01v8
+    res  sky130_fd_pr__res_high_po_0p35
+    mim  sky130_fd_pr__cap_mim_m3_1
+}
+array set diffusion {
+    nmv  mvndiff,mvndiffc,mvnmos
+    pmv  mvpdiff,mvpdiffc,mvpmos
+    nlv  ndiff,ndiffc,nmos
+    plv  pdiff,pdiffc,pmos
+}
+array set diff_contact {nmv mvndiffc pmv mvpdiffc nlv ndiffc plv pdiffc}
+array set tap_layers {
+    nmv  {mvpsc mvpsd}
+    pmv  {mvnsc mvnsd}
+    nlv  {psc psd}
+    plv  {nsc nsd}
+}
+
+# ------------------------------------------------------------------------------
+# Geometry helpers, in um on the 5 nm grid
+# ------------------------------------------------------------------------------
+
+proc snap5 {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc draw_rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box values [snap5 $x0]um [snap5 $y0]um [snap5 $x1]um [snap5 $y1]um
+    paint $layer
+}
+
+proc draw_square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    draw_rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc bbox_um {} {
+    lassign [select bbox] x0 y0 x1 y1
+    return [list [magic::i2u $x0] [magic::i2u $y0] [magic::i2u $x1] [magic::i2u $y1]]
+}
+
+# bounding box of the given types in the edit cell, or empty
+proc layer_bbox {types cell_box} {
+    box values {*}$cell_box
+    select clear
+    select area $types
+    if {[lindex [what -list] 0] eq ""} { return {} }
+    set result [bbox_um]
+    select clear
+    return $result
+}
+
+# via1 on a vertical m1 strap and a horizontal m2 track
+proc via1_at {x y} {
+    draw_square via1 $x $y 0.26
+}
+
+# via2 on a horizontal m2 track and a vertical m3 trunk
+proc via2_at {x y} {
+    draw_square via2 $x $y 0.28
+    draw_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+}
+
+# stack from a vertical m4 strap down to an m2 track
+proc via4to2_at {x y} {
+    draw_square m3 $x $y 0.50
+    draw_square via3 $x $y 0.32
+    draw_rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    draw_square via2 $x $y 0.28
+    draw_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+}
+
+# substrate or well tap column centred on x
+proc draw_tap {kind x y0 y1} {
+    global tap_layers
+    lassign $tap_layers($kind) contact diff
+    draw_rect $contact [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    draw_rect li [expr {$x - 0.085}] [expr {$y0 - 0.08}] [expr {$x + 0.085}] [expr {$y1 + 0.08}]
+    draw_rect $diff [expr {$x - 0.145}] [expr {$y0 - 0.12}] [expr {$x + 0.145}] [expr {$y1 + 0.12}]
+    draw_rect mcon [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    draw_rect m1 [expr {$x - 0.115}] [expr {$y0 - 0.06}] [expr {$x + 0.115}] [expr {$y1 + 0.06}]
+}
+
+# ------------------------------------------------------------------------------
+# Device cells from the kit's generators
+# ------------------------------------------------------------------------------
+
+# Makes one cell for each distinct device and measures it, so that straps
+# follow the generator's own geometry.
+proc device_cell {kind w l nf guard} {
+    global model diffusion diff_contact cells
+    set key [list $kind $w $l $nf $guard]
+    if {[info exists cells($key)]} { return $cells($key) }
+
+    switch $kind {
+        res {
+            set name [magic::gencell_makecell sky130::$model(res) \
+                w $w l $l nx $nf snake [expr {$nf > 1}] guard 0]
+        }
+        mim {
+            set name [magic::gencell_makecell sky130::$model(mim) w $w l $l]
+        }
+        default {
+            set name [magic::gencell_makecell sky130::$model($kind) \
+                w $w l $l nf $nf m 1 guard $guard topc 0 botc 1 \
+                viasrc 100 viadrn 100 viagate 100 viagl [expr {$guard ? 100 : 0}]]
+        }
+    }
+
+    load $name
+    select top cell
+    set outline [bbox_um]
+    set info [dict create name $name outline $outline]
+    switch $kind {
+        res {
+            # ends of the snake, left and right halves of the cell
+            lassign $outline x0 y0 x1 y1
+            set xm [expr {($x0 + $x1) / 2.0}]
+            dict set info ends [list \
+                [layer_bbox xpc [list ${x0}um ${y0}um ${xm}um ${y1}um]] \
+                [layer_bbox xpc [list ${xm}um ${y0}um ${x1}um ${y1}um]]]
+        }
+        mim {
+            dict set info plate [layer_bbox mimcap [select bbox]]
+            dict set info bottom [layer_bbox via3 [select bbox]]
+        }
+        default {
+            set all [select bbox]
+            dict set info diff [layer_bbox $diffusion($kind) $all]
+            lassign [layer_bbox $diff_contact($kind) $all] cx0 cy0 cx1 cy1
+            set pitch [expr {$nf > 0 ? ($cx1 - $cx0 - 0.17) / $nf : 0}]
+            set contacts {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                lappend contacts [expr {$cx0 + 0.085 + $k * $pitch}]
+            }
+            set gates {}
+            for {set k 0} {$k < $nf} {incr k} {
+                lappend gates [expr {$cx0 + 0.085 + ($k + 0.5) * $pitch}]
+            }
+            dict set info contacts $contacts
+            dict set info contact_y [expr {($cy0 + $cy1) / 2.0}]
+            dict set info gates $gates
+            lassign [layer_bbox pc $all] px0 py0 px1 py1
+            dict set info pad_y [expr {($py0 + $py1) / 2.0}]
+            if {$guard} {
+                set tap [lindex $diff_contact($kind) 0]
+                set ring [layer_bbox [expr {$kind eq "nmv" ? "mvpsc" : "psc"}] $all]
+                dict set info ring $ring
+            }
+        }
+    }
+    set cells($key) $info
+    return $info
+}
+
+# ------------------------------------------------------------------------------
+# Rows: groups, terminals and outlines in row coordinates
+# ------------------------------------------------------------------------------
+
+# The gate pads of a MOS row sit on y = 0, sources and drains are strapped up
+# to the channel above and gates down to the channel below.
+proc build_row {row} {
+    global devices rule diffusion placed
+    lassign $row name kind body x_start groups space
+    if {$space eq ""} { set space 1.0 }
+    set gap [expr {$kind in {nlv plv} ? $rule(gap_lv) : $rule(gap_mv)}]
+    set x $x_start
+    set items {}
+    set terminals {}
+    set diff_boxes {}
+    set taps {}
+
+    # row band of the diffusion, for the taps
+    set tap_y0 ""
+    set tap_y1 ""
+    if {$kind ni {res mim}} {
+        foreach group $groups {
+            set device [lindex $group 0]
+            if {$device eq "tap"} { continue }
+            if {$device eq "dummy"} {
+                lassign $group - nf w l
+                set guard 0
+            } else {
+                lassign [dict get $devices $device] - w l
+                set nf [lindex $group 1]
+                set guard [expr {"g" in [lrange $group 2 end]}]
+            }
+            set info [device_cell $kind $w $l $nf $guard]
+            lassign [dict get $info diff] dx0 dy0 dx1 dy1
+            set y0 [expr {$dy0 - [dict get $info pad_y]}]
+            set y1 [expr {$dy1 - [dict get $info pad_y]}]
+            if {$tap_y0 eq "" || $y0 < $tap_y0} { set tap_y0 $y0 }
+            if {$tap_y1 eq "" || $y1 < $tap_y1} { set tap_y1 $y1 }
+        }
+    }
+
+    foreach group $groups {
+        set device [lindex $group 0]
+        set options [lrange $group 2 end]
+
+        # taps
+        if {$device eq "tap"} {
+            set tx [expr {$x + 0.145}]
+            set ty1 [expr {max($tap_y1, $tap_y0 + 0.5)}]
+            lappend taps [list $tx [expr {$tap_y0 + 0.12}] [expr {$ty1 - 0.12}]]
+            lappend terminals [list $body $tx [expr {($tap_y0 + $ty1) / 2.0}] up m1]
+            lappend diff_boxes [list $x $tap_y0 [expr {$x + 0.29}] $ty1]
+            set x [expr {$x + 0.29 + $gap}]
+            continue
+        }
+
+        # dummies, every terminal on the body
+        if {$device eq "dummy"} {
+            lassign $group - nf w l
+            set nets [list $body $body $body]
+            set guard 0
+            set swap 0
+        } else {
+            lassign [dict get $devices $device] device_kind w l total nets
+            if {$device_kind ne $kind} {
+                error "$device is $device_kind, drawn in the $kind row $name"
+            }
+            set nf [lindex $group 1]
+            set guard [expr {"g" in $options}]
+            set swap [expr {"s" in $options}]
+            dict incr placed $device $nf
+        }
+        set info [device_cell $kind $w $l $nf $guard]
+        lassign [dict get $info outline] bx0 by0 bx1 by1
+
+        # resistors sit on the lower end contacts, capacitors on the plates
+        if {$kind eq "res"} {
+            lassign [lindex [dict get $info ends] 0] ex0 ey0 ex1 ey1
+            set oy [expr {-($ey0 + $ey1) / 2.0}]
+            set ox [expr {$x - $bx0}]
+            set ends [dict get $info ends]
+            foreach end $ends net [lrange $nets 0 1] {
+                lassign $end ex0 ey0 ex1 ey1
+                set cy [expr {($ey0 + $ey1) / 2.0 + $oy}]
+                set dir [expr {$cy > ($by0 + $by1) / 2.0 + $oy ? "up" : "down"}]
+                lappend terminals [list $net [expr {($ex0 + $ex1) / 2.0 + $ox}] $cy $dir m1]
+            }
+            lappend items [list [dict get $info name] $ox $oy $device $info]
+            set x [expr {$x + $bx1 - $bx0 + $gap}]
+            continue
+        }
+        if {$kind eq "mim"} {
+            set oy [expr {-$by0}]
+            set ox [expr {$x - $bx0}]
+            lassign [dict get $info plate] px0 py0 px1 py1
+            lassign [dict get $info bottom] vx0 vy0 vx1 vy1
+            lappend terminals [list [lindex $nets 0] [expr {($px0 + $px1) / 2.0 + $ox}] \
+                [expr {$py0 + 0.5 + $oy}] down m4]
+            lappend terminals [list [lindex $nets 1] [expr {($vx0 + $vx1) / 2.0 + $ox}] \
+                [expr {$vy0 + 0.5 + $oy}] down m4]
+            lappend items [list [dict get $info name] $ox $oy $device $info]
+            set x [expr {$x + $bx1 - $bx0 + 2.0}]
+            continue
+        }
+
+        # MOS groups: the diffusion, or the guard ring, sets the extent
+        lassign [dict get $info diff] dx0 dy0 dx1 dy1
+        set oy [expr {-[dict get $info pad_y]}]
+        if {$guard} {
+            set ox [expr {$x - $bx0}]
+            set width [expr {$bx1 - $bx0}]
+        } else {
+            set ox [expr {$x - $dx0}]
+            set width [expr {$dx1 - $dx0}]
+        }
+        lassign $nets drain gate source
+        set outer [expr {$swap ? $source : $drain}]
+        set inner [expr {$swap ? $drain : $source}]
+        set k 0
+        foreach cx [dict get $info contacts] {
+            set net [expr {$k % 2 == 0 ? $outer : $inner}]
+            lappend terminals [list $net [expr {$cx + $ox}] \
+                [expr {[dict get $info contact_y] + $oy}] up m1]
+            incr k
+        }
+        foreach gx [dict get $info gates] {
+            lappend terminals [list $gate [expr {$gx + $ox}] 0.0 down m1]
+        }
+        if {$guard} {
+            lassign [dict get $info ring] rx0 ry0 rx1 ry1
+            lappend terminals [list PGND [expr {$rx0 + 0.085 + $ox}] \
+                [expr {($ry0 + $ry1) / 2.0 + $oy}] down m1]
+        }
+        lappend diff_boxes [list [expr {$dx0 + $ox}] [expr {$dy0 + $oy}] \
+            [expr {$dx1 + $ox}] [expr {$dy1 + $oy}]]
+        lappend items [list [dict get $info name] $ox $oy $device $info]
+        set x [expr {$x + $width + $gap}]
+    }
+
+    # outline from the placed cells and taps
+    set ymin 0.0
+    set ymax 0.0
+    foreach item $items {
+        lassign $item cell ox oy - info
+        lassign [dict get $info outline] bx0 by0 bx1 by1
+        set ymin [expr {min($ymin, $by0 + $oy)}]
+        set ymax [expr {max($ymax, $by1 + $oy)}]
+    }
+    foreach box $diff_boxes {
+        set ymin [expr {min($ymin, [lindex $box 1])}]
+        set ymax [expr {max($ymax, [lindex $box 3])}]
+    }
+    return [dict create name $name kind $kind body $body items $items \
+        terminals $terminals diff $diff_boxes taps $taps ymin $ymin ymax $ymax \
+        xmin $x_start xmax [expr {$x - $gap}] space $space]
+}
+
+# ------------------------------------------------------------------------------
+# Channels and rows stacked
+# ------------------------------------------------------------------------------
+
+proc unique_nets {terminals dir} {
+    set nets {}
+    foreach terminal $terminals {
+        lassign $terminal net - - tdir
+        if {$tdir eq $dir && $net ni $nets} { lappend nets $net }
+    }
+    return $nets
+}
+
+proc stack_rows {built} {
+    global rule
+    set count [llength $built]
+    set y 0.0
+    set channels {}
+    set placed_rows {}
+    for {set c 0} {$c <= $count} {incr c} {
+        set below [expr {$c > 0 ? [dict get [lindex $built [expr {$c - 1}]] terminals] : {}}]
+        set above [expr {$c < $count ? [dict get [lindex $built $c] terminals] : {}}]
+        set lower [unique_nets $below up]
+        set upper [unique_nets $above down]
+        set tracks [concat $lower $upper]
+        set n [llength $tracks]
+        set height [expr {$n > 0 ? 2 * $rule(clear) + ($n - 1) * $rule(track_pitch) : 0}]
+        if {$c < $count} {
+            set row [lindex $built $c]
+            if {$c > 0} { set height [expr {max($height, [dict get $row space])}] }
+        }
+        set track_y {}
+        for {set i 0} {$i < $n} {incr i} {
+            lappend track_y [expr {$y + $rule(clear) + $i * $rule(track_pitch)}]
+        }
+        lappend channels [dict create lower $lower upper $upper tracks $tracks y $track_y]
+        set y [expr {$y + $height}]
+        if {$c < $count} {
+            set base [expr {$y - [dict get $row ymin]}]
+            dict set row base $base
+            lappend placed_rows $row
+            set y [expr {$base + [dict get $row ymax]}]
+        }
+    }
+    return [list $placed_rows $channels $y]
+}
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+proc draw_core {} {
+    global rows ports spine_x rule devices placed
+
+    set placed [dict create]
+    set built {}
+    foreach row $rows { lappend built [build_row $row] }
+    lassign [stack_rows $built] built channels top
+
+    # every finger of the table placed once
+    dict for {device line} $devices {
+        set want [lindex $line 3]
+        set have [expr {[dict exists $placed $device] ? [dict get $placed $device] : 0}]
+        if {$want != $have} { error "$device: $have of $want fingers placed" }
+    }
+
+    # tracks of each net, channel by channel
+    set net_tracks [dict create]
+    set c 0
+    foreach channel $channels {
+        foreach net [dict get $channel tracks] y [dict get $channel y] {
+            dict lappend net_tracks $net [list $c $y]
+        }
+        incr c
+    }
+
+    # A net gets a trunk when it has tracks in two channels or is a port.
+    set port_names [dict keys $ports]
+    set trunk_x [dict create]
+    set column 0
+    dict for {net tracks} $net_tracks {
+        set in_channels [lsort -unique [lmap t $tracks {lindex $t 0}]]
+        if {[llength $in_channels] > 1 || $net in $port_names} {
+            dict set trunk_x $net [expr {$spine_x + $rule(trunk) / 2.0 + $column * $rule(trunk_pitch)}]
+            incr column
+        }
+    }
+    foreach port $port_names {
+        if {![dict exists $trunk_x $port]} { puts "warning: port $port reaches no device" }
+    }
+
+    load loizcd_core
+
+    # cells
+    foreach row $built {
+        set base [dict get $row base]
+        foreach item [dict get $row items] {
+            lassign $item cell ox oy device
+            box values [snap5 $ox]um [snap5 [expr {$oy + $base}]]um [snap5 $ox]um [snap5 [expr {$oy + $base}]]um
+            getcell $cell child 0 0
+        }
+    }
+
+    # straps, tracks and vias, channel by channel
+    set extent [dict create]
+    set c 0
+    foreach channel $channels {
+        set track_y [dict create]
+        foreach net [dict get $channel tracks] y [dict get $channel y] {
+            dict set track_y $net $y
+            dict set extent $net [list]
+        }
+        set sources {}
+        if {$c > 0} {
+            set row [lindex $built [expr {$c - 1}]]
+            foreach t [dict get $row terminals] {
+                if {[lindex $t 3] eq "up"} { lappend sources [list $t [dict get $row base]] }
+            }
+        }
+        if {$c < [llength $built]} {
+            set row [lindex $built $c]
+            foreach t [dict get $row terminals] {
+                if {[lindex $t 3] eq "down"} { lappend sources [list $t [dict get $row base]] }
+            }
+        }
+        set spans [dict create]
+        foreach source $sources {
+            lassign $source terminal base
+            lassign $terminal net x y dir layer
+            set y [expr {$y + $base}]
+            set ty [dict get $track_y $net]
+            if {$layer eq "m4"} {
+                set h 0.2
+                set end [expr {$dir eq "up" ? $ty + 0.25 : $ty - 0.25}]
+                draw_rect m4 [expr {$x - $h}] $y [expr {$x + $h}] $end
+                via4to2_at $x $ty
+            } else {
+                set h [expr {$rule(strap) / 2.0}]
+                set end [expr {$dir eq "up" ? $ty + 0.16 : $ty - 0.16}]
+                draw_rect m1 [expr {$x - $h}] $y [expr {$x + $h}] $end
+                via1_at $x $ty
+            }
+            dict lappend spans $net $x
+        }
+        foreach net [dict get $channel tracks] {
+            set xs [dict get $spans $net]
+            if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+            if {[llength $xs] < 2} { puts "warning: $net has one terminal in channel $c" }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            set ty [dict get $track_y $net]
+            set h [expr {$rule(track) / 2.0}]
+            draw_rect m2 $x0 [expr {$ty - $h}] $x1 [expr {$ty + $h}]
+            if {[dict exists $trunk_x $net]} { via2_at [dict get $trunk_x $net] $ty }
+        }
+        incr c
+    }
+
+    # trunks, ports to the edge they leave by
+    dict for {net x} $trunk_x {
+        set ys [lmap t [dict get $net_tracks $net] {lindex $t 1}]
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        if {[dict exists $ports $net]} {
+            if {[dict get $ports $net] eq "bottom"} { set y0 0.0 } else { set y1 $top }
+        }
+        set h [expr {$rule(trunk) / 2.0}]
+        draw_rect m3 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+        if {[dict exists $ports $net]} {
+            set ly [expr {[dict get $ports $net] eq "bottom" ? $y0 + 0.5 : $y1 - 0.5}]
+            box values [snap5 [expr {$x - $h}]]um [snap5 [expr {$ly - 0.4}]]um \
+                [snap5 [expr {$x + $h}]]um [snap5 [expr {$ly + 0.4}]]um
+            label $net c m3
+            port make
+        }
+    }
+
+    # taps, resistor end contacts and wells
+    foreach row $built {
+        set kind [dict get $row kind]
+        set base [dict get $row base]
+        foreach tap [dict get $row taps] {
+            lassign $tap x y0 y1
+            draw_tap $kind $x [expr {$y0 + $base}] [expr {$y1 + $base}]
+        }
+        if {$kind eq "res"} {
+            foreach item [dict get $row items] {
+                lassign $item cell ox oy - info
+                foreach end [dict get $info ends] {
+                    lassign $end x0 y0 x1 y1
+                    set x0 [expr {$x0 + $ox}]
+                    set x1 [expr {$x1 + $ox}]
+                    set y0 [expr {$y0 + $oy + $base}]
+                    set y1 [expr {$y1 + $oy + $base}]
+                    draw_rect mcon [expr {$x0 + 0.08}] [expr {$y0 + 0.085}] [expr {$x1 - 0.08}] [expr {$y1 - 0.085}]
+                    draw_rect m1 [expr {$x0 + 0.05}] [expr {$y0 + 0.025}] [expr {$x1 - 0.05}] [expr {$y1 - 0.025}]
+                }
+            }
+        }
+        if {$kind in {pmv plv}} {
+            set margin [expr {$kind eq "pmv" ? $rule(well_mv) : $rule(well_lv)}]
+            set boxes [dict get $row diff]
+            set x0 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
+            set y0 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
+            set x1 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
+            set y1 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+            draw_rect nwell [expr {$x0 - $margin}] [expr {$y0 + $base - $margin}] \
+                [expr {$x1 + $margin}] [expr {$y1 + $base + $margin}]
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+# The GDS is written only when the whole drawing succeeds, so that make never
+# keeps a partial core.
+if {[catch {
+    cellname create loizcd_core
+    draw_core
+    load loizcd_core
+    select top cell
+    puts "core outline [bbox_um] um"
+    gds write loizcd_core.gds
+} problem]} {
+    puts "ERROR $problem\n$::errorInfo"
+}
+if {![info exists keep_open]} { quit -noprompt }
