@@ -10,12 +10,120 @@
 # MOS lines give drain, gate and source, and the body is that of the row.
 # Resistors give both ends and their snake segments in place of fingers, and
 # capacitors give the top plate first.
-#   name             model w     l     fingers  nets
+#   name              model w     l     fingers  nets
 set device_table {
-    replica_sense    nmv   10    0.5   1        {sense LSG VX}
-    replica_ref      nmv   10    0.5   1        {ref LSG PGND}
-    input_ref        nmv   5     1     4        {gate gate ref}
-    input_sense      nmv   5     1     4        {out1 gate sense}
+    bias_switch       pmv   2     0.5   2        {bias_top VSS VDD18}
+    bias              pmv   0.42  0.5   2        {IB_AZCD IB_AZCD bias_top}
+    bias_decap_a      mim   30    30    1        {IB_AZCD VDD18}
+    bias_decap_b      mim   30    30    1        {IB_AZCD VDD18}
+    trickle_ref       pmv   0.42  1     1        {gate IB_AZCD VDD18}
+    trickle_sense     pmv   0.42  1     1        {out1 IB_AZCD VDD18}
+
+    en_inv_n          nlv   1     0.15  1        {en_b EN_AZCD VSS}
+    en_inv_p          plv   2     0.15  1        {en_b EN_AZCD VDD18}
+    select0_n1        nlv   1     0.15  1        {select0 EN_AZCD select0_stack}
+    select0_n2        nlv   1     0.15  1        {select0_stack C0 VSS}
+    select0_p1        plv   1     0.15  1        {select0 EN_AZCD VDD18}
+    select0_p2        plv   1     0.15  1        {select0 C0 VDD18}
+    select1_n1        nlv   1     0.15  1        {select1 EN_AZCD select1_stack}
+    select1_n2        nlv   1     0.15  1        {select1_stack C1 VSS}
+    select1_p1        plv   1     0.15  1        {select1 EN_AZCD VDD18}
+    select1_p2        plv   1     0.15  1        {select1 C1 VDD18}
+    select2_n1        nlv   1     0.15  1        {select2 EN_AZCD select2_stack}
+    select2_n2        nlv   1     0.15  1        {select2_stack C2 VSS}
+    select2_p1        plv   1     0.15  1        {select2 EN_AZCD VDD18}
+    select2_p2        plv   1     0.15  1        {select2 C2 VDD18}
+    select3_n1        nlv   1     0.15  1        {select3 EN_AZCD select3_stack}
+    select3_n2        nlv   1     0.15  1        {select3_stack C3 VSS}
+    select3_p1        plv   1     0.15  1        {select3 EN_AZCD VDD18}
+    select3_p2        plv   1     0.15  1        {select3 C3 VDD18}
+
+    replica_sense     nmv   10    0.5   1        {sense LSG VX}
+    replica_ref       nmv   10    0.5   1        {ref LSG PGND}
+
+    load_switch       pmv   2     0.5   60       {load_supply en_b VDD18}
+    load_ref          pmv   0.42  0.5   30       {gate IB_AZCD load_supply}
+    load_sense        pmv   0.42  0.5   30       {out1 IB_AZCD load_supply}
+    input_ref         nmv   5     1     4        {gate gate ref}
+    input_sense       nmv   5     1     4        {out1 gate sense}
+    gain_set          res   0.35  60    4        {out1 gate}
+
+    floor_switch      pmv   2     0.5   22       {dac_floor en_b VDD18}
+    floor             pmv   0.42  0.5   22       {sense IB_AZCD dac_floor}
+    bit0_switch       pmv   2     0.5   13       {dac_bit0 select0 VDD18}
+    bit0_unit         pmv   0.42  0.5   13       {sense IB_AZCD dac_bit0}
+    bit1_switch       pmv   2     0.5   26       {dac_bit1 select1 VDD18}
+    bit1_unit         pmv   0.42  0.5   26       {sense IB_AZCD dac_bit1}
+    bit2_switch       pmv   2     0.5   52       {dac_bit2 select2 VDD18}
+    bit2_unit         pmv   0.42  0.5   52       {sense IB_AZCD dac_bit2}
+    bit3_switch       pmv   2     0.5   104      {dac_bit3 select3 VDD18}
+    bit3_unit         pmv   0.42  0.5   104      {sense IB_AZCD dac_bit3}
+
+    gain_in           nmv   4     0.5   1        {out2 out1 tail}
+    gain_ref          nmv   4     0.5   1        {mirror gate tail}
+    gain_diode        plv   2     0.5   1        {mirror mirror VDD18}
+    gain_load         plv   2     0.5   1        {out2 mirror VDD18}
+    compare_up        plv   2     0.5   1        {compare out2 VDD18}
+    compare_down      nmv   4     0.5   1        {compare gate tail}
+    tail_switch       nlv   4     0.15  1        {tail EN_AZCD VSS}
+    gain_reset        plv   1     0.15  1        {out2 ready VDD18}
+
+    ready_switch      pmv   2     0.5   4        {ready_top en_b VDD18}
+    ready_source      pmv   0.42  0.5   4        {ready_ramp IB_AZCD ready_top}
+    ready_cap         mim   2     2     1        {ready_ramp VSS}
+    ready_reset       nlv   1     0.15  1        {ready_ramp en_b VSS}
+    ready_hold        nmv   0.42  0.5   1        {ready_ramp lsg_low VSS}
+    ready_inv1_n      nlv   0.42  0.15  1        {ready_b ready_ramp VSS}
+    ready_inv1_p      plv   0.42  0.15  1        {ready_b ready_ramp VDD18}
+    ready_inv2_n      nlv   0.42  0.15  1        {ready ready_b VSS}
+    ready_inv2_p      plv   1     0.15  1        {ready ready_b VDD18}
+
+    lsg_up            pmv   2     0.5   1        {lsg_low LSG VDD18}
+    lsg_down          nmv   0.42  2     1        {lsg_low LSG VSS}
+    lsg_filter        mim   2.5   2.5   1        {lsg_low VSS}
+    ls_on_n           nmv   0.42  0.5   1        {ls_on lsg_low VSS}
+    ls_on_p           pmv   1     0.5   1        {ls_on lsg_low VDD18}
+
+    compare_reset     nlv   0.42  0.15  1        {compare ready_b reset_stack}
+    compare_reset_en  nlv   0.42  0.15  1        {reset_stack EN_AZCD VSS}
+    mask_n1           nlv   1     0.15  1        {zc_b compare mask_stack1}
+    mask_n2           nlv   1     0.15  1        {mask_stack1 ready mask_stack2}
+    mask_n3           nlv   1     0.15  1        {mask_stack2 ls_on VSS}
+    mask_p1           plv   0.7   0.15  1        {zc_b compare VDD18}
+    mask_p2           plv   0.7   0.15  1        {zc_b ready VDD18}
+    mask_p3           plv   0.7   0.15  1        {zc_b ls_on VDD18}
+    zc_n              nlv   1     0.15  1        {ZC zc_b VSS}
+    zc_p              plv   2     0.15  1        {ZC zc_b VDD18}
+
+    neg_bias          pmv   0.42  0.5   2        {IB_VXNEG IB_VXNEG VDD18}
+    ref_load          pmv   0.42  0.5   2        {ref_gate IB_VXNEG VDD18}
+    ref_diode         nmv   2     1     1        {ref_gate ref_gate PGND}
+    shift             res   0.35  370   10       {ref_gate input_gate}
+    shift_sink        nmv   2     1     1        {input_gate ref_gate PGND}
+    low_input         nmv   2     1     1        {low_drain input_gate VX}
+    low_load          pmv   0.42  0.5   1        {low_drain IB_VXNEG VDD18}
+    low_reset         pmv   0.42  0.5   1        {low_drain EN_VXNEG VDD18}
+    low_inv_n         nmv   0.42  0.5   1        {low_flag low_drain VSS}
+    low_inv_p         pmv   1     0.5   1        {low_flag low_drain VDD18}
+    high_input        nmv   1.26  2     1        {high_drain VX high_source}
+    high_footer       nmv   2     0.5   1        {high_source EN_VXNEG VSS}
+    high_load         pmv   0.42  0.5   2        {high_drain IB_VXNEG VDD18}
+    high_reset        pmv   0.42  0.5   1        {high_drain EN_VXNEG VDD18}
+    high_inv_n        nmv   0.42  0.5   1        {high_flag high_drain VSS}
+    high_inv_p        pmv   3     0.5   1        {high_flag high_drain VDD18}
+    high_filter       mim   2.5   2.5   1        {high_flag VSS}
+    vxn_nand_n1       nlv   1     0.15  1        {vxn_b low_flag vxn_stack}
+    vxn_nand_n2       nlv   1     0.15  1        {vxn_stack EN_VXNEG VSS}
+    vxn_nand_p1       plv   0.7   0.15  1        {vxn_b low_flag VDD18}
+    vxn_nand_p2       plv   0.7   0.15  1        {vxn_b EN_VXNEG VDD18}
+    vxn_n             nlv   1     0.15  1        {VXN vxn_b VSS}
+    vxn_p             plv   2     0.15  1        {VXN vxn_b VDD18}
+    vxh_nand_n1       nlv   1     0.15  1        {vxh_b high_flag vxh_stack}
+    vxh_nand_n2       nlv   1     0.15  1        {vxh_stack EN_VXNEG VSS}
+    vxh_nand_p1       plv   0.7   0.15  1        {vxh_b high_flag VDD18}
+    vxh_nand_p2       plv   0.7   0.15  1        {vxh_b EN_VXNEG VDD18}
+    vxh_n             nlv   1     0.15  1        {VXH vxh_b VSS}
+    vxh_p             plv   2     0.15  1        {VXH vxh_b VDD18}
 }
 
 set devices [dict create]
@@ -24,18 +132,68 @@ foreach {name kind w l fingers nets} $device_table {
 }
 
 # ------------------------------------------------------------------------------
-# Rows, bottom to top
+# Bands of rows, bottom to top
 # ------------------------------------------------------------------------------
 
-# Each group is a device and its fingers (g adds a guard ring, s puts the
+# A group is a device with its fingers (g adds a guard ring, s puts the
 # source on the outer contacts), a dummy with its fingers, width and length,
-# or a tap.
-#   name       kind  body   x     groups
-set rows {
-    {replicas  nmv   PGND   0     {{tap} {replica_ref 1 g} {replica_sense 1 g} {tap}}}
-    {inputs    nmv   PGND   0     {{tap} {dummy 1 5 1} {input_ref 2} {input_sense 2}
-                                   {input_sense 2} {input_ref 2} {dummy 1 5 1} {tap}}}
+# a tap, or a skip of some um. Rows side by side in a band share its channels.
+set unit_half {
+    {dummy 2 0.42 0.5} {load_ref 15} {tap} {load_sense 15} {tap} {floor 11}
+    {bit3_unit 13} {tap} {bit2_unit 13} {bit3_unit 13} {tap} {bit1_unit 13}
+    {bit3_unit 13} {tap} {bit2_unit 13} {bit3_unit 13}
 }
+set switch_half {
+    {load_switch 15} {tap} {load_switch 15} {tap} {floor_switch 11}
+    {bit3_switch 13} {tap} {bit2_switch 13} {bit3_switch 13} {tap} {bit1_switch 13}
+    {bit3_switch 13} {tap} {bit2_switch 13} {bit3_switch 13}
+}
+
+#   space above the band below, then rows: name kind body x groups
+set bands [list \
+    [list 0 [list \
+        {vx nmv PGND 40 {{tap} {replica_ref 1 g} {replica_sense 1 g} {tap}
+                         {skip 2} {ref_diode 1 g} {shift_sink 1 g} {low_input 1 g}
+                         {high_input 1 g} {tap}}}]] \
+    [list 1.5 [list \
+        {inputs nmv PGND 40 {{tap} {dummy 1 5 1} {input_ref 2} {input_sense 2}
+                             {input_sense 2} {input_ref 2} {dummy 1 5 1} {tap} {skip 2}
+                             {tap} {dummy 1 4 0.5} {gain_ref 1} {gain_in 1} {compare_down 1}
+                             {dummy 1 4 0.5} {tap} {high_footer 1} {ready_hold 1}
+                             {lsg_down 1} {ls_on_n 1} {low_inv_n 1} {high_inv_n 1} {tap}}}]] \
+    [list 3.0 [list \
+        {logic_n nlv PGND 40 {{tap} {en_inv_n 1} {select0_n1 1} {select0_n2 1} {select1_n1 1}
+                              {select1_n2 1} {select2_n1 1} {select2_n2 1} {select3_n1 1}
+                              {select3_n2 1} {tail_switch 1} {tap} {ready_reset 1}
+                              {ready_inv1_n 1} {ready_inv2_n 1} {compare_reset 1}
+                              {compare_reset_en 1} {mask_n1 1} {mask_n2 1} {mask_n3 1}
+                              {zc_n 1} {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1}
+                              {vxh_nand_n1 1} {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
+        {logic_p plv VDD18 80 {{tap} {en_inv_p 1} {select0_p1 1} {select0_p2 1} {select1_p1 1}
+                               {select1_p2 1} {select2_p1 1} {select2_p2 1} {select3_p1 1}
+                               {select3_p2 1} {tap} {gain_diode 1} {gain_load 1}
+                               {compare_up 1} {gain_reset 1} {ready_inv1_p 1}
+                               {ready_inv2_p 1} {tap} {mask_p1 1} {mask_p2 1} {mask_p3 1}
+                               {zc_p 1} {vxn_nand_p1 1} {vxn_nand_p2 1} {vxn_p 1}
+                               {vxh_nand_p1 1} {vxh_nand_p2 1} {vxh_p 1} {tap}}}]] \
+    [list 3.0 [list \
+        {misc pmv VDD18 40 {{tap} {lsg_up 1} {ls_on_p 1} {low_inv_p 1} {high_inv_p 1} {tap}
+                            {neg_bias 2} {ref_load 2} {low_load 1} {low_reset 1}
+                            {high_load 2} {high_reset 1} {tap} {trickle_ref 1}
+                            {trickle_sense 1} {ready_source 4} {tap}}}]] \
+    [list 1.0 [list \
+        [list units pmv VDD18 0 [concat {{tap}} $unit_half \
+            {{tap} {bias 1} {bit0_unit 13} {bias 1} {tap}} [lreverse $unit_half] {{tap}}]]]] \
+    [list 1.0 [list \
+        [list switches pmv VDD18 0 [concat {{tap} {dummy 2 2 0.5} {ready_switch 4}} $switch_half \
+            {{tap} {bias_switch 1} {bit0_switch 13} {bias_switch 1} {tap}} \
+            [lreverse $switch_half] {{dummy 2 2 0.5} {tap}}]]]] \
+    [list 2.0 [list \
+        {resistors res PGND 10 {{gain_set 4} {shift 10}}} \
+        {small_caps mim PGND 180 {{ready_cap 1} {lsg_filter 1} {high_filter 1}}}]] \
+    [list 2.0 [list \
+        {decaps mim PGND 10 {{bias_decap_a 1} {bias_decap_b 1}}}]] \
+]
 
 # port, edge of the core that it leaves by
 set ports {
@@ -58,7 +216,7 @@ set ports {
 }
 
 # left edge of the trunk columns
-set spine_x 2.0
+set spine_x 120.0
 
 # ------------------------------------------------------------------------------
 # Drawing rules
@@ -191,6 +349,7 @@ proc device_cell {kind w l nf guard} {
     load $name
     select top cell
     set outline [bbox_um]
+    set all [select bbox]
     set info [dict create name $name outline $outline]
     switch $kind {
         res {
@@ -202,11 +361,10 @@ proc device_cell {kind w l nf guard} {
                 [layer_bbox xpc [list ${xm}um ${y0}um ${x1}um ${y1}um]]]
         }
         mim {
-            dict set info plate [layer_bbox mimcap [select bbox]]
-            dict set info bottom [layer_bbox via3 [select bbox]]
+            dict set info plate [layer_bbox mimcap $all]
+            dict set info bottom [layer_bbox via3 $all]
         }
         default {
-            set all [select bbox]
             dict set info diff [layer_bbox $diffusion($kind) $all]
             lassign [layer_bbox $diff_contact($kind) $all] cx0 cy0 cx1 cy1
             set pitch [expr {$nf > 0 ? ($cx1 - $cx0 - 0.17) / $nf : 0}]
@@ -242,8 +400,7 @@ proc device_cell {kind w l nf guard} {
 # to the channel above and gates down to the channel below.
 proc build_row {row} {
     global devices rule diffusion placed
-    lassign $row name kind body x_start groups space
-    if {$space eq ""} { set space 1.0 }
+    lassign $row name kind body x_start groups
     set gap [expr {$kind in {nlv plv} ? $rule(gap_lv) : $rule(gap_mv)}]
     set x $x_start
     set items {}
@@ -257,7 +414,7 @@ proc build_row {row} {
     if {$kind ni {res mim}} {
         foreach group $groups {
             set device [lindex $group 0]
-            if {$device eq "tap"} { continue }
+            if {$device in {tap skip}} { continue }
             if {$device eq "dummy"} {
                 lassign $group - nf w l
                 set guard 0
@@ -278,6 +435,11 @@ proc build_row {row} {
     foreach group $groups {
         set device [lindex $group 0]
         set options [lrange $group 2 end]
+
+        if {$device eq "skip"} {
+            set x [expr {$x + [lindex $group 1]}]
+            continue
+        }
 
         # taps
         if {$device eq "tap"} {
@@ -305,6 +467,11 @@ proc build_row {row} {
             set guard [expr {"g" in $options}]
             set swap [expr {"s" in $options}]
             dict incr placed $device $nf
+        }
+        # Magic extracts a snake of n segments 4.29 - 0.13 n um shorter than
+        # their sum, so the segments are lengthened to keep the schematic's l.
+        if {$kind eq "res"} {
+            set l [format %.2f [expr {($l + 4.29 - 0.13 * $nf) / $nf}]]
         }
         set info [device_cell $kind $w $l $nf $guard]
         lassign [dict get $info outline] bx0 by0 bx1 by1
@@ -388,7 +555,27 @@ proc build_row {row} {
     }
     return [dict create name $name kind $kind body $body items $items \
         terminals $terminals diff $diff_boxes taps $taps ymin $ymin ymax $ymax \
-        xmin $x_start xmax [expr {$x - $gap}] space $space]
+        xmin $x_start xmax [expr {$x - $gap}]]
+}
+
+# A band holds rows side by side, which share the channels above and below.
+proc build_band {band} {
+    lassign $band space rows
+    set segments {}
+    set terminals {}
+    set items {}
+    set ymin 0.0
+    set ymax 0.0
+    foreach row $rows {
+        set segment [build_row $row]
+        lappend segments $segment
+        lappend terminals {*}[dict get $segment terminals]
+        lappend items {*}[dict get $segment items]
+        set ymin [expr {min($ymin, [dict get $segment ymin])}]
+        set ymax [expr {max($ymax, [dict get $segment ymax])}]
+    }
+    return [dict create segments $segments terminals $terminals items $items \
+        ymin $ymin ymax $ymax space $space]
 }
 
 # ------------------------------------------------------------------------------
@@ -426,7 +613,9 @@ proc stack_rows {built} {
         for {set i 0} {$i < $n} {incr i} {
             lappend track_y [expr {$y + $rule(clear) + $i * $rule(track_pitch)}]
         }
-        lappend channels [dict create lower $lower upper $upper tracks $tracks y $track_y]
+        set lower_y [lrange $track_y 0 [expr {[llength $lower] - 1}]]
+        set upper_y [lrange $track_y [llength $lower] end]
+        lappend channels [dict create lower $lower upper $upper lower_y $lower_y upper_y $upper_y]
         set y [expr {$y + $height}]
         if {$c < $count} {
             set base [expr {$y - [dict get $row ymin]}]
@@ -443,11 +632,11 @@ proc stack_rows {built} {
 # ------------------------------------------------------------------------------
 
 proc draw_core {} {
-    global rows ports spine_x rule devices placed
+    global bands ports spine_x rule devices placed
 
     set placed [dict create]
     set built {}
-    foreach row $rows { lappend built [build_row $row] }
+    foreach band $bands { lappend built [build_band $band] }
     lassign [stack_rows $built] built channels top
 
     # every finger of the table placed once
@@ -461,19 +650,22 @@ proc draw_core {} {
     set net_tracks [dict create]
     set c 0
     foreach channel $channels {
-        foreach net [dict get $channel tracks] y [dict get $channel y] {
-            dict lappend net_tracks $net [list $c $y]
+        foreach part {lower upper} {
+            foreach net [dict get $channel $part] y [dict get $channel ${part}_y] {
+                dict lappend net_tracks $net [list $c $y]
+            }
         }
         incr c
     }
 
-    # A net gets a trunk when it has tracks in two channels or is a port.
+    # A net gets a trunk when it has two tracks or is a port. The strap
+    # parts of a channel never cross, so a net whose straps come from both
+    # sides has a track in each part.
     set port_names [dict keys $ports]
     set trunk_x [dict create]
     set column 0
     dict for {net tracks} $net_tracks {
-        set in_channels [lsort -unique [lmap t $tracks {lindex $t 0}]]
-        if {[llength $in_channels] > 1 || $net in $port_names} {
+        if {[llength $tracks] > 1 || $net in $port_names} {
             dict set trunk_x $net [expr {$spine_x + $rule(trunk) / 2.0 + $column * $rule(trunk_pitch)}]
             incr column
         }
@@ -495,56 +687,44 @@ proc draw_core {} {
     }
 
     # straps, tracks and vias, channel by channel
-    set extent [dict create]
     set c 0
     foreach channel $channels {
-        set track_y [dict create]
-        foreach net [dict get $channel tracks] y [dict get $channel y] {
-            dict set track_y $net $y
-            dict set extent $net [list]
-        }
-        set sources {}
-        if {$c > 0} {
-            set row [lindex $built [expr {$c - 1}]]
-            foreach t [dict get $row terminals] {
-                if {[lindex $t 3] eq "up"} { lappend sources [list $t [dict get $row base]] }
+        foreach part {lower upper} dir {up down} band [list [expr {$c - 1}] $c] {
+            if {$band < 0 || $band >= [llength $built]} { continue }
+            set row [lindex $built $band]
+            set base [dict get $row base]
+            set track_y [dict create]
+            foreach net [dict get $channel $part] y [dict get $channel ${part}_y] {
+                dict set track_y $net $y
             }
-        }
-        if {$c < [llength $built]} {
-            set row [lindex $built $c]
-            foreach t [dict get $row terminals] {
-                if {[lindex $t 3] eq "down"} { lappend sources [list $t [dict get $row base]] }
+            set spans [dict create]
+            foreach terminal [dict get $row terminals] {
+                lassign $terminal net x y tdir layer
+                if {$tdir ne $dir} { continue }
+                set y [expr {$y + $base}]
+                set ty [dict get $track_y $net]
+                if {$layer eq "m4"} {
+                    set end [expr {$dir eq "up" ? $ty + 0.25 : $ty - 0.25}]
+                    draw_rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $end
+                    via4to2_at $x $ty
+                } else {
+                    set h [expr {$rule(strap) / 2.0}]
+                    set end [expr {$dir eq "up" ? $ty + 0.16 : $ty - 0.16}]
+                    draw_rect m1 [expr {$x - $h}] $y [expr {$x + $h}] $end
+                    via1_at $x $ty
+                }
+                dict lappend spans $net $x
             }
-        }
-        set spans [dict create]
-        foreach source $sources {
-            lassign $source terminal base
-            lassign $terminal net x y dir layer
-            set y [expr {$y + $base}]
-            set ty [dict get $track_y $net]
-            if {$layer eq "m4"} {
-                set h 0.2
-                set end [expr {$dir eq "up" ? $ty + 0.25 : $ty - 0.25}]
-                draw_rect m4 [expr {$x - $h}] $y [expr {$x + $h}] $end
-                via4to2_at $x $ty
-            } else {
-                set h [expr {$rule(strap) / 2.0}]
-                set end [expr {$dir eq "up" ? $ty + 0.16 : $ty - 0.16}]
-                draw_rect m1 [expr {$x - $h}] $y [expr {$x + $h}] $end
-                via1_at $x $ty
+            dict for {net ty} $track_y {
+                set xs [dict get $spans $net]
+                if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+                if {[llength $xs] < 2} { puts "warning: $net has one terminal in channel $c" }
+                set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+                set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+                set h [expr {$rule(track) / 2.0}]
+                draw_rect m2 $x0 [expr {$ty - $h}] $x1 [expr {$ty + $h}]
+                if {[dict exists $trunk_x $net]} { via2_at [dict get $trunk_x $net] $ty }
             }
-            dict lappend spans $net $x
-        }
-        foreach net [dict get $channel tracks] {
-            set xs [dict get $spans $net]
-            if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
-            if {[llength $xs] < 2} { puts "warning: $net has one terminal in channel $c" }
-            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-            set ty [dict get $track_y $net]
-            set h [expr {$rule(track) / 2.0}]
-            draw_rect m2 $x0 [expr {$ty - $h}] $x1 [expr {$ty + $h}]
-            if {[dict exists $trunk_x $net]} { via2_at [dict get $trunk_x $net] $ty }
         }
         incr c
     }
@@ -569,9 +749,10 @@ proc draw_core {} {
     }
 
     # taps, resistor end contacts and wells
-    foreach row $built {
+    foreach band $built {
+      set base [dict get $band base]
+      foreach row [dict get $band segments] {
         set kind [dict get $row kind]
-        set base [dict get $row base]
         foreach tap [dict get $row taps] {
             lassign $tap x y0 y1
             draw_tap $kind $x [expr {$y0 + $base}] [expr {$y1 + $base}]
@@ -593,6 +774,12 @@ proc draw_core {} {
         if {$kind in {pmv plv}} {
             set margin [expr {$kind eq "pmv" ? $rule(well_mv) : $rule(well_lv)}]
             set boxes [dict get $row diff]
+            foreach item [dict get $row items] {
+                lassign $item cell ox oy - info
+                lassign [dict get $info outline] bx0 by0 bx1 by1
+                lappend boxes [list [expr {$bx0 + $ox}] [expr {$by0 + $oy}] \
+                    [expr {$bx1 + $ox}] [expr {$by1 + $oy}]]
+            }
             set x0 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
             set y0 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
             set x1 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
@@ -600,6 +787,7 @@ proc draw_core {} {
             draw_rect nwell [expr {$x0 - $margin}] [expr {$y0 + $base - $margin}] \
                 [expr {$x1 + $margin}] [expr {$y1 + $base + $margin}]
         }
+      }
     }
 }
 
