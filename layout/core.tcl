@@ -215,8 +215,6 @@ set ports {
     VSS      top
 }
 
-# left edge of the trunk columns
-set spine_x 120.0
 
 # ------------------------------------------------------------------------------
 # Drawing rules
@@ -492,8 +490,10 @@ proc build_row {row} {
             set x [expr {$x + $bx1 - $bx0 + $gap}]
             continue
         }
+        # Capacitors stand 1.5 um above the band line, which keeps their via
+        # stacks clear of the plates (capm.11, capm.2b).
         if {$kind eq "mim"} {
-            set oy [expr {-$by0}]
+            set oy [expr {1.5 - $by0}]
             set ox [expr {$x - $bx0}]
             lassign [dict get $info plate] px0 py0 px1 py1
             lassign [dict get $info bottom] vx0 vy0 vx1 vy1
@@ -579,45 +579,164 @@ proc build_band {band} {
 }
 
 # ------------------------------------------------------------------------------
-# Channels and rows stacked
+# Trunks and tracks
 # ------------------------------------------------------------------------------
 
-proc unique_nets {terminals dir} {
-    set nets {}
-    foreach terminal $terminals {
-        lassign $terminal net - - tdir
-        if {$tdir eq $dir && $net ni $nets} { lappend nets $net }
+# Channel c lies below band c. Its lower part takes the straps that come up
+# from band c - 1 and its upper part those that come down from band c, so
+# straps from the two sides never meet. Returns net -> strap x for each part.
+proc channel_straps {built} {
+    set parts [dict create]
+    set count [llength $built]
+    for {set c 0} {$c <= $count} {incr c} {
+        foreach part {lower upper} dir {up down} band [list [expr {$c - 1}] $c] {
+            set straps [dict create]
+            if {$band >= 0 && $band < $count} {
+                foreach terminal [dict get [lindex $built $band] terminals] {
+                    lassign $terminal net x - tdir
+                    if {$tdir eq $dir} { dict lappend straps $net $x }
+                }
+            }
+            dict set parts $c,$part $straps
+        }
     }
-    return $nets
+    return $parts
 }
 
-proc stack_rows {built} {
+# Places a trunk for every net with tracks in more than one channel part or
+# with a port, as close to the mean of its straps as the trunks already
+# placed, the capacitor plates and the capacitor vias allow.
+proc place_trunks {built parts} {
+    global ports rule
+    set count [llength $built]
+    set reach [dict create]
+    set mean [dict create]
+    dict for {key straps} $parts {
+        lassign [split $key ,] c part
+        dict for {net xs} $straps {
+            dict lappend reach $net $c
+            foreach x $xs { dict lappend mean $net $x }
+        }
+    }
+
+    # capacitor plates block the bands they sit in, their vias the channel below
+    set blocks {}
+    set b 0
+    foreach band $built {
+        foreach segment [dict get $band segments] {
+            if {[dict get $segment kind] ne "mim"} { continue }
+            foreach item [dict get $segment items] {
+                lassign $item cell ox oy - info
+                lassign [dict get $info outline] x0 y0 x1 y1
+                lappend blocks [list "" [expr {$x0 + $ox - 1.6}] [expr {$x1 + $ox + 1.6}] $b [expr {$b + 1}] band]
+            }
+            foreach terminal [dict get $segment terminals] {
+                lassign $terminal net x
+                lappend blocks [list $net [expr {$x - 0.8}] [expr {$x + 0.8}] $b $b channel]
+            }
+        }
+        incr b
+    }
+
+    set trunks [dict create]
+    dict for {net channels} $reach {
+        set c0 [tcl::mathfunc::min {*}$channels]
+        set c1 [tcl::mathfunc::max {*}$channels]
+        if {[llength $channels] < 2 && ![dict exists $ports $net]} { continue }
+        if {[dict exists $ports $net]} {
+            if {[dict get $ports $net] eq "bottom"} { set c0 0 }
+            if {[dict get $ports $net] eq "top"} { set c1 $count }
+        }
+        set xs [dict get $mean $net]
+        set want [expr {[::tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        set found ""
+        for {set k 0} {$k < 2000 && $found eq ""} {incr k} {
+            foreach x [list [expr {$want + $k * 0.1}] [expr {$want - $k * 0.1}]] {
+                set free 1
+                dict for {other trunk} $trunks {
+                    lassign $trunk ox oc0 oc1
+                    if {$c0 <= $oc1 && $oc0 <= $c1 && abs($x - $ox) < $rule(trunk_pitch)} {
+                        set free 0
+                        break
+                    }
+                }
+                foreach block $blocks {
+                    lassign $block bnet bx0 bx1 bc0 bc1 what
+                    if {$bnet eq $net || $x < $bx0 || $x > $bx1} { continue }
+                    if {($what eq "band" && $c0 <= $bc0 && $bc1 <= $c1) ||
+                        ($what eq "channel" && $c0 <= $bc0 && $bc0 <= $c1)} {
+                        set free 0
+                    }
+                }
+                if {$free} { set found $x; break }
+            }
+        }
+        if {$found eq ""} { error "no column for the trunk of $net" }
+        dict set trunks $net [list [snap5 $found] $c0 $c1]
+    }
+    return $trunks
+}
+
+# Packs the tracks of each channel part into slots, nets whose spans do not
+# overlap sharing one.
+proc pack_tracks {parts trunks} {
+    set slots [dict create]
+    dict for {key straps} $parts {
+        set lanes {}
+        set assigned [dict create]
+        dict for {net xs} $straps {
+            if {[dict exists $trunks $net]} { lappend xs [lindex [dict get $trunks $net] 0] }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            set lane 0
+            foreach spans $lanes {
+                set clash 0
+                foreach span $spans {
+                    lassign $span s0 s1
+                    if {$x0 < $s1 + 0.4 && $s0 < $x1 + 0.4} { set clash 1; break }
+                }
+                if {!$clash} { break }
+                incr lane
+            }
+            if {$lane == [llength $lanes]} { lappend lanes {} }
+            lset lanes $lane [concat [lindex $lanes $lane] [list [list $x0 $x1]]]
+            dict set assigned $net [list $lane $x0 $x1]
+        }
+        dict set slots $key [dict create count [llength $lanes] tracks $assigned]
+    }
+    return $slots
+}
+
+# ------------------------------------------------------------------------------
+# Bands and channels stacked
+# ------------------------------------------------------------------------------
+
+proc stack_rows {built slots} {
     global rule
     set count [llength $built]
     set y 0.0
     set channels {}
     set placed_rows {}
     for {set c 0} {$c <= $count} {incr c} {
-        set below [expr {$c > 0 ? [dict get [lindex $built [expr {$c - 1}]] terminals] : {}}]
-        set above [expr {$c < $count ? [dict get [lindex $built $c] terminals] : {}}]
-        set lower [unique_nets $below up]
-        set upper [unique_nets $above down]
-        set tracks [concat $lower $upper]
-        set n [llength $tracks]
+        set lower [dict get $slots $c,lower]
+        set upper [dict get $slots $c,upper]
+        set n [expr {[dict get $lower count] + [dict get $upper count]}]
         set height [expr {$n > 0 ? 2 * $rule(clear) + ($n - 1) * $rule(track_pitch) : 0}]
-        if {$c < $count} {
-            set row [lindex $built $c]
-            if {$c > 0} { set height [expr {max($height, [dict get $row space])}] }
+        if {$c > 0 && $c < $count} {
+            set height [expr {max($height, [dict get [lindex $built $c] space])}]
         }
-        set track_y {}
-        for {set i 0} {$i < $n} {incr i} {
-            lappend track_y [expr {$y + $rule(clear) + $i * $rule(track_pitch)}]
+        set track_y [dict create]
+        foreach part {lower upper} offset [list 0 [dict get $lower count]] {
+            dict for {net track} [dict get [set $part] tracks] {
+                lassign $track lane x0 x1
+                dict set track_y $part $net \
+                    [list [expr {$y + $rule(clear) + ($lane + $offset) * $rule(track_pitch)}] $x0 $x1]
+            }
         }
-        set lower_y [lrange $track_y 0 [expr {[llength $lower] - 1}]]
-        set upper_y [lrange $track_y [llength $lower] end]
-        lappend channels [dict create lower $lower upper $upper lower_y $lower_y upper_y $upper_y]
+        lappend channels $track_y
         set y [expr {$y + $height}]
         if {$c < $count} {
+            set row [lindex $built $c]
             set base [expr {$y - [dict get $row ymin]}]
             dict set row base $base
             lappend placed_rows $row
@@ -632,12 +751,11 @@ proc stack_rows {built} {
 # ------------------------------------------------------------------------------
 
 proc draw_core {} {
-    global bands ports spine_x rule devices placed
+    global bands ports rule devices placed
 
     set placed [dict create]
     set built {}
     foreach band $bands { lappend built [build_band $band] }
-    lassign [stack_rows $built] built channels top
 
     # every finger of the table placed once
     dict for {device line} $devices {
@@ -646,32 +764,12 @@ proc draw_core {} {
         if {$want != $have} { error "$device: $have of $want fingers placed" }
     }
 
-    # tracks of each net, channel by channel
-    set net_tracks [dict create]
-    set c 0
-    foreach channel $channels {
-        foreach part {lower upper} {
-            foreach net [dict get $channel $part] y [dict get $channel ${part}_y] {
-                dict lappend net_tracks $net [list $c $y]
-            }
-        }
-        incr c
-    }
-
-    # A net gets a trunk when it has two tracks or is a port. The strap
-    # parts of a channel never cross, so a net whose straps come from both
-    # sides has a track in each part.
-    set port_names [dict keys $ports]
-    set trunk_x [dict create]
-    set column 0
-    dict for {net tracks} $net_tracks {
-        if {[llength $tracks] > 1 || $net in $port_names} {
-            dict set trunk_x $net [expr {$spine_x + $rule(trunk) / 2.0 + $column * $rule(trunk_pitch)}]
-            incr column
-        }
-    }
-    foreach port $port_names {
-        if {![dict exists $trunk_x $port]} { puts "warning: port $port reaches no device" }
+    set parts [channel_straps $built]
+    set trunks [place_trunks $built $parts]
+    set slots [pack_tracks $parts $trunks]
+    lassign [stack_rows $built $slots] built channels top
+    dict for {port edge} $ports {
+        if {![dict exists $trunks $port]} { error "port $port reaches no device" }
     }
 
     load loizcd_core
@@ -687,22 +785,18 @@ proc draw_core {} {
     }
 
     # straps, tracks and vias, channel by channel
+    set trunk_y [dict create]
     set c 0
-    foreach channel $channels {
+    foreach track_y $channels {
         foreach part {lower upper} dir {up down} band [list [expr {$c - 1}] $c] {
             if {$band < 0 || $band >= [llength $built]} { continue }
             set row [lindex $built $band]
             set base [dict get $row base]
-            set track_y [dict create]
-            foreach net [dict get $channel $part] y [dict get $channel ${part}_y] {
-                dict set track_y $net $y
-            }
-            set spans [dict create]
             foreach terminal [dict get $row terminals] {
                 lassign $terminal net x y tdir layer
                 if {$tdir ne $dir} { continue }
                 set y [expr {$y + $base}]
-                set ty [dict get $track_y $net]
+                set ty [lindex [dict get $track_y $part $net] 0]
                 if {$layer eq "m4"} {
                     set end [expr {$dir eq "up" ? $ty + 0.25 : $ty - 0.25}]
                     draw_rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $end
@@ -713,34 +807,37 @@ proc draw_core {} {
                     draw_rect m1 [expr {$x - $h}] $y [expr {$x + $h}] $end
                     via1_at $x $ty
                 }
-                dict lappend spans $net $x
             }
-            dict for {net ty} $track_y {
-                set xs [dict get $spans $net]
-                if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
-                if {[llength $xs] < 2} { puts "warning: $net has one terminal in channel $c" }
-                set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-                set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+            if {![dict exists $track_y $part]} { continue }
+            dict for {net track} [dict get $track_y $part] {
+                lassign $track ty x0 x1
                 set h [expr {$rule(track) / 2.0}]
                 draw_rect m2 $x0 [expr {$ty - $h}] $x1 [expr {$ty + $h}]
-                if {[dict exists $trunk_x $net]} { via2_at [dict get $trunk_x $net] $ty }
+                if {[dict exists $trunks $net]} {
+                    via2_at [lindex [dict get $trunks $net] 0] $ty
+                    dict lappend trunk_y $net $ty
+                } elseif {[llength [dict get $parts $c,$part $net]] < 2} {
+                    puts "warning: $net has a single strap in channel $c"
+                }
             }
         }
         incr c
     }
 
     # trunks, ports to the edge they leave by
-    dict for {net x} $trunk_x {
-        set ys [lmap t [dict get $net_tracks $net] {lindex $t 1}]
+    dict for {net trunk} $trunks {
+        set x [lindex $trunk 0]
+        set ys [dict get $trunk_y $net]
         set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
         set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
         if {[dict exists $ports $net]} {
-            if {[dict get $ports $net] eq "bottom"} { set y0 0.0 } else { set y1 $top }
+            if {[dict get $ports $net] eq "bottom"} { set y0 0.0 }
+            if {[dict get $ports $net] eq "top"} { set y1 $top }
         }
         set h [expr {$rule(trunk) / 2.0}]
         draw_rect m3 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
         if {[dict exists $ports $net]} {
-            set ly [expr {[dict get $ports $net] eq "bottom" ? $y0 + 0.5 : $y1 - 0.5}]
+            set ly [expr {[dict get $ports $net] eq "bottom" ? $y0 + 0.4 : $y1 - 0.4}]
             box values [snap5 [expr {$x - $h}]]um [snap5 [expr {$ly - 0.4}]]um \
                 [snap5 [expr {$x + $h}]]um [snap5 [expr {$ly + 0.4}]]um
             label $net c m3
