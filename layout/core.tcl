@@ -46,7 +46,7 @@ set device_table {
     load_sense        pmv   0.42  0.5   30       {out1 IB_AZCD load_supply}
     input_ref         nmv   5     1     4        {gate gate ref}
     input_sense       nmv   5     1     4        {out1 gate sense}
-    gain_set          res   0.35  60    4        {out1 gate}
+    gain_set          res   0.35  60    8        {out1 gate}
 
     floor_switch      pmv   2     0.5   22       {dac_floor en_b VDD18}
     floor             pmv   0.42  0.5   22       {sense IB_AZCD dac_floor}
@@ -98,7 +98,7 @@ set device_table {
     neg_bias          pmv   0.42  0.5   2        {IB_VXNEG IB_VXNEG VDD18}
     ref_load          pmv   0.42  0.5   2        {ref_gate IB_VXNEG VDD18}
     ref_diode         nmv   2     1     1        {ref_gate ref_gate PGND}
-    shift             res   0.35  370   10       {ref_gate input_gate}
+    shift             res   0.35  370   36       {ref_gate input_gate}
     shift_sink        nmv   2     1     1        {input_gate ref_gate PGND}
     low_input         nmv   2     1     1        {low_drain input_gate VX}
     low_load          pmv   0.42  0.5   1        {low_drain IB_VXNEG VDD18}
@@ -139,60 +139,70 @@ foreach {name kind w l fingers nets} $device_table {
 # source on the outer contacts), a dummy with its fingers, width and length,
 # a tap, or a skip of some um. Rows side by side in a band share its channels.
 set unit_half {
-    {dummy 2 0.42 0.5} {load_ref 15} {tap} {load_sense 15} {tap} {floor 11}
-    {bit3_unit 13} {tap} {bit2_unit 13} {bit3_unit 13} {tap} {bit1_unit 13}
-    {bit3_unit 13} {tap} {bit2_unit 13} {bit3_unit 13}
+    {dummy 2 0.42 0.5} {bit3_unit 13} {tap} {bit2_unit 13} {bit3_unit 13} {tap}
+    {bit1_unit 13} {bit3_unit 13} {tap} {bit2_unit 13} {bit3_unit 13} {tap}
+    {floor 11} {tap} {load_ref 15} {tap} {load_sense 15}
 }
 set switch_half {
-    {load_switch 15} {tap} {load_switch 15} {tap} {floor_switch 11}
-    {bit3_switch 13} {tap} {bit2_switch 13} {bit3_switch 13} {tap} {bit1_switch 13}
-    {bit3_switch 13} {tap} {bit2_switch 13} {bit3_switch 13}
+    {bit3_switch 13} {tap} {bit2_switch 13} {bit3_switch 13} {tap}
+    {bit1_switch 13} {bit3_switch 13} {tap} {bit2_switch 13} {bit3_switch 13} {tap}
+    {floor_switch 11} {tap} {load_switch 15} {tap} {load_switch 15}
 }
 
 #   space above the band below, then rows: name kind body x groups
 set bands [list \
     [list 0 [list \
-        {vx nmv PGND 40 {{tap} {replica_ref 1 g} {replica_sense 1 g} {tap}
-                         {skip 2} {ref_diode 1 g} {shift_sink 1 g} {low_input 1 g}
-                         {high_input 1 g} {tap}}}]] \
-    [list 1.5 [list \
-        {inputs nmv PGND 40 {{tap} {dummy 1 5 1} {input_ref 2} {input_sense 2}
-                             {input_sense 2} {input_ref 2} {dummy 1 5 1} {tap} {skip 2}
-                             {tap} {dummy 1 4 0.5} {gain_ref 1} {gain_in 1} {compare_down 1}
-                             {dummy 1 4 0.5} {tap} {high_footer 1} {ready_hold 1}
-                             {lsg_down 1} {ls_on_n 1} {low_inv_n 1} {high_inv_n 1} {tap}}}]] \
-    [list 3.0 [list \
-        {logic_n nlv PGND 40 {{tap} {en_inv_n 1} {select0_n1 1} {select0_n2 1} {select1_n1 1}
-                              {select1_n2 1} {select2_n1 1} {select2_n2 1} {select3_n1 1}
-                              {select3_n2 1} {tail_switch 1} {tap} {ready_reset 1}
-                              {ready_inv1_n 1} {ready_inv2_n 1} {compare_reset 1}
-                              {compare_reset_en 1} {mask_n1 1} {mask_n2 1} {mask_n3 1}
-                              {zc_n 1} {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1}
-                              {vxh_nand_n1 1} {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
-        {logic_p plv VDD18 80 {{tap} {en_inv_p 1} {select0_p1 1} {select0_p2 1} {select1_p1 1}
-                               {select1_p2 1} {select2_p1 1} {select2_p2 1} {select3_p1 1}
-                               {select3_p2 1} {tap} {gain_diode 1} {gain_load 1}
-                               {compare_up 1} {gain_reset 1} {ready_inv1_p 1}
-                               {ready_inv2_p 1} {tap} {mask_p1 1} {mask_p2 1} {mask_p3 1}
-                               {zc_p 1} {vxn_nand_p1 1} {vxn_nand_p2 1} {vxn_p 1}
-                               {vxh_nand_p1 1} {vxh_nand_p2 1} {vxh_p 1} {tap}}}]] \
-    [list 3.0 [list \
-        {misc pmv VDD18 40 {{tap} {lsg_up 1} {ls_on_p 1} {low_inv_p 1} {high_inv_p 1} {tap}
-                            {neg_bias 2} {ref_load 2} {low_load 1} {low_reset 1}
-                            {high_load 2} {high_reset 1} {tap} {trickle_ref 1}
-                            {trickle_sense 1} {ready_source 4} {tap}}}]] \
+        {shift_res res PGND -34 {{shift 36}}} \
+        {vxneg_n nmv PGND 0 {
+            {tap} {low_input 1 g} {ref_diode 1 g} {shift_sink 1 g} {high_input 1 g} {tap}
+            {high_footer 1} {low_inv_n 1} {high_inv_n 1} {tap}}} \
+        {gain_res res PGND 27 {{gain_set 8}}} \
+        {front_n nmv PGND 36 {
+            {replica_ref 1 g} {replica_sense 1 g} {tap} {dummy 1 5 1} {input_ref 2}
+            {input_sense 2} {input_sense 2} {input_ref 2} {dummy 1 5 1} {tap}
+            {dummy 1 4 0.5} {gain_ref 1} {gain_in 1} {compare_down 1} {dummy 1 4 0.5} {tap}}} \
+        {ready_n nmv PGND 170 {{tap} {ready_hold 1} {lsg_down 1} {ls_on_n 1} {tap}}}]] \
     [list 1.0 [list \
-        [list units pmv VDD18 0 [concat {{tap}} $unit_half \
-            {{tap} {bias 1} {bit0_unit 13} {bias 1} {tap}} [lreverse $unit_half] {{tap}}]]]] \
+        [list units pmv VDD18 -76 [concat {{tap}} $unit_half \
+            {{tap} {trickle_ref 1} {bias 1} {bit0_unit 13} {bias 1} {trickle_sense 1} {tap}} \
+            [lreverse $unit_half] {{tap} {ready_source 4} {tap}}]]]] \
     [list 1.0 [list \
-        [list switches pmv VDD18 0 [concat {{tap} {dummy 2 2 0.5} {ready_switch 4}} $switch_half \
+        [list switches pmv VDD18 -76 [concat {{tap} {dummy 2 2 0.5}} $switch_half \
             {{tap} {bias_switch 1} {bit0_switch 13} {bias_switch 1} {tap}} \
-            [lreverse $switch_half] {{dummy 2 2 0.5} {tap}}]]]] \
+            [lreverse $switch_half] {{dummy 2 2 0.5} {tap} {ready_switch 4} {tap}}]]]] \
+    [list 3.0 [list \
+        {vxneg_ln nlv PGND 0 {
+            {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1} {vxh_nand_n1 1}
+            {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
+        {front_ln nlv PGND 45 {{tap} {tail_switch 1} {tap}}} \
+        {output_ln nlv PGND 74 {
+            {tap} {compare_reset 1} {compare_reset_en 1} {mask_n1 1} {mask_n2 1}
+            {mask_n3 1} {zc_n 1} {tap}}} \
+        {decode_ln nlv PGND 95 {
+            {tap} {en_inv_n 1} {select0_n1 1} {select0_n2 1} {select1_n1 1}
+            {select1_n2 1} {select2_n1 1} {select2_n2 1} {select3_n1 1}
+            {select3_n2 1} {tap}}} \
+        {ready_ln nlv PGND 170 {{tap} {ready_reset 1} {ready_inv1_n 1} {ready_inv2_n 1} {tap}}}]] \
     [list 2.0 [list \
-        {resistors res PGND 10 {{gain_set 4} {shift 10}}} \
-        {small_caps mim PGND 180 {{ready_cap 1} {lsg_filter 1} {high_filter 1}}}]] \
-    [list 2.0 [list \
-        {decaps mim PGND 10 {{bias_decap_a 1} {bias_decap_b 1}}}]] \
+        {vxneg_lp plv VDD18 0 {
+            {tap} {vxn_nand_p1 1} {vxn_nand_p2 1} {vxn_p 1} {vxh_nand_p1 1}
+            {vxh_nand_p2 1} {vxh_p 1} {tap}}} \
+        {front_lp plv VDD18 45 {
+            {tap} {gain_diode 1} {gain_load 1} {compare_up 1} {gain_reset 1} {tap}}} \
+        {output_lp plv VDD18 74 {{tap} {mask_p1 1} {mask_p2 1} {mask_p3 1} {zc_p 1} {tap}}} \
+        {decode_lp plv VDD18 95 {
+            {tap} {en_inv_p 1} {select0_p1 1} {select0_p2 1} {select1_p1 1}
+            {select1_p2 1} {select2_p1 1} {select2_p2 1} {select3_p1 1}
+            {select3_p2 1} {tap}}} \
+        {ready_lp plv VDD18 170 {{tap} {ready_inv1_p 1} {ready_inv2_p 1} {tap}}}]] \
+    [list 3.0 [list \
+        {decaps mim PGND -76 {{bias_decap_a 1} {bias_decap_b 1}}} \
+        {vxneg_p pmv VDD18 0 {
+            {tap} {neg_bias 2} {ref_load 2} {low_load 1} {low_reset 1} {high_load 2}
+            {high_reset 1} {low_inv_p 1} {high_inv_p 1} {tap}}} \
+        {vxneg_cap mim PGND 20 {{high_filter 1}}} \
+        {ready_p pmv VDD18 160 {{tap} {lsg_up 1} {ls_on_p 1} {tap}}} \
+        {ready_caps mim PGND 170 {{ready_cap 1} {lsg_filter 1}}}]] \
 ]
 
 # port, edge of the core that it leaves by
@@ -224,7 +234,7 @@ set rule(strap)        0.26   ;# m1 strap, as wide as a via1
 set rule(track)        0.30   ;# m2 track width
 set rule(track_pitch)  0.60
 set rule(trunk)        0.40   ;# m3 trunk width
-set rule(trunk_pitch)  0.80
+set rule(trunk_pitch)  1.00
 set rule(clear)        0.50   ;# row outline to the nearest track
 set rule(gap_mv)       0.50   ;# between groups of a thick row
 set rule(gap_lv)       0.35
@@ -568,6 +578,8 @@ proc build_band {band} {
     set ymax 0.0
     foreach row $rows {
         set segment [build_row $row]
+        puts [format "row %-12s x %8.2f to %8.2f" [dict get $segment name] \
+            [dict get $segment xmin] [dict get $segment xmax]]
         lappend segments $segment
         lappend terminals {*}[dict get $segment terminals]
         lappend items {*}[dict get $segment items]
