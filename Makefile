@@ -65,6 +65,15 @@ $(LAYOUT): layout/core.tcl
 	cd $(dir $@) && $(MAGIC) ../../layout/core.tcl </dev/null >core.log 2>&1
 	test -s $@
 
+# Magic colours a plot only with a display, so the picture is drawn on a
+# virtual X server (Debian packages xvfb and netpbm).
+doc/core_layout.png: $(LAYOUT) layout/plot.tcl
+	rm -f build/layout/loizcd_core.pnm
+	cd build/layout && xvfb-run -a magic -d XR -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/plot.tcl </dev/null >plot.log 2>&1
+	pnmtopng -compression 9 build/layout/loizcd_core.pnm >$@
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
