@@ -13,87 +13,100 @@
 #   name              model w     l     fingers  nets
 set device_table {
     bias_switch       pmv   2     0.5   2        {bias_top VSS VDD18}
-    bias              pmv   0.42  0.5   2        {IB_AZCD IB_AZCD bias_top}
+    bias              pmv   0.42  2     2        {IB_AZCD IB_AZCD bias_top}
     bias_decap_a      mim   30    30    1        {IB_AZCD VDD18}
     bias_decap_b      mim   30    30    1        {IB_AZCD VDD18}
-    trickle_ref       pmv   0.42  1     1        {gate IB_AZCD VDD18}
-    trickle_sense     pmv   0.42  1     1        {out1 IB_AZCD VDD18}
+    trickle_ref       pmv   0.42  8     1        {gate IB_AZCD VDD18}
+    trickle_sense     pmv   0.42  8     1        {out1 IB_AZCD VDD18}
 
     en_inv_n          nlv   1     0.15  1        {en_b EN_AZCD VSS}
     en_inv_p          plv   2     0.15  1        {en_b EN_AZCD VDD18}
     select0_n1        nlv   1     0.15  1        {select0 EN_AZCD select0_stack}
     select0_n2        nlv   1     0.15  1        {select0_stack C0 VSS}
+    select0_keep      nlv   0.42  0.15  1        {select0_stack en_b VSS}
     select0_p1        plv   1     0.15  1        {select0 EN_AZCD VDD18}
     select0_p2        plv   1     0.15  1        {select0 C0 VDD18}
     select1_n1        nlv   1     0.15  1        {select1 EN_AZCD select1_stack}
     select1_n2        nlv   1     0.15  1        {select1_stack C1 VSS}
+    select1_keep      nlv   0.42  0.15  1        {select1_stack en_b VSS}
     select1_p1        plv   1     0.15  1        {select1 EN_AZCD VDD18}
     select1_p2        plv   1     0.15  1        {select1 C1 VDD18}
     select2_n1        nlv   1     0.15  1        {select2 EN_AZCD select2_stack}
     select2_n2        nlv   1     0.15  1        {select2_stack C2 VSS}
+    select2_keep      nlv   0.42  0.15  1        {select2_stack en_b VSS}
     select2_p1        plv   1     0.15  1        {select2 EN_AZCD VDD18}
     select2_p2        plv   1     0.15  1        {select2 C2 VDD18}
     select3_n1        nlv   1     0.15  1        {select3 EN_AZCD select3_stack}
     select3_n2        nlv   1     0.15  1        {select3_stack C3 VSS}
+    select3_keep      nlv   0.42  0.15  1        {select3_stack en_b VSS}
     select3_p1        plv   1     0.15  1        {select3 EN_AZCD VDD18}
     select3_p2        plv   1     0.15  1        {select3 C3 VDD18}
 
     replica_sense     nmv   10    0.5   1        {sense LSG VX}
     replica_ref       nmv   10    0.5   1        {ref LSG PGND}
+    standin_sense     nmv   10    0.5   6        {sense stand_in PGND}
+    standin_ref       nmv   10    1     1        {ref stand_in PGND}
 
-    load_switch       pmv   2     0.5   60       {load_supply en_b VDD18}
-    load_ref          pmv   0.42  0.5   30       {gate IB_AZCD load_supply}
-    load_sense        pmv   0.42  0.5   30       {out1 IB_AZCD load_supply}
-    input_ref         nmv   5     1     4        {gate gate ref}
-    input_sense       nmv   5     1     4        {out1 gate sense}
-    gain_set          res   0.35  60    8        {out1 gate}
+    load_switch       pmv   2     0.5   56       {load_supply en_b VDD18}
+    load_ref          pmv   0.42  2     28       {gate IB_AZCD load_supply}
+    load_sense        pmv   0.42  2     28       {out1 IB_AZCD load_supply}
+    input_ref         nmv   10    1     9        {gate gate ref}
+    input_sense       nmv   10    1     9        {out1 gate sense}
+    gain_set          res   0.35  40    8        {out1 gate}
+    kick_n            nlv   1     0.15  1        {kick en_b VSS}
+    kick_p            plv   2     0.15  1        {kick en_b VDD18}
+    gate_kick         mim   6     6     1        {kick gate}
 
-    floor_switch      pmv   2     0.5   22       {dac_floor en_b VDD18}
-    floor             pmv   0.42  0.5   22       {sense IB_AZCD dac_floor}
+    floor_switch      pmv   2     0.5   21       {dac_floor en_b VDD18}
+    floor             pmv   0.42  2     21       {ref IB_AZCD dac_floor}
     bit0_switch       pmv   2     0.5   13       {dac_bit0 select0 VDD18}
-    bit0_unit         pmv   0.42  0.5   13       {sense IB_AZCD dac_bit0}
+    bit0_unit         pmv   0.42  2     13       {sense IB_AZCD dac_bit0}
     bit1_switch       pmv   2     0.5   26       {dac_bit1 select1 VDD18}
-    bit1_unit         pmv   0.42  0.5   26       {sense IB_AZCD dac_bit1}
+    bit1_unit         pmv   0.42  2     26       {sense IB_AZCD dac_bit1}
     bit2_switch       pmv   2     0.5   52       {dac_bit2 select2 VDD18}
-    bit2_unit         pmv   0.42  0.5   52       {sense IB_AZCD dac_bit2}
+    bit2_unit         pmv   0.42  2     52       {sense IB_AZCD dac_bit2}
     bit3_switch       pmv   2     0.5   104      {dac_bit3 select3 VDD18}
-    bit3_unit         pmv   0.42  0.5   104      {sense IB_AZCD dac_bit3}
+    bit3_unit         pmv   0.42  2     104      {sense IB_AZCD dac_bit3}
 
-    gain_in           nmv   4     0.5   1        {out2 out1 tail}
-    gain_ref          nmv   4     0.5   1        {mirror gate tail}
+    gain_in           nmv   7     0.5   3        {out2 out1 tail}
+    gain_ref          nmv   7     0.5   3        {mirror gate tail}
     gain_diode        plv   2     0.5   1        {mirror mirror VDD18}
     gain_load         plv   2     0.5   1        {out2 mirror VDD18}
-    compare_up        plv   2     0.5   1        {compare out2 VDD18}
-    compare_down      nmv   4     0.5   1        {compare gate tail}
+    compare_up        plv   1     0.5   1        {compare out2 VDD18}
+    compare_down      nmv   10.5  0.5   1        {compare gate VSS}
     tail_switch       nlv   4     0.15  1        {tail EN_AZCD VSS}
     gain_reset        plv   1     0.15  1        {out2 ready VDD18}
 
-    ready_switch      pmv   2     0.5   4        {ready_top en_b VDD18}
-    ready_source      pmv   0.42  0.5   4        {ready_ramp IB_AZCD ready_top}
+    ready_switch      pmv   2     0.5   5        {ready_top en_b VDD18}
+    ready_source      pmv   0.42  2     5        {ready_ramp IB_AZCD ready_top}
     ready_cap         mim   2     2     1        {ready_ramp VSS}
-    ready_reset       nlv   1     0.15  1        {ready_ramp en_b VSS}
+    ready_reset       nlv   0.42  1     1        {ready_ramp en_b VSS}
     ready_hold        nmv   0.42  0.5   1        {ready_ramp lsg_low VSS}
     ready_inv1_n      nlv   0.42  0.15  1        {ready_b ready_ramp VSS}
     ready_inv1_p      plv   0.42  0.15  1        {ready_b ready_ramp VDD18}
+    ready_b_filter    mim   2     2     1        {ready_b VSS}
     ready_inv2_n      nlv   0.42  0.15  1        {ready ready_b VSS}
     ready_inv2_p      plv   1     0.15  1        {ready ready_b VDD18}
+    ready_filter      mim   2     2     1        {ready VSS}
 
     lsg_up            pmv   2     0.5   1        {lsg_low LSG VDD18}
     lsg_down          nmv   0.42  2     1        {lsg_low LSG VSS}
     lsg_filter        mim   2.5   2.5   1        {lsg_low VSS}
     ls_on_n           nmv   0.42  0.5   1        {ls_on lsg_low VSS}
     ls_on_p           pmv   1     0.5   1        {ls_on lsg_low VDD18}
+    standin_inv_n     nmv   2     0.5   1        {stand_in ls_on VSS}
+    standin_inv_p     pmv   4     0.5   1        {stand_in ls_on VDD18}
 
-    compare_reset     nlv   0.42  0.15  1        {compare ready_b reset_stack}
-    compare_reset_en  nlv   0.42  0.15  1        {reset_stack EN_AZCD VSS}
-    mask_n1           nlv   1     0.15  1        {zc_b compare mask_stack1}
-    mask_n2           nlv   1     0.15  1        {mask_stack1 ready mask_stack2}
-    mask_n3           nlv   1     0.15  1        {mask_stack2 ls_on VSS}
-    mask_p1           plv   0.7   0.15  1        {zc_b compare VDD18}
-    mask_p2           plv   0.7   0.15  1        {zc_b ready VDD18}
-    mask_p3           plv   0.7   0.15  1        {zc_b ls_on VDD18}
-    zc_n              nlv   1     0.15  1        {ZC zc_b VSS}
-    zc_p              plv   2     0.15  1        {ZC zc_b VDD18}
+    compare_reset     nlv   0.42  0.15  1        {compare ready_b VSS}
+    mask_n1           nmv   2     0.5   1        {zc_b compare mask_stack1}
+    mask_n2           nmv   2     0.5   1        {mask_stack1 ready mask_stack2}
+    mask_n3           nmv   2     0.5   1        {mask_stack2 ls_on VSS}
+    mask_p1           pmv   1     0.5   1        {zc_b compare VDD18}
+    mask_p2           pmv   1     0.5   1        {zc_b ready VDD18}
+    mask_p3           pmv   1     0.5   1        {zc_b ls_on VDD18}
+    zc_filter         mim   2.5   2.5   1        {zc_b VSS}
+    zc_n              nmv   2     0.5   1        {ZC zc_b VSS}
+    zc_p              pmv   4     0.5   1        {ZC zc_b VDD18}
 
     neg_bias          pmv   0.42  0.5   2        {IB_VXNEG IB_VXNEG VDD18}
     ref_load          pmv   0.42  0.5   2        {ref_gate IB_VXNEG VDD18}
@@ -138,16 +151,21 @@ foreach {name kind w l fingers nets} $device_table {
 # A group is a device with its fingers (g adds a guard ring, s puts the
 # source on the outer contacts), a dummy with its fingers, width and length,
 # a tap, or a skip of some um. Rows side by side in a band share its channels.
-set unit_half {
-    {dummy 2 0.42 0.5} {bit3_unit 13} {tap} {bit2_unit 13} {bit3_unit 13} {tap}
-    {bit1_unit 13} {bit3_unit 13} {tap} {bit2_unit 13} {bit3_unit 13} {tap}
-    {floor 11} {tap} {load_ref 15} {tap} {load_sense 15}
+# IDAC and load array: the inner rows hold the loads near the centre, each
+# row is mirrored about the centre, and the outer and inner row pairs are
+# alike, so every device's centroid lies at the array centre. The odd finger
+# of bit 0 and of the floor sits beside the centre of the second row.
+set outer_half {
+    {dummy 2 0.42 2} {bit3_unit 7} {tap} {bit3_unit 6} {tap} {bit2_unit 7} {tap} {bit2_unit 6} {tap}
 }
-set switch_half {
-    {bit3_switch 13} {tap} {bit2_switch 13} {bit3_switch 13} {tap}
-    {bit1_switch 13} {bit3_switch 13} {tap} {bit2_switch 13} {bit3_switch 13} {tap}
-    {floor_switch 11} {tap} {load_switch 15} {tap} {load_switch 15}
+set inner_half {
+    {dummy 2 0.42 2} {bit3_unit 7} {tap} {bit3_unit 6} {floor 5} {tap} {bit0_unit 3}
+    {load_ref 7} {tap} {load_sense 7} {tap}
 }
+proc array_row {half centre} {
+    return [concat {{tap}} $half $centre [lreverse $half] {{tap}}]
+}
+set outer_centre {{bit1_unit 6} {tap} {bit1_unit 1} {tap} {bit1_unit 6}}
 
 #   space above the band below, then rows: name kind body x groups
 set bands [list \
@@ -158,51 +176,69 @@ set bands [list \
             {high_footer 1} {low_inv_n 1} {high_inv_n 1} {tap}}} \
         {gain_res res PGND 27 {{gain_set 8}}} \
         {front_n nmv PGND 36 {
-            {replica_ref 1 g} {replica_sense 1 g} {tap} {dummy 1 5 1} {input_ref 2}
-            {input_sense 2} {input_sense 2} {input_ref 2} {dummy 1 5 1} {tap}
-            {dummy 1 4 0.5} {gain_ref 1} {gain_in 1} {compare_down 1} {dummy 1 4 0.5} {tap}}} \
-        {ready_n nmv PGND 170 {{tap} {ready_hold 1} {lsg_down 1} {ls_on_n 1} {tap}}}]] \
-    [list 1.0 [list \
-        [list units pmv VDD18 -76 [concat {{tap}} $unit_half \
-            {{tap} {trickle_ref 1} {bias 1} {bit0_unit 13} {bias 1} {trickle_sense 1} {tap}} \
-            [lreverse $unit_half] {{tap} {ready_source 4} {tap}}]]]] \
-    [list 1.0 [list \
-        [list switches pmv VDD18 -76 [concat {{tap} {dummy 2 2 0.5}} $switch_half \
-            {{tap} {bias_switch 1} {bit0_switch 13} {bias_switch 1} {tap}} \
-            [lreverse $switch_half] {{dummy 2 2 0.5} {tap} {ready_switch 4} {tap}}]]]] \
+            {replica_ref 1 g} {replica_sense 1 g} {tap} {standin_sense 6} {standin_ref 1} {tap}
+            {dummy 1 10 1} {input_ref 1} {input_sense 1} {input_ref 1} {input_sense 1}
+            {input_ref 1} {input_sense 1} {tap} {input_sense 1} {input_ref 1} {input_sense 1}
+            {input_ref 1} {input_sense 1} {input_ref 1} {tap} {input_ref 1} {input_sense 1}
+            {input_ref 1} {input_sense 1} {input_ref 1} {input_sense 1} {dummy 1 10 1} {tap}
+            {dummy 1 7 0.5} {gain_ref 1} {gain_in 1} {gain_in 1} {gain_ref 1} {gain_ref 1}
+            {gain_in 1} {dummy 1 7 0.5} {tap} {compare_down 1} {tap}}} \
+        {timing_n nmv PGND 140 {
+            {tap} {ready_hold 1} {lsg_down 1} {ls_on_n 1} {standin_inv_n 1} {tap}
+            {mask_n1 1} {mask_n2 1} {mask_n3 1} {zc_n 1} {tap}}}]] \
     [list 3.0 [list \
         {vxneg_ln nlv PGND 0 {
             {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1} {vxh_nand_n1 1}
             {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
-        {front_ln nlv PGND 45 {{tap} {tail_switch 1} {tap}}} \
-        {output_ln nlv PGND 74 {
-            {tap} {compare_reset 1} {compare_reset_en 1} {mask_n1 1} {mask_n2 1}
-            {mask_n3 1} {zc_n 1} {tap}}} \
-        {decode_ln nlv PGND 95 {
-            {tap} {en_inv_n 1} {select0_n1 1} {select0_n2 1} {select1_n1 1}
-            {select1_n2 1} {select2_n1 1} {select2_n2 1} {select3_n1 1}
-            {select3_n2 1} {tap}}} \
-        {ready_ln nlv PGND 170 {{tap} {ready_reset 1} {ready_inv1_n 1} {ready_inv2_n 1} {tap}}}]] \
+        {front_ln nlv PGND 60 {{tap} {kick_n 1} {tail_switch 1} {tap}}} \
+        {decode_ln nlv PGND 90 {
+            {tap} {en_inv_n 1} {select0_n1 1} {select0_n2 1} {select0_keep 1}
+            {select1_n1 1} {select1_n2 1} {select1_keep 1} {select2_n1 1} {select2_n2 1}
+            {select2_keep 1} {tap} {select3_n1 1} {select3_n2 1} {select3_keep 1} {tap}}} \
+        {timing_ln nlv PGND 140 {
+            {tap} {ready_reset 1} {ready_inv1_n 1} {ready_inv2_n 1} {compare_reset 1} {tap}}}]] \
     [list 2.0 [list \
         {vxneg_lp plv VDD18 0 {
             {tap} {vxn_nand_p1 1} {vxn_nand_p2 1} {vxn_p 1} {vxh_nand_p1 1}
             {vxh_nand_p2 1} {vxh_p 1} {tap}}} \
-        {front_lp plv VDD18 45 {
-            {tap} {gain_diode 1} {gain_load 1} {compare_up 1} {gain_reset 1} {tap}}} \
-        {output_lp plv VDD18 74 {{tap} {mask_p1 1} {mask_p2 1} {mask_p3 1} {zc_p 1} {tap}}} \
-        {decode_lp plv VDD18 95 {
+        {front_lp plv VDD18 60 {
+            {tap} {kick_p 1} {gain_diode 1} {gain_load 1} {compare_up 1} {gain_reset 1} {tap}}} \
+        {decode_lp plv VDD18 90 {
             {tap} {en_inv_p 1} {select0_p1 1} {select0_p2 1} {select1_p1 1}
             {select1_p2 1} {select2_p1 1} {select2_p2 1} {select3_p1 1}
             {select3_p2 1} {tap}}} \
-        {ready_lp plv VDD18 170 {{tap} {ready_inv1_p 1} {ready_inv2_p 1} {tap}}}]] \
+        {timing_lp plv VDD18 140 {{tap} {ready_inv1_p 1} {ready_inv2_p 1} {tap}}}]] \
     [list 3.0 [list \
-        {decaps mim PGND -76 {{bias_decap_a 1} {bias_decap_b 1}}} \
         {vxneg_p pmv VDD18 0 {
             {tap} {neg_bias 2} {ref_load 2} {low_load 1} {low_reset 1} {high_load 2}
             {high_reset 1} {low_inv_p 1} {high_inv_p 1} {tap}}} \
         {vxneg_cap mim PGND 20 {{high_filter 1}}} \
-        {ready_p pmv VDD18 160 {{tap} {lsg_up 1} {ls_on_p 1} {tap}}} \
-        {ready_caps mim PGND 170 {{ready_cap 1} {lsg_filter 1}}}]] \
+        {front_p pmv VDD18 40 {{tap} {trickle_ref 1} {tap} {trickle_sense 1} {tap}}} \
+        {front_cap mim PGND 62 {{gate_kick 1}}} \
+        {timing_p pmv VDD18 110 {
+            {tap} {ready_switch 5} {ready_source 5} {tap} {lsg_up 1} {ls_on_p 1}
+            {standin_inv_p 1} {mask_p1 1} {mask_p2 1} {mask_p3 1} {zc_p 1} {tap}}} \
+        {timing_caps mim PGND 150 {{ready_cap 1} {ready_b_filter 1} {ready_filter 1}
+            {lsg_filter 1} {zc_filter 1}}}]] \
+    [list 1.0 [list [list array_1 pmv VDD18 c=75 [array_row $outer_half $outer_centre]]]] \
+    [list 1.0 [list [list array_2 pmv VDD18 c=75 [array_row $inner_half \
+        {{bit0_unit 1} {bias 1} {floor 1}}]]]] \
+    [list 1.0 [list [list array_3 pmv VDD18 c=75 [array_row $inner_half {{bias 1}}]]]] \
+    [list 1.0 [list [list array_4 pmv VDD18 c=75 [array_row $outer_half $outer_centre]]]] \
+    [list 1.0 [list \
+        {switches_1 pmv VDD18 c=75 {
+            {tap} {dummy 2 2 0.5} {bit3_switch 13} {tap} {bit3_switch 13} {tap} {bit3_switch 13}
+            {tap} {bit3_switch 13} {tap} {bias_switch 2} {tap} {bit1_switch 13} {tap}
+            {bit1_switch 13} {tap} {bit3_switch 13} {tap} {bit3_switch 13} {tap}
+            {bit3_switch 13} {tap} {bit3_switch 13} {dummy 2 2 0.5} {tap}}}]] \
+    [list 1.0 [list \
+        {switches_2 pmv VDD18 c=75 {
+            {tap} {dummy 2 2 0.5} {load_switch 14} {tap} {load_switch 14} {tap}
+            {bit2_switch 13} {tap} {bit2_switch 13} {tap} {floor_switch 11} {tap}
+            {bit0_switch 13} {tap} {floor_switch 10} {tap} {bit2_switch 13} {tap}
+            {bit2_switch 13} {tap} {load_switch 14} {tap} {load_switch 14}
+            {dummy 2 2 0.5} {tap}}}]] \
+    [list 2.0 [list {decaps mim PGND -40 {{bias_decap_a 1} {bias_decap_b 1}}}]] \
 ]
 
 # port, edge of the core that it leaves by
@@ -409,6 +445,15 @@ proc device_cell {kind w l nf guard} {
 proc build_row {row} {
     global devices rule diffusion placed
     lassign $row name kind body x_start groups
+
+    # a row given as c=X is centred on X
+    if {[string match c=* $x_start]} {
+        set saved $placed
+        set trial [build_row [list $name $kind $body 0 $groups]]
+        set placed $saved
+        set centre [string range $x_start 2 end]
+        set x_start [expr {$centre - ([dict get $trial xmin] + [dict get $trial xmax]) / 2.0}]
+    }
     set gap [expr {$kind in {nlv plv} ? $rule(gap_lv) : $rule(gap_mv)}]
     set x $x_start
     set items {}
