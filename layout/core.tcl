@@ -1,15 +1,15 @@
 # ------------------------------------------------------------------------------
-# core.tcl  Magic drawing of the AZCD core loizcd_core
+# core.tcl  Magic drawing of the AZCD core
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 
-# One line a device of the schematic, its parallel copies merged into fingers.
-# MOS lines give drain, gate and source, and the body is that of the row.
-# Resistors give both ends and their snake segments in place of fingers, and
-# capacitors give the top plate first.
+# One line for each device of the schematic, its parallel copies merged into
+# fingers. MOS nets are drain, gate and source, and the body is the row's.
+# Resistors give their ends and snake segments, capacitors their top plate
+# first.
 #   name              model w     l     fingers  nets
 set device_table {
     bias_switch       pmv   2     0.5   2        {bias_top VSS VDD18}
@@ -145,12 +145,15 @@ foreach {name kind w l fingers nets} $device_table {
 }
 
 # ------------------------------------------------------------------------------
-# Bands of rows, bottom to top
+# Floorplan
 # ------------------------------------------------------------------------------
 
-# A group is a device with its fingers (g adds a guard ring, s puts the
-# source on the outer contacts), a dummy with its fingers, width and length,
-# a tap, or a skip of some um. Rows side by side in a band share its channels.
+# Bands are stacked from the low-side switch edge up. Each row of a band is
+# one kind of device, and its groups run left to right: a device and its
+# fingers (g adds a guard ring, s puts the source on the outer contacts), a
+# dummy with its fingers, width and length, or a tap. A row starts at x, or
+# is centred on X when given as c=X.
+
 # IDAC and load array: the inner rows hold the loads near the centre, each
 # row is mirrored about the centre, and the outer and inner row pairs are
 # alike, so every device's centroid lies at the array centre. The odd finger
@@ -174,13 +177,15 @@ set bands [list \
         {vxneg_n nmv PGND 0 {
             {tap} {low_input 1 g} {ref_diode 1 g} {shift_sink 1 g} {high_input 1 g} {tap}
             {high_footer 1} {low_inv_n 1} {high_inv_n 1} {tap}}} \
-        {gain_res res PGND 27 {{gain_set 8}}} \
-        {front_n nmv PGND 36 {
-            {replica_ref 1 g} {replica_sense 1 g} {tap} {standin_sense 6} {standin_ref 1} {tap}
-            {dummy 1 10 1} {input_ref 1} {input_sense 1} {input_ref 1} {input_sense 1}
+        {replicas nmv PGND 26 {
+            {replica_ref 1 g} {replica_sense 1 g} {tap} {standin_sense 6} {standin_ref 1} {tap}}} \
+        {gain_res res PGND 46 {{gain_set 8}}} \
+        {inputs nmv PGND c=75 {
+            {tap} {dummy 1 10 1} {input_ref 1} {input_sense 1} {input_ref 1} {input_sense 1}
             {input_ref 1} {input_sense 1} {tap} {input_sense 1} {input_ref 1} {input_sense 1}
             {input_ref 1} {input_sense 1} {input_ref 1} {tap} {input_ref 1} {input_sense 1}
-            {input_ref 1} {input_sense 1} {input_ref 1} {input_sense 1} {dummy 1 10 1} {tap}
+            {input_ref 1} {input_sense 1} {input_ref 1} {input_sense 1} {dummy 1 10 1} {tap}}} \
+        {gain_n nmv PGND 99 {
             {dummy 1 7 0.5} {gain_ref 1} {gain_in 1} {gain_in 1} {gain_ref 1} {gain_ref 1}
             {gain_in 1} {dummy 1 7 0.5} {tap} {compare_down 1} {tap}}} \
         {timing_n nmv PGND 140 {
@@ -190,8 +195,8 @@ set bands [list \
         {vxneg_ln nlv PGND 0 {
             {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1} {vxh_nand_n1 1}
             {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
-        {front_ln nlv PGND 60 {{tap} {kick_n 1} {tail_switch 1} {tap}}} \
-        {decode_ln nlv PGND 90 {
+        {front_ln nlv PGND 100 {{tap} {kick_n 1} {tail_switch 1} {tap}}} \
+        {decode_ln nlv PGND 117 {
             {tap} {en_inv_n 1} {select0_n1 1} {select0_n2 1} {select0_keep 1}
             {select1_n1 1} {select1_n2 1} {select1_keep 1} {select2_n1 1} {select2_n2 1}
             {select2_keep 1} {tap} {select3_n1 1} {select3_n2 1} {select3_keep 1} {tap}}} \
@@ -201,9 +206,9 @@ set bands [list \
         {vxneg_lp plv VDD18 0 {
             {tap} {vxn_nand_p1 1} {vxn_nand_p2 1} {vxn_p 1} {vxh_nand_p1 1}
             {vxh_nand_p2 1} {vxh_p 1} {tap}}} \
-        {front_lp plv VDD18 60 {
+        {front_lp plv VDD18 100 {
             {tap} {kick_p 1} {gain_diode 1} {gain_load 1} {compare_up 1} {gain_reset 1} {tap}}} \
-        {decode_lp plv VDD18 90 {
+        {decode_lp plv VDD18 117 {
             {tap} {en_inv_p 1} {select0_p1 1} {select0_p2 1} {select1_p1 1}
             {select1_p2 1} {select2_p1 1} {select2_p2 1} {select3_p1 1}
             {select3_p2 1} {tap}}} \
@@ -213,8 +218,8 @@ set bands [list \
             {tap} {neg_bias 2} {ref_load 2} {low_load 1} {low_reset 1} {high_load 2}
             {high_reset 1} {low_inv_p 1} {high_inv_p 1} {tap}}} \
         {vxneg_cap mim PGND 20 {{high_filter 1}}} \
-        {front_p pmv VDD18 40 {{tap} {trickle_ref 1} {tap} {trickle_sense 1} {tap}}} \
-        {front_cap mim PGND 62 {{gate_kick 1}}} \
+        {front_p pmv VDD18 50 {{tap} {trickle_ref 1} {tap} {trickle_sense 1} {tap}}} \
+        {front_cap mim PGND 73 {{gate_kick 1}}} \
         {timing_p pmv VDD18 110 {
             {tap} {ready_switch 5} {ready_source 5} {tap} {lsg_up 1} {ls_on_p 1}
             {standin_inv_p 1} {mask_p1 1} {mask_p2 1} {mask_p3 1} {zc_p 1} {tap}}} \
@@ -241,35 +246,34 @@ set bands [list \
     [list 2.0 [list {decaps mim PGND -40 {{bias_decap_a 1} {bias_decap_b 1}}}]] \
 ]
 
-# port, edge of the core that it leaves by
+# port and the edge it leaves by
 set ports {
-    VX       bottom
-    LSG      bottom
-    PGND     bottom
-    EN_AZCD  top
-    EN_VXNEG top
-    C0       top
-    C1       top
-    C2       top
-    C3       top
-    ZC       top
-    VXN      top
-    VXH      top
-    IB_AZCD  top
-    IB_VXNEG top
-    VDD18    top
-    VSS      top
+    VX        bottom
+    LSG       bottom
+    PGND      bottom
+    EN_AZCD   top
+    EN_VXNEG  top
+    C0        top
+    C1        top
+    C2        top
+    C3        top
+    ZC        top
+    VXN       top
+    VXH       top
+    IB_AZCD   top
+    IB_VXNEG  top
+    VDD18     top
+    VSS       top
 }
 
-
 # ------------------------------------------------------------------------------
-# Drawing rules
+# Drawing rules, in um
 # ------------------------------------------------------------------------------
 
-set rule(strap)        0.26   ;# m1 strap, as wide as a via1
-set rule(track)        0.30   ;# m2 track width
+set rule(strap)        0.26   ;# m1, as wide as a via1
+set rule(track)        0.30   ;# m2
 set rule(track_pitch)  0.60
-set rule(trunk)        0.40   ;# m3 trunk width
+set rule(trunk)        0.40   ;# m3
 set rule(trunk_pitch)  1.00
 set rule(clear)        0.50   ;# row outline to the nearest track
 set rule(gap_mv)       0.50   ;# between groups of a thick row
@@ -291,7 +295,12 @@ array set diffusion {
     nlv  ndiff,ndiffc,nmos
     plv  pdiff,pdiffc,pmos
 }
-array set diff_contact {nmv mvndiffc pmv mvpdiffc nlv ndiffc plv pdiffc}
+array set diff_contact {
+    nmv  mvndiffc
+    pmv  mvpdiffc
+    nlv  ndiffc
+    plv  pdiffc
+}
 array set tap_layers {
     nmv  {mvpsc mvpsd}
     pmv  {mvnsc mvnsd}
@@ -300,7 +309,7 @@ array set tap_layers {
 }
 
 # ------------------------------------------------------------------------------
-# Geometry helpers, in um on the 5 nm grid
+# Geometry helpers
 # ------------------------------------------------------------------------------
 
 proc snap5 {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
@@ -322,7 +331,7 @@ proc bbox_um {} {
     return [list [magic::i2u $x0] [magic::i2u $y0] [magic::i2u $x1] [magic::i2u $y1]]
 }
 
-# bounding box of the given types in the edit cell, or empty
+# bounding box of some types in the edit cell, empty when there are none
 proc layer_bbox {types cell_box} {
     box values {*}$cell_box
     select clear
@@ -333,27 +342,25 @@ proc layer_bbox {types cell_box} {
     return $result
 }
 
-# via1 on a vertical m1 strap and a horizontal m2 track
+# m1 strap to m2 track
 proc via1_at {x y} {
     draw_square via1 $x $y 0.26
 }
 
-# via2 on a horizontal m2 track and a vertical m3 trunk
+# m2 track to m3 trunk
 proc via2_at {x y} {
     draw_square via2 $x $y 0.28
     draw_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
 }
 
-# stack from a vertical m4 strap down to an m2 track
+# m4 strap down to an m2 track
 proc via4to2_at {x y} {
     draw_square m3 $x $y 0.50
     draw_square via3 $x $y 0.32
-    draw_rect m4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    draw_square via2 $x $y 0.28
-    draw_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    draw_square m4 $x $y 0.38
+    via2_at $x $y
 }
 
-# substrate or well tap column centred on x
 proc draw_tap {kind x y0 y1} {
     global tap_layers
     lassign $tap_layers($kind) contact diff
@@ -365,11 +372,11 @@ proc draw_tap {kind x y0 y1} {
 }
 
 # ------------------------------------------------------------------------------
-# Device cells from the kit's generators
+# Device cells
 # ------------------------------------------------------------------------------
 
-# Makes one cell for each distinct device and measures it, so that straps
-# follow the generator's own geometry.
+# One generated cell for each distinct device, measured after drawing, so
+# that the straps follow the generator's own geometry.
 proc device_cell {kind w l nf guard} {
     global model diffusion diff_contact cells
     set key [list $kind $w $l $nf $guard]
@@ -397,7 +404,7 @@ proc device_cell {kind w l nf guard} {
     set info [dict create name $name outline $outline]
     switch $kind {
         res {
-            # ends of the snake, left and right halves of the cell
+            # snake ends, one in each half of the cell
             lassign $outline x0 y0 x1 y1
             set xm [expr {($x0 + $x1) / 2.0}]
             dict set info ends [list \
@@ -411,7 +418,7 @@ proc device_cell {kind w l nf guard} {
         default {
             dict set info diff [layer_bbox $diffusion($kind) $all]
             lassign [layer_bbox $diff_contact($kind) $all] cx0 cy0 cx1 cy1
-            set pitch [expr {$nf > 0 ? ($cx1 - $cx0 - 0.17) / $nf : 0}]
+            set pitch [expr {($cx1 - $cx0 - 0.17) / $nf}]
             set contacts {}
             for {set k 0} {$k <= $nf} {incr k} {
                 lappend contacts [expr {$cx0 + 0.085 + $k * $pitch}]
@@ -426,9 +433,7 @@ proc device_cell {kind w l nf guard} {
             lassign [layer_bbox pc $all] px0 py0 px1 py1
             dict set info pad_y [expr {($py0 + $py1) / 2.0}]
             if {$guard} {
-                set tap [lindex $diff_contact($kind) 0]
-                set ring [layer_bbox [expr {$kind eq "nmv" ? "mvpsc" : "psc"}] $all]
-                dict set info ring $ring
+                dict set info ring [layer_bbox mvpsc $all]
             }
         }
     }
@@ -437,16 +442,16 @@ proc device_cell {kind w l nf guard} {
 }
 
 # ------------------------------------------------------------------------------
-# Rows: groups, terminals and outlines in row coordinates
+# Rows and bands
 # ------------------------------------------------------------------------------
 
-# The gate pads of a MOS row sit on y = 0, sources and drains are strapped up
-# to the channel above and gates down to the channel below.
+# A MOS row has its gate pads on y = 0. Sources and drains are strapped up
+# to the channel above, gates down to the channel below. Each terminal is
+# net, x, y, direction and strap layer.
 proc build_row {row} {
-    global devices rule diffusion placed
+    global devices rule placed
     lassign $row name kind body x_start groups
 
-    # a row given as c=X is centred on X
     if {[string match c=* $x_start]} {
         set saved $placed
         set trial [build_row [list $name $kind $body 0 $groups]]
@@ -461,13 +466,13 @@ proc build_row {row} {
     set diff_boxes {}
     set taps {}
 
-    # row band of the diffusion, for the taps
+    # taps span the lowest diffusion of the row
     set tap_y0 ""
     set tap_y1 ""
     if {$kind ni {res mim}} {
         foreach group $groups {
             set device [lindex $group 0]
-            if {$device in {tap skip}} { continue }
+            if {$device eq "tap"} { continue }
             if {$device eq "dummy"} {
                 lassign $group - nf w l
                 set guard 0
@@ -488,11 +493,6 @@ proc build_row {row} {
     foreach group $groups {
         set device [lindex $group 0]
         set options [lrange $group 2 end]
-
-        if {$device eq "skip"} {
-            set x [expr {$x + [lindex $group 1]}]
-            continue
-        }
 
         # taps
         if {$device eq "tap"} {
@@ -521,6 +521,7 @@ proc build_row {row} {
             set swap [expr {"s" in $options}]
             dict incr placed $device $nf
         }
+
         # Magic extracts a snake of n segments 4.29 - 0.13 n um shorter than
         # their sum, so the segments are lengthened to keep the schematic's l.
         if {$kind eq "res"} {
@@ -529,13 +530,12 @@ proc build_row {row} {
         set info [device_cell $kind $w $l $nf $guard]
         lassign [dict get $info outline] bx0 by0 bx1 by1
 
-        # resistors sit on the lower end contacts, capacitors on the plates
+        # resistors, on their lower end contacts
         if {$kind eq "res"} {
             lassign [lindex [dict get $info ends] 0] ex0 ey0 ex1 ey1
             set oy [expr {-($ey0 + $ey1) / 2.0}]
             set ox [expr {$x - $bx0}]
-            set ends [dict get $info ends]
-            foreach end $ends net [lrange $nets 0 1] {
+            foreach end [dict get $info ends] net [lrange $nets 0 1] {
                 lassign $end ex0 ey0 ex1 ey1
                 set cy [expr {($ey0 + $ey1) / 2.0 + $oy}]
                 set dir [expr {$cy > ($by0 + $by1) / 2.0 + $oy ? "up" : "down"}]
@@ -545,6 +545,7 @@ proc build_row {row} {
             set x [expr {$x + $bx1 - $bx0 + $gap}]
             continue
         }
+
         # Capacitors stand 1.5 um above the band line, which keeps their via
         # stacks clear of the plates (capm.11, capm.2b).
         if {$kind eq "mim"} {
@@ -561,7 +562,7 @@ proc build_row {row} {
             continue
         }
 
-        # MOS groups: the diffusion, or the guard ring, sets the extent
+        # transistors, spaced by their diffusion or guard ring
         lassign [dict get $info diff] dx0 dy0 dx1 dy1
         set oy [expr {-[dict get $info pad_y]}]
         if {$guard} {
@@ -595,7 +596,7 @@ proc build_row {row} {
         set x [expr {$x + $width + $gap}]
     }
 
-    # outline from the placed cells and taps
+    # outline
     set ymin 0.0
     set ymax 0.0
     foreach item $items {
@@ -613,7 +614,6 @@ proc build_row {row} {
         xmin $x_start xmax [expr {$x - $gap}]]
 }
 
-# A band holds rows side by side, which share the channels above and below.
 proc build_band {band} {
     lassign $band space rows
     set segments {}
@@ -623,8 +623,6 @@ proc build_band {band} {
     set ymax 0.0
     foreach row $rows {
         set segment [build_row $row]
-        puts [format "row %-12s x %8.2f to %8.2f" [dict get $segment name] \
-            [dict get $segment xmin] [dict get $segment xmax]]
         lappend segments $segment
         lappend terminals {*}[dict get $segment terminals]
         lappend items {*}[dict get $segment items]
@@ -636,12 +634,12 @@ proc build_band {band} {
 }
 
 # ------------------------------------------------------------------------------
-# Trunks and tracks
+# Channels, trunks and tracks
 # ------------------------------------------------------------------------------
 
 # Channel c lies below band c. Its lower part takes the straps that come up
 # from band c - 1 and its upper part those that come down from band c, so
-# straps from the two sides never meet. Returns net -> strap x for each part.
+# straps from the two sides never cross. Gives the strap x of each net.
 proc channel_straps {built} {
     set parts [dict create]
     set count [llength $built]
@@ -660,9 +658,10 @@ proc channel_straps {built} {
     return $parts
 }
 
-# Places a trunk for every net with tracks in more than one channel part or
-# with a port, as close to the mean of its straps as the trunks already
-# placed, the capacitor plates and the capacitor vias allow.
+# A net with tracks in two channel parts, or with a port, gets an m3 trunk
+# near the mean of its straps, at the first column that no trunk already
+# placed, capacitor plate or capacitor via occupies over the channels it
+# spans.
 proc place_trunks {built parts} {
     global ports rule
     set count [llength $built]
@@ -676,7 +675,7 @@ proc place_trunks {built parts} {
         }
     }
 
-    # capacitor plates block the bands they sit in, their vias the channel below
+    # capacitor plates block their band, their vias the channel below
     set blocks {}
     set b 0
     foreach band $built {
@@ -685,7 +684,8 @@ proc place_trunks {built parts} {
             foreach item [dict get $segment items] {
                 lassign $item cell ox oy - info
                 lassign [dict get $info outline] x0 y0 x1 y1
-                lappend blocks [list "" [expr {$x0 + $ox - 1.6}] [expr {$x1 + $ox + 1.6}] $b [expr {$b + 1}] band]
+                lappend blocks [list "" [expr {$x0 + $ox - 1.6}] [expr {$x1 + $ox + 1.6}] \
+                    $b [expr {$b + 1}] band]
             }
             foreach terminal [dict get $segment terminals] {
                 lassign $terminal net x
@@ -725,7 +725,10 @@ proc place_trunks {built parts} {
                         set free 0
                     }
                 }
-                if {$free} { set found $x; break }
+                if {$free} {
+                    set found $x
+                    break
+                }
             }
         }
         if {$found eq ""} { error "no column for the trunk of $net" }
@@ -734,8 +737,7 @@ proc place_trunks {built parts} {
     return $trunks
 }
 
-# Packs the tracks of each channel part into slots, nets whose spans do not
-# overlap sharing one.
+# Tracks of one channel part share a lane where their spans are apart.
 proc pack_tracks {parts trunks} {
     set slots [dict create]
     dict for {key straps} $parts {
@@ -750,7 +752,10 @@ proc pack_tracks {parts trunks} {
                 set clash 0
                 foreach span $spans {
                     lassign $span s0 s1
-                    if {$x0 < $s1 + 0.4 && $s0 < $x1 + 0.4} { set clash 1; break }
+                    if {$x0 < $s1 + 0.4 && $s0 < $x1 + 0.4} {
+                        set clash 1
+                        break
+                    }
                 }
                 if {!$clash} { break }
                 incr lane
@@ -764,16 +769,13 @@ proc pack_tracks {parts trunks} {
     return $slots
 }
 
-# ------------------------------------------------------------------------------
-# Bands and channels stacked
-# ------------------------------------------------------------------------------
-
-proc stack_rows {built slots} {
+# Stacks channels and bands from y = 0 and gives each track its height.
+proc stack_bands {built slots} {
     global rule
     set count [llength $built]
     set y 0.0
     set channels {}
-    set placed_rows {}
+    set stacked {}
     for {set c 0} {$c <= $count} {incr c} {
         set lower [dict get $slots $c,lower]
         set upper [dict get $slots $c,upper]
@@ -786,70 +788,39 @@ proc stack_rows {built slots} {
         foreach part {lower upper} offset [list 0 [dict get $lower count]] {
             dict for {net track} [dict get [set $part] tracks] {
                 lassign $track lane x0 x1
-                dict set track_y $part $net \
-                    [list [expr {$y + $rule(clear) + ($lane + $offset) * $rule(track_pitch)}] $x0 $x1]
+                set ty [expr {$y + $rule(clear) + ($lane + $offset) * $rule(track_pitch)}]
+                dict set track_y $part $net [list $ty $x0 $x1]
             }
         }
         lappend channels $track_y
         set y [expr {$y + $height}]
         if {$c < $count} {
-            set row [lindex $built $c]
-            set base [expr {$y - [dict get $row ymin]}]
-            dict set row base $base
-            lappend placed_rows $row
-            set y [expr {$base + [dict get $row ymax]}]
+            set band [lindex $built $c]
+            set base [expr {$y - [dict get $band ymin]}]
+            dict set band base $base
+            lappend stacked $band
+            set y [expr {$base + [dict get $band ymax]}]
         }
     }
-    return [list $placed_rows $channels $y]
+    return [list $stacked $channels $y]
 }
 
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
 
-proc draw_core {} {
-    global bands ports rule devices placed
-
-    set placed [dict create]
-    set built {}
-    foreach band $bands { lappend built [build_band $band] }
-
-    # every finger of the table placed once
-    dict for {device line} $devices {
-        set want [lindex $line 3]
-        set have [expr {[dict exists $placed $device] ? [dict get $placed $device] : 0}]
-        if {$want != $have} { error "$device: $have of $want fingers placed" }
-    }
-
-    set parts [channel_straps $built]
-    set trunks [place_trunks $built $parts]
-    set slots [pack_tracks $parts $trunks]
-    lassign [stack_rows $built $slots] built channels top
-    dict for {port edge} $ports {
-        if {![dict exists $trunks $port]} { error "port $port reaches no device" }
-    }
-
-    load loizcd_core
-
-    # cells
-    foreach row $built {
-        set base [dict get $row base]
-        foreach item [dict get $row items] {
-            lassign $item cell ox oy device
-            box values [snap5 $ox]um [snap5 [expr {$oy + $base}]]um [snap5 $ox]um [snap5 [expr {$oy + $base}]]um
-            getcell $cell child 0 0
-        }
-    }
-
-    # straps, tracks and vias, channel by channel
+proc draw_channels {built channels parts trunks} {
+    global rule
     set trunk_y [dict create]
     set c 0
     foreach track_y $channels {
-        foreach part {lower upper} dir {up down} band [list [expr {$c - 1}] $c] {
-            if {$band < 0 || $band >= [llength $built]} { continue }
-            set row [lindex $built $band]
-            set base [dict get $row base]
-            foreach terminal [dict get $row terminals] {
+        foreach part {lower upper} dir {up down} index [list [expr {$c - 1}] $c] {
+            if {$index < 0 || $index >= [llength $built]} { continue }
+            set band [lindex $built $index]
+            set base [dict get $band base]
+
+            # straps
+            foreach terminal [dict get $band terminals] {
                 lassign $terminal net x y tdir layer
                 if {$tdir ne $dir} { continue }
                 set y [expr {$y + $base}]
@@ -865,6 +836,8 @@ proc draw_core {} {
                     via1_at $x $ty
                 }
             }
+
+            # tracks
             if {![dict exists $track_y $part]} { continue }
             dict for {net track} [dict get $track_y $part] {
                 lassign $track ty x0 x1
@@ -880,69 +853,125 @@ proc draw_core {} {
         }
         incr c
     }
+    return $trunk_y
+}
 
-    # trunks, ports to the edge they leave by
+proc draw_trunks {trunks trunk_y top} {
+    global ports rule
+    set h [expr {$rule(trunk) / 2.0}]
     dict for {net trunk} $trunks {
         set x [lindex $trunk 0]
         set ys [dict get $trunk_y $net]
         set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
         set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-        if {[dict exists $ports $net]} {
-            if {[dict get $ports $net] eq "bottom"} { set y0 0.0 }
-            if {[dict get $ports $net] eq "top"} { set y1 $top }
+        if {![dict exists $ports $net]} {
+            draw_rect m3 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+            continue
         }
-        set h [expr {$rule(trunk) / 2.0}]
-        draw_rect m3 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
-        if {[dict exists $ports $net]} {
-            set ly [expr {[dict get $ports $net] eq "bottom" ? $y0 + 0.4 : $y1 - 0.4}]
-            box values [snap5 [expr {$x - $h}]]um [snap5 [expr {$ly - 0.4}]]um \
-                [snap5 [expr {$x + $h}]]um [snap5 [expr {$ly + 0.4}]]um
-            label $net c m3
-            port make
-        }
-    }
 
-    # taps, resistor end contacts and wells
-    foreach band $built {
-      set base [dict get $band base]
-      foreach row [dict get $band segments] {
-        set kind [dict get $row kind]
-        foreach tap [dict get $row taps] {
-            lassign $tap x y0 y1
-            draw_tap $kind $x [expr {$y0 + $base}] [expr {$y1 + $base}]
+        # ports run to their edge and are labelled there
+        if {[dict get $ports $net] eq "bottom"} {
+            set y0 0.0
+            set label_y 0.4
+        } else {
+            set y1 $top
+            set label_y [expr {$top - 0.4}]
         }
-        if {$kind eq "res"} {
-            foreach item [dict get $row items] {
-                lassign $item cell ox oy - info
-                foreach end [dict get $info ends] {
-                    lassign $end x0 y0 x1 y1
-                    set x0 [expr {$x0 + $ox}]
-                    set x1 [expr {$x1 + $ox}]
-                    set y0 [expr {$y0 + $oy + $base}]
-                    set y1 [expr {$y1 + $oy + $base}]
-                    draw_rect mcon [expr {$x0 + 0.08}] [expr {$y0 + 0.085}] [expr {$x1 - 0.08}] [expr {$y1 - 0.085}]
-                    draw_rect m1 [expr {$x0 + 0.05}] [expr {$y0 + 0.025}] [expr {$x1 - 0.05}] [expr {$y1 - 0.025}]
+        draw_rect m3 [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+        box values [snap5 [expr {$x - $h}]]um [snap5 [expr {$label_y - 0.4}]]um \
+            [snap5 [expr {$x + $h}]]um [snap5 [expr {$label_y + 0.4}]]um
+        label $net c m3
+        port make
+    }
+}
+
+proc draw_row_extras {built} {
+    global rule
+    foreach band $built {
+        set base [dict get $band base]
+        foreach row [dict get $band segments] {
+            set kind [dict get $row kind]
+
+            # taps
+            foreach tap [dict get $row taps] {
+                lassign $tap x y0 y1
+                draw_tap $kind $x [expr {$y0 + $base}] [expr {$y1 + $base}]
+            }
+
+            # The generator leaves a snake's end contacts without mcon.
+            if {$kind eq "res"} {
+                foreach item [dict get $row items] {
+                    lassign $item cell ox oy - info
+                    foreach end [dict get $info ends] {
+                        lassign $end x0 y0 x1 y1
+                        set x0 [expr {$x0 + $ox}]
+                        set x1 [expr {$x1 + $ox}]
+                        set y0 [expr {$y0 + $oy + $base}]
+                        set y1 [expr {$y1 + $oy + $base}]
+                        draw_rect mcon [expr {$x0 + 0.08}] [expr {$y0 + 0.085}] \
+                            [expr {$x1 - 0.08}] [expr {$y1 - 0.085}]
+                        draw_rect m1 [expr {$x0 + 0.05}] [expr {$y0 + 0.025}] \
+                            [expr {$x1 - 0.05}] [expr {$y1 - 0.025}]
+                    }
                 }
             }
-        }
-        if {$kind in {pmv plv}} {
-            set margin [expr {$kind eq "pmv" ? $rule(well_mv) : $rule(well_lv)}]
-            set boxes [dict get $row diff]
-            foreach item [dict get $row items] {
-                lassign $item cell ox oy - info
-                lassign [dict get $info outline] bx0 by0 bx1 by1
-                lappend boxes [list [expr {$bx0 + $ox}] [expr {$by0 + $oy}] \
-                    [expr {$bx1 + $ox}] [expr {$by1 + $oy}]]
+
+            # one nwell over each PMOS row
+            if {$kind in {pmv plv}} {
+                set margin [expr {$kind eq "pmv" ? $rule(well_mv) : $rule(well_lv)}]
+                set boxes [dict get $row diff]
+                foreach item [dict get $row items] {
+                    lassign $item cell ox oy - info
+                    lassign [dict get $info outline] bx0 by0 bx1 by1
+                    lappend boxes [list [expr {$bx0 + $ox}] [expr {$by0 + $oy}] \
+                        [expr {$bx1 + $ox}] [expr {$by1 + $oy}]]
+                }
+                set x0 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
+                set y0 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
+                set x1 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
+                set y1 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+                draw_rect nwell [expr {$x0 - $margin}] [expr {$y0 + $base - $margin}] \
+                    [expr {$x1 + $margin}] [expr {$y1 + $base + $margin}]
             }
-            set x0 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
-            set y0 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
-            set x1 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
-            set y1 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
-            draw_rect nwell [expr {$x0 - $margin}] [expr {$y0 + $base - $margin}] \
-                [expr {$x1 + $margin}] [expr {$y1 + $base + $margin}]
         }
-      }
     }
+}
+
+proc draw_core {} {
+    global bands ports devices placed
+
+    set placed [dict create]
+    set built {}
+    foreach band $bands { lappend built [build_band $band] }
+
+    # every finger of the table placed once
+    dict for {device line} $devices {
+        set want [lindex $line 3]
+        set have [expr {[dict exists $placed $device] ? [dict get $placed $device] : 0}]
+        if {$want != $have} { error "$device: $have of $want fingers placed" }
+    }
+
+    set parts [channel_straps $built]
+    set trunks [place_trunks $built $parts]
+    dict for {port edge} $ports {
+        if {![dict exists $trunks $port]} { error "port $port reaches no device" }
+    }
+    set slots [pack_tracks $parts $trunks]
+    lassign [stack_bands $built $slots] built channels top
+
+    load loizcd_core
+    foreach band $built {
+        set base [dict get $band base]
+        foreach item [dict get $band items] {
+            lassign $item cell ox oy
+            set y [expr {$oy + $base}]
+            box values [snap5 $ox]um [snap5 $y]um [snap5 $ox]um [snap5 $y]um
+            getcell $cell child 0 0
+        }
+    }
+    set trunk_y [draw_channels $built $channels $parts $trunks]
+    draw_trunks $trunks $trunk_y $top
+    draw_row_extras $built
 }
 
 # ------------------------------------------------------------------------------
@@ -961,4 +990,4 @@ if {[catch {
 } problem]} {
     puts "ERROR $problem\n$::errorInfo"
 }
-if {![info exists keep_open]} { quit -noprompt }
+quit -noprompt
