@@ -173,71 +173,73 @@ set outer_centre {{bit1_unit 6} {tap} {bit1_unit 1} {tap} {bit1_unit 6}}
 #   space above the band below, then rows: name kind body x groups
 set bands [list \
     [list 0 [list \
-        {shift_res res PGND -34 {{shift 36}}} \
         {vxneg_n nmv PGND 0 {
             {tap} {low_input 1 g} {ref_diode 1 g} {shift_sink 1 g} {high_input 1 g} {tap}
             {high_footer 1} {low_inv_n 1} {high_inv_n 1} {tap}}} \
         {replicas nmv PGND 26 {
             {replica_ref 1 g} {replica_sense 1 g} {tap} {standin_sense 6} {standin_ref 1} {tap}}} \
-        {gain_res res PGND 46 {{gain_set 8}}} \
-        {inputs nmv PGND c=75 {
-            {tap} {dummy 1 10 1} {input_ref 1} {input_sense 1} {input_ref 1} {input_sense 1}
-            {input_ref 1} {input_sense 1} {tap} {input_sense 1} {input_ref 1} {input_sense 1}
-            {input_ref 1} {input_sense 1} {input_ref 1} {tap} {input_ref 1} {input_sense 1}
-            {input_ref 1} {input_sense 1} {input_ref 1} {input_sense 1} {dummy 1 10 1} {tap}}} \
-        {gain_n nmv PGND 99 {
-            {dummy 1 7 0.5} {gain_ref 1} {gain_in 1} {gain_in 1} {gain_ref 1} {gain_ref 1}
+        {inputs nmv PGND 46 {
+            {tap} {dummy 1 10 1} {input_ref 3} {input_sense 3} {input_sense 3} {tap}
+            {input_ref 3} {input_ref 3} {input_sense 3} {dummy 1 10 1} {tap}}} \
+        {gain_res res PGND 81 {{gain_set 8}}} \
+        {gain_n nmv PGND 89 {
+            {tap} {dummy 1 7 0.5} {gain_ref 1} {gain_in 1} {gain_in 1} {gain_ref 1} {gain_ref 1}
             {gain_in 1} {dummy 1 7 0.5} {tap} {compare_down 1} {tap}}} \
-        {timing_n nmv PGND 140 {
-            {tap} {ready_hold 1} {lsg_down 1} {ls_on_n 1} {standin_inv_n 1} {tap}
-            {mask_n1 1} {mask_n2 1} {mask_n3 1} {zc_n 1} {tap}}}]] \
+        {gain_lp plv VDD18 108 {
+            {tap} {gain_diode 1} {gain_load 1} {compare_up 1} {gain_reset 1} {tap}}} \
+        {gain_ln nlv PGND 118 {{tap} {tail_switch 1} {compare_reset 1} {tap}}} \
+        {output_n nmv PGND 125 {
+            {tap} {mask_n1 1} {mask_n2 1} {mask_n3 1} {zc_n 1} {tap}}} \
+        {output_p pmv VDD18 134 {
+            {tap} {mask_p1 1} {mask_p2 1} {mask_p3 1} {zc_p 1} {tap}}} \
+        {output_cap mim PGND 143 {{zc_filter 1}}}]] \
     [list 3.0 [list \
-        {vxneg_ln nlv PGND 0 {
-            {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1} {vxh_nand_n1 1}
-            {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
-        {front_ln nlv PGND 100 {{tap} {kick_n 1} {tail_switch 1} {tap}}} \
-        {decode_ln nlv PGND 117 {
-            {tap} {en_inv_n 1} {select0_n1 1} {select0_n2 1} {select0_keep 1}
-            {select1_n1 1} {select1_n2 1} {select1_keep 1} {select2_n1 1} {select2_n2 1}
-            {select2_keep 1} {tap} {select3_n1 1} {select3_n2 1} {select3_keep 1} {tap}}} \
-        {timing_ln nlv PGND 140 {
-            {tap} {ready_reset 1} {ready_inv1_n 1} {ready_inv2_n 1} {compare_reset 1} {tap}}}]] \
-    [list 2.0 [list \
-        {vxneg_lp plv VDD18 0 {
-            {tap} {vxn_nand_p1 1} {vxn_nand_p2 1} {vxn_p 1} {vxh_nand_p1 1}
-            {vxh_nand_p2 1} {vxh_p 1} {tap}}} \
-        {front_lp plv VDD18 100 {
-            {tap} {kick_p 1} {gain_diode 1} {gain_load 1} {compare_up 1} {gain_reset 1} {tap}}} \
-        {decode_lp plv VDD18 117 {
-            {tap} {en_inv_p 1} {select0_p1 1} {select0_p2 1} {select1_p1 1}
-            {select1_p2 1} {select2_p1 1} {select2_p2 1} {select3_p1 1}
-            {select3_p2 1} {tap}}} \
-        {timing_lp plv VDD18 140 {{tap} {ready_inv1_p 1} {ready_inv2_p 1} {tap}}}]] \
-    [list 3.0 [list \
+        {shift_res res PGND -34 {{shift 36}}} \
         {vxneg_p pmv VDD18 0 {
             {tap} {neg_bias 2} {ref_load 2} {low_load 1} {low_reset 1} {high_load 2}
             {high_reset 1} {low_inv_p 1} {high_inv_p 1} {tap}}} \
-        {vxneg_cap mim PGND 20 {{high_filter 1}}} \
-        {front_p pmv VDD18 50 {{tap} {trickle_ref 1} {tap} {trickle_sense 1} {tap}}} \
-        {front_cap mim PGND 73 {{gate_kick 1}}} \
-        {timing_p pmv VDD18 110 {
+        {vxneg_ln nlv PGND 19 {
+            {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1} {vxh_nand_n1 1}
+            {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
+        {vxneg_lp plv VDD18 29 {
+            {tap} {vxn_nand_p1 1} {vxn_nand_p2 1} {vxn_p 1} {vxh_nand_p1 1}
+            {vxh_nand_p2 1} {vxh_p 1} {tap}}} \
+        {vxneg_cap mim PGND 39 {{high_filter 1}}} \
+        {kick_ln nlv PGND 49 {{tap} {kick_n 1} {tap}}} \
+        {kick_lp plv VDD18 54 {{tap} {kick_p 1} {tap}}} \
+        {kick_cap mim PGND 60 {{gate_kick 1}}} \
+        {decode_ln nlv PGND 72 {
+            {tap} {en_inv_n 1} {select0_n1 1} {select0_n2 1} {select0_keep 1}
+            {select1_n1 1} {select1_n2 1} {select1_keep 1} {select2_n1 1} {select2_n2 1}
+            {select2_keep 1} {tap} {select3_n1 1} {select3_n2 1} {select3_keep 1} {tap}}} \
+        {decode_lp plv VDD18 91 {
+            {tap} {en_inv_p 1} {select0_p1 1} {select0_p2 1} {select1_p1 1}
+            {select1_p2 1} {select2_p1 1} {select2_p2 1} {select3_p1 1}
+            {select3_p2 1} {tap}}} \
+        {timing_n nmv PGND 106 {
+            {tap} {ready_hold 1} {lsg_down 1} {ls_on_n 1} {standin_inv_n 1} {tap}}} \
+        {timing_ln nlv PGND 117 {
+            {tap} {ready_reset 1} {ready_inv1_n 1} {ready_inv2_n 1} {tap}}} \
+        {timing_lp plv VDD18 125 {{tap} {ready_inv1_p 1} {ready_inv2_p 1} {tap}}} \
+        {timing_p pmv VDD18 132 {
             {tap} {ready_switch 5} {ready_source 5} {tap} {lsg_up 1} {ls_on_p 1}
-            {standin_inv_p 1} {mask_p1 1} {mask_p2 1} {mask_p3 1} {zc_p 1} {tap}}} \
-        {timing_caps mim PGND 150 {{ready_cap 1} {ready_b_filter 1} {ready_filter 1}
-            {lsg_filter 1} {zc_filter 1}}}]] \
-    [list 1.0 [list [list array_1 pmv VDD18 c=75 [array_row $outer_half $outer_centre]]]] \
-    [list 1.0 [list [list array_2 pmv VDD18 c=75 [array_row $inner_half \
+            {standin_inv_p 1} {tap}}} \
+        {timing_caps mim PGND 158 {{ready_cap 1} {ready_b_filter 1} {ready_filter 1}
+            {lsg_filter 1}}}]] \
+    [list 1.0 [list [list array_1 pmv VDD18 c=65 [array_row $outer_half $outer_centre]]]] \
+    [list 1.0 [list [list array_2 pmv VDD18 c=65 [array_row $inner_half \
         {{bit0_unit 1} {bias 1} {floor 1}}]]]] \
-    [list 1.0 [list [list array_3 pmv VDD18 c=75 [array_row $inner_half {{bias 1}}]]]] \
-    [list 1.0 [list [list array_4 pmv VDD18 c=75 [array_row $outer_half $outer_centre]]]] \
+    [list 1.0 [list [list array_3 pmv VDD18 c=65 [array_row $inner_half \
+        {{trickle_ref 1} {bias 1} {trickle_sense 1}}]]]] \
+    [list 1.0 [list [list array_4 pmv VDD18 c=65 [array_row $outer_half $outer_centre]]]] \
     [list 1.0 [list \
-        {switches_1 pmv VDD18 c=75 {
+        {switches_1 pmv VDD18 c=65 {
             {tap} {dummy 2 2 0.5} {bit3_switch 13} {tap} {bit3_switch 13} {tap} {bit3_switch 13}
             {tap} {bit3_switch 13} {tap} {bias_switch 2} {tap} {bit1_switch 13} {tap}
             {bit1_switch 13} {tap} {bit3_switch 13} {tap} {bit3_switch 13} {tap}
             {bit3_switch 13} {tap} {bit3_switch 13} {dummy 2 2 0.5} {tap}}}]] \
     [list 1.0 [list \
-        {switches_2 pmv VDD18 c=75 {
+        {switches_2 pmv VDD18 c=65 {
             {tap} {dummy 2 2 0.5} {load_switch 14} {tap} {load_switch 14} {tap}
             {bit2_switch 13} {tap} {bit2_switch 13} {tap} {floor_switch 11} {tap}
             {bit0_switch 13} {tap} {floor_switch 10} {tap} {bit2_switch 13} {tap}
@@ -623,6 +625,7 @@ proc build_band {band} {
     set ymax 0.0
     foreach row $rows {
         set segment [build_row $row]
+        puts [format "row %-12s x %8.2f to %8.2f" [dict get $segment name] [dict get $segment xmin] [dict get $segment xmax]]
         lappend segments $segment
         lappend terminals {*}[dict get $segment terminals]
         lappend items {*}[dict get $segment items]
