@@ -72,7 +72,7 @@ doc/core_layout.png: $(LAYOUT) layout/plot.tcl
 	cd build/layout && xvfb-run -a magic -d XR -noconsole \
 	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    ../../layout/plot.tcl </dev/null >plot.log 2>&1
-	pnmtopng -compression 9 build/layout/loizcd_core.pnm >$@
+	pnmquant 64 build/layout/loizcd_core.pnm | pnmtopng -compression 9 >$@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
