@@ -45,7 +45,7 @@ set device_table {
     replica_sense     nmv   10    0.5   1        {sense LSG VX}
     replica_ref       nmv   10    0.5   1        {ref LSG PGND}
     standin_sense     nmv   10    0.5   6        {sense stand_in PGND}
-    standin_ref       nmv   10    1     1        {ref stand_in PGND}
+    standin_ref       nmv   10    2     1        {ref stand_in PGND}
 
     load_switch       pmv   2     0.5   56       {load_supply en_b VDD18}
     load_ref          pmv   0.42  2     28       {gate IB_AZCD load_supply}
@@ -57,8 +57,8 @@ set device_table {
     kick_p            plv   2     0.15  1        {kick en_b VDD18}
     gate_kick         mim   6     6     1        {kick gate}
 
-    floor_switch      pmv   2     0.5   21       {dac_floor en_b VDD18}
-    floor             pmv   0.42  2     21       {ref IB_AZCD dac_floor}
+    floor_switch      pmv   2     0.5   4        {dac_floor en_b VDD18}
+    floor             pmv   0.42  2     4        {ref IB_AZCD dac_floor}
     bit0_switch       pmv   2     0.5   13       {dac_bit0 select0 VDD18}
     bit0_unit         pmv   0.42  2     13       {sense IB_AZCD dac_bit0}
     bit1_switch       pmv   2     0.5   26       {dac_bit1 select1 VDD18}
@@ -125,14 +125,14 @@ set device_table {
     high_inv_n        nmv   0.42  0.5   1        {high_flag high_drain VSS}
     high_inv_p        pmv   3     0.5   1        {high_flag high_drain VDD18}
     high_filter       mim   2.5   2.5   1        {high_flag VSS}
-    vxn_nand_n1       nlv   1     0.15  1        {vxn_b low_flag vxn_stack}
-    vxn_nand_n2       nlv   1     0.15  1        {vxn_stack EN_VXNEG VSS}
+    vxn_nand_n1       nlv   1     0.15  1        {vxn_b EN_VXNEG vxn_stack}
+    vxn_nand_n2       nlv   1     0.15  1        {vxn_stack low_flag VSS}
     vxn_nand_p1       plv   0.7   0.15  1        {vxn_b low_flag VDD18}
     vxn_nand_p2       plv   0.7   0.15  1        {vxn_b EN_VXNEG VDD18}
     vxn_n             nlv   1     0.15  1        {VXN vxn_b VSS}
     vxn_p             plv   2     0.15  1        {VXN vxn_b VDD18}
-    vxh_nand_n1       nlv   1     0.15  1        {vxh_b high_flag vxh_stack}
-    vxh_nand_n2       nlv   1     0.15  1        {vxh_stack EN_VXNEG VSS}
+    vxh_nand_n1       nlv   1     0.15  1        {vxh_b EN_VXNEG vxh_stack}
+    vxh_nand_n2       nlv   1     0.15  1        {vxh_stack high_flag VSS}
     vxh_nand_p1       plv   0.7   0.15  1        {vxh_b high_flag VDD18}
     vxh_nand_p2       plv   0.7   0.15  1        {vxh_b EN_VXNEG VDD18}
     vxh_n             nlv   1     0.15  1        {VXH vxh_b VSS}
@@ -156,13 +156,14 @@ foreach {name kind w l fingers nets} $device_table {
 
 # IDAC and load array: the inner rows hold the loads near the centre, each
 # row is mirrored about the centre, and the outer and inner row pairs are
-# alike, so every device's centroid lies at the array centre. The odd finger
-# of bit 0 and of the floor sits beside the centre of the second row.
+# alike, so every device's centroid lies at the array centre. Only bit 0's
+# odd finger and the two bias diode fingers sit in the second row alone, at
+# its centre.
 set outer_half {
     {dummy 2 0.42 2} {bit3_unit 7} {tap} {bit3_unit 6} {tap} {bit2_unit 7} {tap} {bit2_unit 6} {tap}
 }
 set inner_half {
-    {dummy 2 0.42 2} {bit3_unit 7} {tap} {bit3_unit 6} {floor 5} {tap} {bit0_unit 3}
+    {dummy 2 0.42 2} {bit3_unit 7} {tap} {bit3_unit 6} {tap} {floor 1} {bit0_unit 3}
     {load_ref 7} {tap} {load_sense 7} {tap}
 }
 proc array_row {half centre} {
@@ -228,9 +229,9 @@ set bands [list \
             {lsg_filter 1}}}]] \
     [list 1.0 [list [list array_1 pmv VDD18 c=65 [array_row $outer_half $outer_centre]]]] \
     [list 1.0 [list [list array_2 pmv VDD18 c=65 [array_row $inner_half \
-        {{bit0_unit 1} {bias 1} {floor 1}}]]]] \
+        {{bias 1} {bit0_unit 1} {bias 1}}]]]] \
     [list 1.0 [list [list array_3 pmv VDD18 c=65 [array_row $inner_half \
-        {{trickle_ref 1} {bias 1} {trickle_sense 1}}]]]] \
+        {{trickle_ref 1} {tap} {trickle_sense 1}}]]]] \
     [list 1.0 [list [list array_4 pmv VDD18 c=65 [array_row $outer_half $outer_centre]]]] \
     [list 1.0 [list \
         {switches_1 pmv VDD18 c=65 {
@@ -241,8 +242,8 @@ set bands [list \
     [list 1.0 [list \
         {switches_2 pmv VDD18 c=65 {
             {tap} {dummy 2 2 0.5} {load_switch 14} {tap} {load_switch 14} {tap}
-            {bit2_switch 13} {tap} {bit2_switch 13} {tap} {floor_switch 11} {tap}
-            {bit0_switch 13} {tap} {floor_switch 10} {tap} {bit2_switch 13} {tap}
+            {bit2_switch 13} {tap} {bit2_switch 13} {tap} {floor_switch 2} {tap}
+            {bit0_switch 13} {tap} {floor_switch 2} {tap} {bit2_switch 13} {tap}
             {bit2_switch 13} {tap} {load_switch 14} {tap} {load_switch 14}
             {dummy 2 2 0.5} {tap}}}]] \
     [list 2.0 [list {decaps mim PGND -40 {{bias_decap_a 1} {bias_decap_b 1}}}]] \
