@@ -8,7 +8,7 @@ ILOAD  ?= 5e-3
 
 COSIM := build/cosim/pfm_cosim.vvp
 
-.PHONY: all setup cosim stage plots losses mismatch-ss-hot test unit clean
+.PHONY: all setup cosim stage plots losses mismatch-ss-hot layout test unit clean
 
 all: cosim
 
@@ -62,6 +62,30 @@ losses: cosim
 # ten fixed-seed mismatch samples at the slow corner and full load
 mismatch-ss-hot: cosim
 	signoff sim signoff/loizcd.toml stage --corner ss_hot --at vbat=2.2 --at iload=10e-3 --samples 10 -j 4
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/loizcd_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && $(MAGIC) ../../layout/core.tcl </dev/null >core.log 2>&1
+	test -s $@
+
+# Magic colours a plot only with a display, so the picture is drawn on a
+# virtual X server (Debian packages xvfb and netpbm).
+doc/core_layout.png: $(LAYOUT) layout/plot.tcl
+	rm -f build/layout/loizcd_core.pnm
+	cd build/layout && xvfb-run -a magic -d XR -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../layout/plot.tcl </dev/null >plot.log 2>&1
+	pnmquant 64 build/layout/loizcd_core.pnm | pnmtopng -compression 9 >$@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
