@@ -10,13 +10,13 @@ COSIM := build/cosim/pfm_cosim.vvp
 
 .PHONY: all setup cosim stage plots losses mismatch-ss-hot layout test unit clean
 
-all: cosim
+all: cosim layout
 
 # Debian packages of the flow; ngspice, Icarus Verilog, the PDK and signoff
 # come with the machine
 setup:
 	apt-get update -qq
-	apt-get install -y -qq make tcl gnuplot-nox >/dev/null
+	apt-get install -y -qq make tcl gnuplot-nox xvfb netpbm >/dev/null
 
 # ------------------------------------------------------------------------------
 # Co-simulated sequencer

@@ -223,10 +223,24 @@ proc lv_probe::top_instance {deck name} {
     error "no instance $name in the fixture"
 }
 
+# The drawn core is simulated flat in one configuration and as subcircuits in
+# the other, so its inner nets have no name that both share. Pairs on them are
+# left out here, and the core's block benches judge its own 1.8 V devices.
+proc lv_probe::outside {pairs prefix} {
+    set kept {}
+    foreach pair $pairs {
+        lassign $pair a b
+        if {[string match $prefix* $a] || [string match $prefix* $b]} continue
+        lappend kept $pair
+    }
+    return $kept
+}
+
 proc lv_probe::generate {deck fixture netlist_text} {
     set circuits [subcircuits $netlist_text]
     lassign [top_instance $fixture xstage] nodes master
-    return [splice $deck [pairs [devices $circuits $master xstage $nodes]]]
+    set pairs [pairs [devices $circuits $master xstage $nodes]]
+    return [splice $deck [outside $pairs xstage.xcore.]]
 }
 
 # ------------------------------------------------------------------------------

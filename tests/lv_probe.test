@@ -40,6 +40,10 @@ test unclosed {an unclosed subcircuit fails} -body {
     lv_probe::subcircuits [string map {{.ends sub} {}} $mini]
 } -returnCodes error -result {subcircuit sub is not closed}
 
+test outside-core {pairs on nodes inside the core are left out, its pins kept} -body {
+    lv_probe::outside {{a b} {a xstage.xcore.n1} {xstage.xcore.n2 b} {xstage.xcorex c}} xstage.xcore.
+} -result {{a b} {xstage.xcorex c}}
+
 test stale-deck {the stage testbench holds the current generated lines} -body {
     exec tclsh [file join $root scripts lv_probe.tcl] --check
 } -result {}

@@ -94,6 +94,43 @@ input (2.12 V). Thick gates throughout, three times as wide, left the outputs 0.
 lost the 2 ns dip at ss_hot (peak 2 mV). The thin gates of the first design are kept and the miss
 is listed.
 
+2.13 Trip offset sigma of 4.12 mA at tt and 5.32 mA at ff_cold over 30 fixed-seed samples of the
+first AZCD (`tclsh scripts/blockbench.tcl benches/blocks/azcd.sp tt seed=N`, N = 1 to 30). The load
+mirrors, 0.42/0.5 um fingers in moderate inversion, fed their mismatch through the small 20/1 um
+input pair. The mirror unit is now 0.42/2 um and the pair 9 x 10/1 um a side in weak inversion, and
+sigma fell to 1.46 mA at tt and 1.88 mA at ff_cold (code 8).
+
+2.14 Comparator delay of 24 ns after the pair was enlarged. The second stage followed the pair's
+current density down to 0.3 to 4 uA and its PMOS copies loaded out2. The second stage is now 21/0.5
+um with the copies back at 2/0.5 and 1/0.5 um, and the delay at code 8 is 10.4 to 13.5 ns over the
+corners. A slow comparator also lagged the static ramp, which read the code 0 trip 2.3 mA low until
+this was mended.
+
+2.15 Compare node at 2.59 V in standby at ff_cold. With its reset gated by EN it floated and was held
+only by a junction. The reset is now ungated and xcompare_down sources on VSS, so the path of
+failure 4.6 stays open.
+
+2.16 Select stack nodes kicked 0.29 V below VSS when the code changed with EN low, 2.18 V across the
+EN device. Keepers gated by en_b now hold the stack nodes.
+
+2.17 Mask stack nodes up to 2.5 V, zc_b at -0.24 V and ready_b at 2.02 V when EN fell. The mask NAND
+and the ZC inverter are now thick, with small MIM filters on zc_b, ready_b and ready and a weak
+ready reset.
+
+2.18 The block bench did not show the early trip of the review's ff_cold sample: 0 of 26 samples
+flagged, because the bench idled with LSG high. The bench now runs a 300 ns high-side phase with LSG
+low before the AZCD is enabled in the dead time, as in the stage.
+
+2.19 Four of 30 mismatch runs failed on measure windows that were too narrow for the spread of the
+trip. The ramps now span the whole spread.
+
+2.20 Stage settled at code 9 at ff_cold and code 11 at ss_hot with 21 floor units (code 0 at
+-2.7 mA), because the slower comparator raised the trip current that the loop needs. The floor into
+the reference replica is now 4 units (code 0 near -1.0 mA, code 15 near 18.2 mA, 1.28 mA a step).
+
+2.21 A 12 fF filter on the vxneg low_flag stopped the 2 ns dip from reaching vxn at ss_hot (peak
+3.5 uV), and was taken out again.
+
 ## 3. Peak-current comparator, set comparator and bias
 
 3.1 ipk sense current of 25 uA instead of 40 uA. Thick-oxide devices of different widths carry
@@ -125,6 +162,38 @@ the gain transistor, and the VDD18 current fell from 1.35 to 1.11 uA (``make ben
 3.7 Bias settling read as 0.3 ns. Charge sharing when the drain switch closes makes the copied
 current overshoot at once, so a first crossing of 95 % fired at once. Settling is now the last time
 the copy lies outside a 5 % band (``make bench-bias``).
+
+3.8 Idle drain through VX not seen by the ipk bench. VX sat behind 100 kohm at 1.44 V instead of
+resting at VOUT. The bench now starts with a 6 us idle phase at VX 1.76 V and reads ipk's own VX
+current.
+
+3.9 False overshoots of 60 mV from trapezoidal ringing in the ipk bench at a 0.1 ns step. The bench
+now integrates with Gear.
+
+3.10 enlate swung from -0.62 to 2.26 V at tt, because the L 8 delay NMOS dumped its channel charge
+on every EN edge. The delay is now an L 1 device on an 8 x 8 um MIM capacitor.
+
+3.11 latn fell 0.44 V below ground when trip fell, and latn and lat still dipped 0.1 V at ff_cold
+after a first fix. The W 2 pull-downs left their channel charge on the low node, and a cascode alone
+sat in triode there. The pull-downs are now W 1 under VDD18 cascodes, the edges of trip and tripn
+are slowed, and MIM capacitors sit on lat, latn and andstk, which fell 0.25 V below ground when EN
+fell with lat low. kickn rose 0.1 V above VDD18 until the kick switch of the timer moved to the foot
+of its stack.
+
+3.12 Blanking spread of 21 to 36 ns, 32.2 ns at ss_cold, 2.2 V in the first block. The MIM timer
+charged from VBAT followed the MIM corner, the mirror's channel-length modulation and a kick that
+ended after HSG fell. The timer is now held at VBAT while HSG is high and discharged by one cascoded
+4 uA unit into a thick NMOS gate capacitor, and blanking is 21.7 to 28.1 ns over every corner and
+crossing. Its first detector took 5 ns to respond at ss_hot, until its cascode was dropped.
+
+3.13 Trip of 45.2 mA at ss_cold, 3.3 V, because lat rose 2 ns late through an L 0.5 pull-up. That
+pull-up is now L 0.15.
+
+3.14 False trips while repairing the VX drain. Pulling the VX-side gates to VBAT tripped at 14 mA at
+ff_cold, because the comparator read a trip until its bias settled. An NMOS drain switch on hsgn had
+1.2 V of gate drive and tripped at 5.2 mA at ss_cold, 2.2 V. Holding cmp high drew 127 to 191 uA from
+VBAT while over floated high. The VX side is now cut by a PMOS drain switch on HSG, with over held
+low and cmp held high while HSG is high, and ipk draws picoamps from VX at rest.
 
 ## 4. Stage, sequencer and testbench
 
