@@ -174,42 +174,42 @@ set outer_centre {{bit1_unit 6} {tap} {bit1_unit 1} {tap} {bit1_unit 6}}
 #   space above the band below, then rows: name kind body x groups
 set bands [list \
     [list 0 [list \
-        {vxneg_n nmv PGND 0 {
+        {vxneg_n nmv VSS 0 {
             {tap} {low_input 1 g} {ref_diode 1 g} {shift_sink 1 g} {high_input 1 g} {tap}
             {high_footer 1} {low_inv_n 1} {high_inv_n 1} {tap}}} \
-        {replicas nmv PGND 26 {
+        {replicas nmv VSS 26 {
             {replica_ref 1 g} {replica_sense 1 g} {tap} {standin_sense 6} {standin_ref 1} {tap}}} \
-        {inputs nmv PGND 46 {
+        {inputs nmv VSS 46 {
             {tap} {dummy 1 10 1} {input_ref 3} {input_sense 3} {input_sense 3} {tap}
             {input_ref 3} {input_ref 3} {input_sense 3} {dummy 1 10 1} {tap}}} \
-        {gain_res res PGND 81 {{gain_set 8}}} \
-        {gain_n nmv PGND 89 {
+        {gain_res res VSS 81 {{gain_set 8}}} \
+        {gain_n nmv VSS 89 {
             {tap} {dummy 1 7 0.5} {gain_ref 1} {gain_in 1} {gain_in 1} {gain_ref 1} {gain_ref 1}
             {gain_in 1} {dummy 1 7 0.5} {tap} {compare_down 1} {tap}}} \
         {gain_lp plv VDD18 108 {
             {tap} {gain_diode 1} {gain_load 1} {compare_up 1} {gain_reset 1} {tap}}} \
-        {gain_ln nlv PGND 118 {{tap} {tail_switch 1} {compare_reset 1} {tap}}} \
-        {output_n nmv PGND 125 {
+        {gain_ln nlv VSS 118 {{tap} {tail_switch 1} {compare_reset 1} {tap}}} \
+        {output_n nmv VSS 125 {
             {tap} {mask_n1 1} {mask_n2 1} {mask_n3 1} {zc_n 1} {tap}}} \
         {output_p pmv VDD18 134 {
             {tap} {mask_p1 1} {mask_p2 1} {mask_p3 1} {zc_p 1} {tap}}} \
-        {output_cap mim PGND 143 {{zc_filter 1}}}]] \
+        {output_cap mim VSS 143 {{zc_filter 1}}}]] \
     [list 3.0 [list \
-        {shift_res res PGND -34 {{shift 36}}} \
+        {shift_res res VSS -34 {{shift 36}}} \
         {vxneg_p pmv VDD18 0 {
             {tap} {neg_bias 2} {ref_load 2} {low_load 1} {low_reset 1} {high_load 2}
             {high_reset 1} {low_inv_p 1} {high_inv_p 1} {tap}}} \
-        {vxneg_ln nlv PGND 19 {
+        {vxneg_ln nlv VSS 19 {
             {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1} {vxh_nand_n1 1}
             {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
         {vxneg_lp plv VDD18 29 {
             {tap} {vxn_nand_p1 1} {vxn_nand_p2 1} {vxn_p 1} {vxh_nand_p1 1}
             {vxh_nand_p2 1} {vxh_p 1} {tap}}} \
-        {vxneg_cap mim PGND 39 {{high_filter 1}}} \
-        {kick_ln nlv PGND 49 {{tap} {kick_n 1} {tap}}} \
+        {vxneg_cap mim VSS 39 {{high_filter 1}}} \
+        {kick_ln nlv VSS 49 {{tap} {kick_n 1} {tap}}} \
         {kick_lp plv VDD18 54 {{tap} {kick_p 1} {tap}}} \
-        {kick_cap mim PGND 60 {{gate_kick 1}}} \
-        {decode_ln nlv PGND 72 {
+        {kick_cap mim VSS 60 {{gate_kick 1}}} \
+        {decode_ln nlv VSS 72 {
             {tap} {en_inv_n 1} {select0_n1 1} {select0_n2 1} {select0_keep 1}
             {select1_n1 1} {select1_n2 1} {select1_keep 1} {select2_n1 1} {select2_n2 1}
             {select2_keep 1} {tap} {select3_n1 1} {select3_n2 1} {select3_keep 1} {tap}}} \
@@ -217,15 +217,15 @@ set bands [list \
             {tap} {en_inv_p 1} {select0_p1 1} {select0_p2 1} {select1_p1 1}
             {select1_p2 1} {select2_p1 1} {select2_p2 1} {select3_p1 1}
             {select3_p2 1} {tap}}} \
-        {timing_n nmv PGND 106 {
+        {timing_n nmv VSS 106 {
             {tap} {ready_hold 1} {lsg_down 1} {ls_on_n 1} {standin_inv_n 1} {tap}}} \
-        {timing_ln nlv PGND 117 {
+        {timing_ln nlv VSS 117 {
             {tap} {ready_reset 1} {ready_inv1_n 1} {ready_inv2_n 1} {tap}}} \
         {timing_lp plv VDD18 125 {{tap} {ready_inv1_p 1} {ready_inv2_p 1} {tap}}} \
         {timing_p pmv VDD18 132 {
             {tap} {ready_switch 5} {ready_source 5} {tap} {lsg_up 1} {ls_on_p 1}
             {standin_inv_p 1} {tap}}} \
-        {timing_caps mim PGND 158 {{ready_cap 1} {ready_b_filter 1} {ready_filter 1}
+        {timing_caps mim VSS 158 {{ready_cap 1} {ready_b_filter 1} {ready_filter 1}
             {lsg_filter 1}}}]] \
     [list 1.0 [list [list array_1 pmv VDD18 c=65 [array_row $outer_half $outer_centre]]]] \
     [list 1.0 [list [list array_2 pmv VDD18 c=65 [array_row $inner_half \
@@ -246,7 +246,7 @@ set bands [list \
             {bit0_switch 13} {tap} {floor_switch 2} {tap} {bit2_switch 13} {tap}
             {bit2_switch 13} {tap} {load_switch 14} {tap} {load_switch 14}
             {dummy 2 2 0.5} {tap}}}]] \
-    [list 2.0 [list {decaps mim PGND -40 {{bias_decap_a 1} {bias_decap_b 1}}}]] \
+    [list 2.0 [list {decaps mim VSS -40 {{bias_decap_a 1} {bias_decap_b 1}}}]] \
 ]
 
 # port and the edge it leaves by
@@ -590,7 +590,7 @@ proc build_row {row} {
         }
         if {$guard} {
             lassign [dict get $info ring] rx0 ry0 rx1 ry1
-            lappend terminals [list PGND [expr {$rx0 + 0.085 + $ox}] \
+            lappend terminals [list $body [expr {$rx0 + 0.085 + $ox}] \
                 [expr {($ry0 + $ry1) / 2.0 + $oy}] down m1]
         }
         lappend diff_boxes [list [expr {$dx0 + $ox}] [expr {$dy0 + $oy}] \
