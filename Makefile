@@ -70,12 +70,19 @@ mismatch-ss-hot: cosim
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/loizcd_core.gds
 
-layout: $(LAYOUT)
+MERGED := build/layout/loizcd_core_merged.spice
+
+layout: $(LAYOUT) $(MERGED)
 
 $(LAYOUT): layout/core.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	cd $(dir $@) && $(MAGIC) ../../layout/core.tcl </dev/null >core.log 2>&1
+	test -s $@
+
+$(MERGED): $(LAYOUT) layout/extract.tcl spice/loizcd_core.spice
+	rm -f $@
+	cd $(dir $@) && $(MAGIC) ../../layout/extract.tcl </dev/null >extract.log 2>&1
 	test -s $@
 
 # Magic colours a plot only with a display, so the picture is drawn on a

@@ -66,7 +66,12 @@ schematic, the model or the extracted layout.
      - A VBAT-domain VDD18-present detector in ``loizcd_drv`` holds both switches off and resets
        the shifters.
      - power-sequencing testbench (``make bench-powerseq``)
-     - partly met: coil current below 1 mA as a 100 ns mean (0.12 mA at tt), but the free VX ring reaches 1.97 mA peak in that testbench, which has no damper. The detector trips at 0.94 V of VDD18 at VBAT 2.2 V, below the planned 1.2 V (``make bench-powerseq``, schematic)
+     - met: the detector releases the drivers at 0.92 to 1.34 V of VDD18 over tt, ss_hot, ss_cold,
+       ff_cold and ff, 85 C, 1.71 V at both VBAT ends, and the high side follows its request from
+       the same level everywhere but ss_cold at 2.2 V, where it needs 1.02 V against a release at
+       0.98 V. In that gap a request is not passed, and at no level does the high side stay on once
+       its request has ended (``make bench-drv_lowvdd CORNER=...``, schematic). The free VX ring of
+       1.97 mA in the power-sequencing testbench, which has no damper, is unchanged
    * - R6
      - medium
      - ss_hot is the slowest corner for thick-oxide drives, and a 20 mA top code pins the loop.
@@ -80,13 +85,17 @@ schematic, the model or the extracted layout.
      - Ready within 10 ns with a standby trickle of 2 uA at most, and an internal ready flag
        masks ``zc``.
      - AZCD block testbench, enable then crossing 15 ns later
-     - partly met: ready 6.7 ns after EN at tt, but 12.2 ns at ss_hot and ss_cold when EN comes in the dead time; no glitch at any corner (``make bench-azcd``, schematic)
+     - partly met, tolerated: ready 6.3 to 9.2 ns after EN with LSG high, but 10.4 ns at tt and
+       12.3 ns at ss_hot and ss_cold when EN comes in the dead time, because the ready now waits
+       for the comparator to settle from standby (V11). No early trip at any corner. At ss_hot,
+       2.2 V, even the code-15 trip of 18 mA is crossed about 28 ns into the low side, and the
+       stage settles at codes 7 to 11 there (``make bench-azcd CORNER=...``, stage runs, schematic)
    * - R8
      - medium
      - Nodes that follow VX reach -0.7 V, so 1.8 V devices on them would see about 2.6 V.
      - Every device on such a node, and the first gain stage, is g5v0d10v5.
      - stage figure ``vmax_lv_v``
-     - missed: ``vmax_lv_v`` 2.41 V at tt, 2.24 V at ss and 2.60 V at ff_cold. The enable one-shot node of ``loizcd_ipk`` is kicked to -0.6 V when EN falls, and logic stack nodes overshoot by 0.2 V. Listed in signoff/pending
+     - see V3 in section 4
    * - R9
      - medium
      - Runs differ 20 times in simulated length and the VX ring keeps the timestep small.
@@ -96,9 +105,10 @@ schematic, the model or the extracted layout.
    * - R10
      - medium
      - A tenfold set tail current may not push the rail past its limit.
-     - The circuit fault that moves the model is "AZCD enable stuck on".
-     - the planted fault of ``loizcd_azcd``
-     - not built yet, listed in signoff/pending
+     - Superseded by V8. The circuit faults sit in blocks that stay schematic.
+     - the planted faults of section 4 (V8)
+     - superseded: the driver's fault is built (V8), the fault that moves the model comes with the
+       model and is listed in signoff/pending
    * - R11
      - low
      - ``ipk`` cannot run from VDD18 because its inputs sit near VBAT.
@@ -114,9 +124,9 @@ schematic, the model or the extracted layout.
    * - R13
      - low
      - The g5v0d10v5 bins stop at W 1.01 mm, and the IDAC bit-order fault may escape function_tt.
-     - Power switches are fingered at 10 um. The bit-order fault must be shown to fail.
-     - ``loizcd_hs`` and ``loizcd_ls``; the planted fault of ``loizcd_azcd``
-     - switches fingered at 10 um; the bit-order fault is not built yet and is listed in signoff/pending
+     - Power switches are fingered at 10 um. The bit-order fault is replaced by the faults of V8.
+     - ``loizcd_hs`` and ``loizcd_ls``; the planted faults of section 4
+     - switches fingered at 10 um; the bit-order fault is not planted (V8)
 
 2. Later changes to the architecture
 ====================================
@@ -191,3 +201,167 @@ A second reading of the plan found the three cases below.
        10 uF input capacitor on the other side, whose released energy (``e_cin_j``) is added to
        the input energy.
      - efficiency row; the post-processing tests in tests/logic_energy.test
+
+4. Findings of the review of the first stage
+============================================
+
+The first stage was read with its netlists, benches and the figures of one CI run, and the second
+version of the plan was checked against it by reading and arithmetic. The findings and their states
+are listed below. A state names the run that made it and says whether its figures come from the
+schematic or the extracted core. "The final CI run" is the run of `.ci/run` in a fresh clone that
+the README's results come from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - V1
+     - high
+     - The clocked sequencer needs a clock, which the first plan took from the microcontroller
+       that VOUT supplies, so the stage cannot start from VOUT = 0.
+     - A gated ring oscillator on VDD18, running only while a pulse needs it.
+     - oscillator bench, start-up row, rail_current
+     - not built yet, listed in signoff/pending (``startup-without-soc-clock``)
+   * - V2
+     - high
+     - The loop settled at codes 1 to 3, and over 30 tt samples 8 pinned at code 0 with up to
+       7.2 mA left.
+     - The IDAC is bipolar: 4 units into the reference replica put code 0 at -1.0 mA and code 15
+       at 18.2 mA, 1.28 mA a step. The input pair is 9 x 10/1 um a side and the mirror unit
+       0.42/2 um, which cut the trip offset sigma from 4.12 to 1.46 mA at tt and from 5.32 to
+       1.88 mA at ff_cold (30 fixed-seed samples of ``azcd.sp``). The settled trips of 7.9 to
+       10.4 mA widened by 3 sigma need 2.4 to 13.6 mA, inside codes 1 to 14.
+     - rows ``code_headroom*`` and ``turnoff_mismatch_ff``; the ss_hot record below
+     - CI_V2
+   * - V3
+     - high
+     - vmax_lv_v reached 2.41 V at tt and 2.60 V at ff_cold.
+     - ipk's one-shot, latch and gating rebuilt, the AZCD's stacks kept and its mask gates thick,
+       the core's bodies on VSS.
+     - rows ``lv_stress*``
+     - CI_V3
+   * - V4
+     - medium
+     - From VOUT = 0 the pulses start before the coil has discharged and the peaks ratchet up.
+     - vxneg stays enabled after a timed-out low side until vxn falls.
+     - start-up bench
+     - not built yet, listed in signoff/pending
+   * - V5
+     - medium
+     - CPU of the whole CI against 200 CPU-minutes and a 2-core machine.
+     - Cost cut by profiling only.
+     - wall and CPU time of CI in the README
+     - CI_V5
+   * - V6
+     - high
+     - A drawn core whose children are not reachable cannot be matched.
+     - signoff/core.toml lists loizcd_core with the schematic files of both children.
+     - lvs of signoff/core.toml
+     - met: LVS matches (``signoff run signoff/core.toml``, extracted core)
+   * - V7
+     - high
+     - PGND and VSS both tap the core's substrate, so they are shorted in the extraction.
+     - VSS is the core's one substrate net, every NMOS and resistor body of the core is on it,
+       and PGND is a source net only. PGND first served, but its package bounce put 2.19 V
+       across 1.8 V devices (failure 2.11).
+     - lvs of signoff/core.toml
+     - CI_V7
+   * - V8
+     - medium
+     - A circuit fault in a drawn block reaches no simulation once it is extracted.
+     - The first circuit fault sits in the driver, which stays schematic: its low-side NOR takes
+       the inverted wait net. The fault that moves the model comes with the model.
+     - ``[[fault]]`` of signoff/loizcd.toml on row ``dead_time_hl``
+     - CI_V8
+   * - V9
+     - high
+     - At rest ipk's VX-side inputs drained 57 to 140 uA from VOUT.
+     - A PMOS switch on HSG cuts the VX-side drains from their loads while the high side is off.
+     - row ``idle_vx_drain`` (``benches/idle.sp``); ``make losses``
+     - met: 0.0002 to 0.014 uA at every corner and both VBAT ends against 142 and 59 uA before
+       (``signoff sim signoff/loizcd.toml idle``, schematic). The losses are given below
+   * - V10
+     - medium
+     - A sample whose set trip lay 18 mV low first pulsed at 89.6 us and its run ended early.
+     - The run bound adds a droop of VOUT to 1.66 V before the first pulse.
+     - the mismatch rows and records
+     - met: no void run in the mismatch runs of the final CI run and the ss_hot record
+   * - V11
+     - high
+     - The AZCD's compare node was already high when its ready mask lifted, so ZC fired at the
+       end of the mask with 22 mA flowing.
+     - Stand-ins hold both common-gate inputs near PGND while LSG is low, so the comparator is
+       biased on the no-trip side, and a kick lifts the diode node at enable. Ready follows.
+     - ``azcd.sp`` dead-time case, 30 fixed-seed samples at tt and ff_cold; ``turnoff_mismatch_ff``
+     - met in the block: no early trip at codes 8 and 15 in 30 samples at tt and ff_cold and at
+       every corner and crossing (``tclsh scripts/blockbench.tcl benches/blocks/azcd.sp CORNER
+       seed=N``, schematic); CI_V11
+   * - V12
+     - high
+     - A low side so short that vxn never fell left no vxn edge after it, and vxh stepped the
+       code up while 20 mA was left.
+     - A vxn still high when zc ends the low side counts as current left (``left_at_zc`` in
+       pfm_seq).
+     - ``turnoff_mismatch_ff``; the logic bench's short-low-side case, which comes with the logic
+     - met in the stage as far as run: codes and turn-off currents of every stage run unchanged at
+       tt, 3.3 V, 1 mA with the change (``signoff sim``, schematic); the logic bench is not built
+
+The settled trip current was recorded, outside CI, over 10 fixed-seed samples at ss_hot, 2.2 V,
+10 mA (``make mismatch-ss-hot``, schematic, commit 34aa225, before the repaired ipk was merged).
+Every sample is listed below, with its final code and the turn-off currents of pulses 17 to 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 40
+
+   * - Sample
+     - Final code
+     - Turn-off current (mA)
+   * - 1
+     - 9
+     - 1.07, -0.52, 0.76, 1.91
+   * - 2
+     - 9
+     - 1.05, 0.55, 1.51, 0.51
+   * - 3
+     - 11
+     - 1.30, 0.23, 1.32, 0.07
+   * - 4
+     - 9
+     - 1.64, 0.56, 1.83, 0.64
+   * - 5
+     - 11
+     - 0.65, 1.59, 0.44, 1.52
+   * - 6
+     - 9
+     - 0.86, 2.04, 0.97, -0.07
+   * - 7
+     - 9
+     - -0.46, 1.39, -0.46, 0.87
+   * - 8
+     - 7
+     - 0.21, 1.34, -0.34, 1.29
+   * - 9
+     - 9
+     - 0.68, 1.63, 0.54, 1.83
+   * - 10
+     - 9
+     - 1.77, 0.51, 1.66, 0.55
+
+The losses at tt, 2.2 V were taken by `make losses`, which runs the stage deck with a 0 V probe on
+each block's supply pin (schematic). The table gives each share of the input power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15
+
+   * - Loss
+     - 0.5 mA
+     - 1 mA
+LOSS_TABLE

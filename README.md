@@ -101,14 +101,19 @@ code, taken from the stage runs of `signoff sim signoff/loizcd.toml stage --corn
 
 The sources are listed below.
 
-| Path                        | Contents                                                      |
-|-----------------------------|---------------------------------------------------------------|
-| spice/                      | one hand-written subcircuit per block, and the stage          |
-| rtl/pfm_seq.sv              | PFM sequencer, synthesisable SystemVerilog                    |
-| benches/stage.sp            | stage testbench, the deck of every transistor row             |
-| benches/stage_post.tcl      | efficiency and rail current with the logic power estimate     |
-| benches/cosim/pfm_cosim.sv  | d_cosim wrapper: clock, activity log, pulse count             |
-| benches/blocks/             | block testbenches, run by `make bench-NAME CORNER=tt`         |
-| signoff/                    | sign-off configuration, locked limits and pending list        |
-| tests/                      | unit tests of the project's own measurements, and test cases  |
-| doc/                        | design review and failure log                                 |
+| Path                          | Contents                                                        |
+|-------------------------------|-----------------------------------------------------------------|
+| spice/                        | one hand-written subcircuit per block, and the stage            |
+| rtl/pfm_seq.sv                | PFM sequencer, synthesisable SystemVerilog                      |
+| layout/core.tcl               | Magic drawing of the AZCD core from the kit's generators        |
+| layout/extract.tcl            | flat extraction of the core with parallel fingers merged        |
+| benches/stage.sp              | stage testbench, the deck of every transistor row               |
+| benches/stage_fixture.spice   | stage on its board with supplies and the co-simulated sequencer |
+| benches/idle.sp               | stage at rest, current drawn through VX                         |
+| benches/stage_post.tcl        | efficiency and rail current with the logic power estimate       |
+| benches/cosim/pfm_cosim.sv    | d_cosim wrapper: clock, activity log, pulse count               |
+| benches/blocks/               | block testbenches, run by `make bench-NAME CORNER=tt`           |
+| scripts/loss_breakdown.tcl    | stage losses by block, `make losses`                            |
+| signoff/                      | sign-off configurations, locked limits and pending list         |
+| tests/                        | unit tests, test cases and planted faults                       |
+| doc/                          | datasheet, design review, failure log and pictures              |
