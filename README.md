@@ -41,11 +41,12 @@ make setup stage
 make test
 ```
 
-`make setup` installs the Debian packages that the flow uses (make, tcl and gnuplot for the plots). The machine must
-also provide ngspice 45 with its XSPICE code models and Icarus Verilog libraries, Icarus Verilog,
-the SKY130 PDK under `$PDK_ROOT` and the `signoff` command. `signoff` is the project's sign-off tool.
-Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
-every failing item is listed in signoff/pending.
+`make setup` installs the Debian packages that the flow uses (make and tcl, gnuplot for the plots,
+xvfb and netpbm for the layout picture). The machine must also provide ngspice 45 with its XSPICE
+code models and Icarus Verilog libraries, Icarus Verilog, Magic, the SKY130 PDK under `$PDK_ROOT`
+and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is the verdict,
+and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in
+signoff/pending.
 
 ## 3. Results
 

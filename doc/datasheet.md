@@ -5,7 +5,7 @@
 loizcd is the PFM power stage of a 1.7 V buck converter on SKY130. It supplies a microcontroller's
 LDOs from a 2.2 to 3.3 V battery through an off-chip 3 uH coil and 4.7 uF capacitor. A pulse is
 set when VOUT falls below 1.70 V, its high side ends at a 40 mA peak, and its low side ends when the
-adaptive zero-current detector (AZCD) trips. The AZCD trips at 2.5 mA + code x 1.5 mA of coil current,
+adaptive zero-current detector (AZCD) trips. The AZCD trips at about -1.0 mA + code x 1.28 mA of coil current,
 and the first VX excursion after each low-side turn-off steps the 4-bit code. A dip below ground means
 current was left and the code steps down, so that the next turn-off comes later. A rise above about 1 V
 means the current reversed and the code steps up. In this way the loop cancels the delay of comparator,
@@ -97,20 +97,19 @@ the schematic (``make bench-NAME CORNER=tt``), as last run while designing.
 | loizcd_lvlsh  | thick cross-coupled shifter with reset           | 0.27 to 1.21 ns, no static current                                 |
 | loizcd_drv    | shifters, tapers, dead time, VDD18 detector      | LS_ON to LSG 1.59 ns, dead time 4.70 / 4.41 ns, no overlap         |
 | loizcd_damp   | thick NMOS and res_high_po, VX to VOUT           | about 800 ohm on (not run in a testbench of its own)               |
-| loizcd_azcd   | common-gate comparator, 1:200 replicas, IDAC     | trip 2.31 / 14.24 / 24.61 mA at codes 0 / 8 / 15, 6.4 ns at code 8 |
+| loizcd_azcd   | common-gate comparator, 1:200 replicas, IDAC     | trip -1.03 / 9.36 / 18.17 mA at codes 0 / 8 / 15, 11.6 ns at code 8 |
 | loizcd_vxneg  | VX below ground and VX high detectors            | thresholds -148.5 mV and 1.03 V, 0.75 / 1.57 ns                    |
-| loizcd_ipk    | 1:1000 sense FET, comparator on VBAT             | trip 41.8 mA at 3.0 V, blanking 21.2 ns, 95 uA from VBAT           |
-| loizcd_set    | 2 x 500 kohm res_high_po divider, comparator     | trip 1.6979 / 1.7028 V falling / rising, 2.96 uA                   |
+| loizcd_ipk    | 1:1000 sense FET, comparator on VBAT             | trip 41.7 mA at 3.0 V, blanking 23.6 ns, 97 uA from VBAT           |
+| loizcd_set    | 2 x 650 kohm res_high_po divider, comparator     | trip 1.6979 / 1.7028 V falling / rising, 2.55 uA                   |
 | loizcd_bias   | mirrors of IBIAS, gated branches                 | 1.005 uA a branch, ipk branch settles in 21.5 ns                   |
 | pfm_seq       | sequencer RTL, co-simulated through d_cosim      | see section 3                                                      |
 
 ## 6. Verification
 
-The block testbenches were run at tt, and most also at ss_hot and ff_cold, while designing (the
-failure log names the runs). The stage testbench ``benches/stage.sp`` was run at every corner by
-``signoff run`` in CI, with 30 mismatch samples at tt. The sequencer was exercised only inside the
-stage runs. It has no self-checking testbench, reset test or flow run yet, and the drawn core, the
-model and the planted faults are not built. The power-sequencing testbench was run at tt, ss_hot
-and ff_cold without the damper. Of the corner crossings, ff at 85 C and 1.71 V was run for the AZCD
-and vxneg testbenches only, and passives against transistors (ss with low resistance, ff with high
-resistance) were not run, so the corners are not closed yet.
+The block testbenches were run at the four corners and at the crossings (ff at 85 C and 1.71 V, ss
+with low resistance, ff with high resistance) while designing. The results are kept in the design
+review. The stage testbench ``benches/stage.sp`` is run at every corner by ``signoff run`` in CI,
+with 30 mismatch samples at tt and 10 at ff_cold. The drawn core is signed off with its extracted
+netlist in signoff/core.toml, while the models configuration still simulates its schematic. The
+sequencer is exercised only inside the stage runs. It has no self-checking testbench, reset test or
+flow run yet, and the model is not built.
