@@ -50,53 +50,71 @@ signoff/pending.
 
 ## 3. Results
 
-Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, no
-extracted layout) in one run of `.ci/run` in a fresh clone on 2026-12-21, whose `signoff run
-signoff/loizcd.toml` ended `SIGNOFF OPEN`. The corners are tt (3.0 V), ss_hot (85 C), ss_cold
-(-40 C) and ff_cold (-40 C), each at the VBAT ends named in the row.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit ebc68fe on
+2026-12-22, with nothing else running. `signoff run signoff/loizcd.toml` ended `SIGNOFF OPEN` and
+`signoff run signoff/core.toml` ended `SIGNOFF PASS`. The rows of signoff/loizcd.toml come from the
+schematic (transistor-level blocks with estimated wire loads), and core_turnoff from the stage with
+the drawn core extracted. The corners are tt (3.0 V), ss_hot (85 C), ss_cold (-40 C) and ff_cold
+(-40 C), each at the VBAT ends named in the row.
 
-| Row                  | Limit           | Measured (least to greatest)       | Points                               |
-|----------------------|-----------------|------------------------------------|--------------------------------------|
-| function_tt          | -3 to 10 mA     | -0.67 to 0.72 mA                   | tt, 5 mA                             |
-| function             | -3 to 10 mA     | -0.67 to 1.96 mA                   | 5 mA, every corner                   |
-| turnoff              | -3 to 10 mA     | -1.67 to 1.83 mA                   | 2.2 and 3.3 V, 1 and 10 mA, corners  |
-| turnoff_sigma        | at most 5 mA    | 1.69 mA (30 mismatch samples)      | tt, 5 mA                             |
-| vout_mean            | 1.66 to 1.74 V  | 1.6997 to 1.7006 V                 | 2.2 and 3.3 V, 0.5 and 10 mA         |
-| efficiency           | at least 78 %   | 90.3 to 92.4 %                     | 2.2 and 3.3 V, 5 mA, corners         |
-| rail_current         | at most 40 uA   | 6.4 to 7.5 uA                      | tt, 2.2 and 3.3 V, 1 mA              |
-| reverse_current      | at least -1 mA  | -1.67 mA, missed (stretch)         | ff_cold, 3.3 V, 1 mA                 |
-| turnoff_from_code0   | -3 to 10 mA     | -0.82 to 0.95 mA                   | tt, 3.3 V, 5 mA, started at code 0   |
-| turnoff_from_code15  | -3 to 10 mA     | -0.94 to 0.95 mA                   | tt, 3.3 V, 5 mA, started at code 15  |
-| regulating           | at least 1      | 1 at every point                   | 2.2 and 3.3 V, 0.5 and 10 mA         |
+| Row                   | Limit           | Measured (least to greatest)        | Points                               | Source    |
+|-----------------------|-----------------|-------------------------------------|--------------------------------------|-----------|
+| function_tt           | -3 to 10 mA     | -0.05 to 1.34 mA                    | tt, 5 mA                             | schematic |
+| function              | -3 to 10 mA     | -0.49 to 1.49 mA                    | 5 mA, every corner                   | schematic |
+| turnoff               | -3 to 10 mA     | -0.68 to 1.39 mA                    | 2.2 and 3.3 V, 1 and 10 mA, corners  | schematic |
+| turnoff_sigma         | at most 5 mA    | 0.38 mA (30 mismatch samples)       | tt, 5 mA                             | schematic |
+| vout_mean             | 1.66 to 1.74 V  | 1.6997 to 1.7006 V                  | 2.2 and 3.3 V, 0.5 and 10 mA         | schematic |
+| efficiency            | at least 78 %   | 91.2 to 94.0 %                      | 2.2 and 3.3 V, 5 mA, corners         | schematic |
+| rail_current          | at most 40 uA   | 6.7 to 8.3 uA                       | tt, 2.2 and 3.3 V, 1 mA              | schematic |
+| reverse_current       | at least -1 mA  | -0.68 mA (stretch, met)             | 2.2 and 3.3 V, 1 and 10 mA, corners  | schematic |
+| turnoff_from_code0    | -3 to 10 mA     | -0.42 to 1.22 mA                    | tt, 3.3 V, 5 mA, started at code 0   | schematic |
+| turnoff_from_code15   | -3 to 10 mA     | -0.28 to 0.86 mA                    | tt, 3.3 V, 5 mA, started at code 15  | schematic |
+| regulating            | at least 1      | 1 at every point                    | 2.2 and 3.3 V, 0.5 and 10 mA         | schematic |
+| code_headroom         | 3 to 12         | 7 to 9                              | every stage point, both start codes  | schematic |
+| turnoff_mismatch_ff   | -3 to 10 mA     | -1.03 to 1.78 mA                    | ff_cold, 3.3 V, 1 mA, 10 samples     | schematic |
+| idle_vx_drain         | at most 1 uA    | 0.0002 to 0.014 uA                  | VOUT 1.76 V at rest, corners         | schematic |
+| dead_time_hl / _lh    | 3 to 8 ns       | 3.45 to 7.37 / 3.15 to 7.29 ns      | driver bench, corners                | schematic |
+| switch_overlap        | at most 0 ns    | 0 ns                                | driver bench, corners                | schematic |
+| lv_stress             | at most 1.95 V  | 1.85 to 2.07 V, missed              | every stage point                    | schematic |
+| core_turnoff          | -3 to 10 mA     | -0.44 to 2.28 mA                    | tt, ss_hot, ff_cold, 5 mA            | extracted |
 
 The rows of the model, the logic testbench and the flow are not measured, because those parts are
-not built yet. They stand in signoff/pending with the drawn core and the planted faults. The same
-run also printed the figures below, which no row judges.
+not built yet. They stand in signoff/pending with lv_stress, whose worst pairs are the enable kick
+of `loizcd_ipk` and the vxneg outputs into their interface buffers. Both planted faults were caught
+in the same run: the driver's wait net of the wrong polarity failed dead_time_hl, and the missing
+contact in the core failed its LVS. The same run also printed the figures below, which no row
+judges.
 
-| Figure      | tt              | ss_hot          | ss_cold         | ff_cold         |
-|-------------|-----------------|-----------------|-----------------|-----------------|
-| code_final  | 1 (2 once)      | 3               | 3               | 1               |
-| timeouts    | 0               | 0               | 0               | 0               |
-| vmax_lv_v   | 2.42 V          | 2.24 V          | 2.24 V          | 2.60 V          |
-| eff_pct at 0.5 mA, 2.2 / 3.3 V | 75.5 / 84.4 % | 75.4 / 82.9 % | 80.2 / 88.0 % | 75.7 / 86.1 % |
+| Figure                          | tt            | ss_hot        | ss_cold       | ff_cold       |
+|---------------------------------|---------------|---------------|---------------|---------------|
+| code_final                      | 7 (8 once)    | 9             | 9             | 7             |
+| timeouts                        | 0             | 0             | 0             | 0             |
+| eff_pct at 0.5 mA, 2.2 / 3.3 V  | 92.3 / 91.0 % | 91.6 / 90.4 % | 92.3 / 89.6 % | 93.1 / 90.7 % |
+| eff_pct at 1 mA, 2.2 / 3.3 V    | 92.7 / 91.4 % | 91.7 / 90.8 % | 92.8 / 91.3 % | 93.6 / 92.1 % |
 
-`vmax_lv_v`, the largest voltage across any 1.8 V device, is above the plan's 1.95 V at every
-corner. The enable one-shot node of `loizcd_ipk` is kicked to -0.6 V when EN falls, and logic stack
-nodes overshoot by about 0.2 V. In the mismatch run the code settled at 0 in four of 30 samples,
-where the turn-off current stayed between 1.9 and 7.2 mA, because the 2.5 mA floor of the IDAC
-then lies above the trip current that the loop asks for.
+Light-load efficiency rose from 75.5 % to 92.3 % at tt, 2.2 V, 0.5 mA once the peak-current
+comparator stopped draining VOUT through VX between pulses. The loss breakdown is in the design
+review (`make losses`).
 
-Run time is the main cost. The stage point at ss_hot, 2.2 V, 1 mA took 11.8 CPU-minutes in a corner
-run made while designing (`signoff sim signoff/loizcd.toml stage --corner ss_hot --samples 0 -j 3`),
-against a budget of 8, because every pulse and the damped VX ring after it need timesteps near
-0.2 ns. The whole `.ci/run` took 52 minutes of wall time on 8 cores (65 stage simulations), against
-an aim of 30 and a limit of 120.
+The whole `.ci/run` took 35.0 minutes of wall time and 265 CPU-minutes of user time on 8 cores
+(`/usr/bin/time -v`), against the aim of 30 minutes and the budget of 200 CPU-minutes. Both are
+missed and stand in signoff/pending. The ten mismatch samples at ff_cold take 4 to 7 CPU-minutes
+each, because a sample with a low set trip first lets VOUT droop before its first pulse, and they
+end the run.
 
 ![Offset code per pulse](doc/code_convergence.png)
 
 The plot shows the code per pulse at tt, 3.3 V, 5 mA from the reset code and from both ends of the
 code, taken from the stage runs of `signoff sim signoff/loizcd.toml stage --corner tt --at vbat=3.3
---at iload=5e-3 --samples 0` on the schematic, and drawn by `make plots`.
+--at iload=5e-3 --samples 0` at commit ebc68fe on the schematic, and drawn by `make plots`.
+
+![Drawn core](doc/core_layout.png)
+
+The drawn core (loizcd_azcd with loizcd_vxneg) measures 220 by 120 um. The IDAC units and the load
+mirrors sit in a four-row common-centroid array with dummies, the common-gate input pair is
+interdigitated with dummies, and the two replicas sit side by side at the edge that faces the
+low-side switch, with guard rings on every device that touches VX. The picture is drawn by
+`make doc/core_layout.png` from the built layout.
 
 ## 4. Files
 

@@ -61,27 +61,32 @@ VOUT through about 800 ohm, so the VX ring decays within about 400 ns instead of
 
 ## 4. Electrical characteristics
 
-The figures below come from the schematic in one run of `.ci/run` in a fresh clone (`signoff run
-signoff/loizcd.toml`, 2026-12-21). Each covers the four corners (tt at 25 C, ss at 85 C and -40 C,
-ff at -40 C) at the points named.
+The figures below come from the schematic in one run of `.ci/run` in a fresh clone of commit
+ebc68fe (`signoff run signoff/loizcd.toml`, 2026-12-22), except the last row, which comes from the
+stage with the drawn core extracted (`signoff run signoff/core.toml` in the same run). Each covers
+the four corners (tt at 25 C, ss at 85 C and -40 C, ff at -40 C) at the points named.
 
 | Parameter                              | Condition                          | Min      | Max      | Limit          |
 |----------------------------------------|------------------------------------|----------|----------|----------------|
-| Turn-off current, pulses 17 to 20      | 1, 5 and 10 mA, 2.2 and 3.3 V      | -1.67 mA | 1.96 mA  | -3 to 10 mA    |
-| Turn-off current sigma, 30 samples     | tt, 3.0 V, 5 mA                    |          | 1.69 mA  | at most 5 mA   |
+| Turn-off current, pulses 17 to 20      | 1, 5 and 10 mA, 2.2 and 3.3 V      | -0.68 mA | 1.49 mA  | -3 to 10 mA    |
+| Turn-off current sigma, 30 samples     | tt, 3.0 V, 5 mA                    |          | 0.38 mA  | at most 5 mA   |
+| Turn-off current, 10 samples           | ff_cold, 3.3 V, 1 mA               | -1.03 mA | 1.78 mA  | -3 to 10 mA    |
 | Mean output voltage                    | 0.5 and 10 mA, 2.2 and 3.3 V       | 1.6997 V | 1.7006 V | 1.66 to 1.74 V |
-| Efficiency                             | 5 mA, 2.2 and 3.3 V                | 90.3 %   | 92.4 %   | at least 78 %  |
-| Efficiency                             | 1 mA, 2.2 and 3.3 V                | 83.0 %   | 90.2 %   |                |
-| Efficiency                             | 0.5 mA, 2.2 and 3.3 V              | 75.4 %   | 88.0 %   |                |
-| 1.8 V rail current                     | tt, 1 mA, 2.2 and 3.3 V            | 6.4 uA   | 7.5 uA   | at most 40 uA  |
-| Settled offset code                    | every point                        | 1        | 3        |                |
-| Largest voltage on a 1.8 V device      | every point                        | 2.23 V   | 2.60 V   | 1.95 V (plan)  |
+| Efficiency                             | 5 mA, 2.2 and 3.3 V                | 91.2 %   | 94.0 %   | at least 78 %  |
+| Efficiency                             | 1 mA, 2.2 and 3.3 V                | 90.8 %   | 93.6 %   |                |
+| Efficiency                             | 0.5 mA, 2.2 and 3.3 V              | 89.6 %   | 93.1 %   |                |
+| 1.8 V rail current                     | tt, 1 mA, 2.2 and 3.3 V            | 6.7 uA   | 8.3 uA   | at most 40 uA  |
+| Current through VX at rest             | VOUT 1.76 V, 2.2 and 3.3 V         |          | 0.014 uA | 1 uA (plan)    |
+| Settled offset code                    | every point                        | 7        | 9        | 3 to 12 (plan) |
+| Largest voltage on a 1.8 V device      | every point                        | 1.85 V   | 2.07 V   | 1.95 V (plan)  |
+| Turn-off current, extracted core       | tt, ss_hot, ff_cold, 5 mA          | -0.44 mA | 2.28 mA  | -3 to 10 mA    |
 
 Efficiency counts the battery, the 10 uF input capacitor's released energy, the 1.8 V rail and the
 sequencer's logic energy (toggle and clock counts of the co-simulation times the kit Liberty's
-internal energies), and adds the output capacitor's energy change to the load energy. The loop
-settles near codes 1 to 3 because the measured delay from AZCD crossing to low-side turn-off is
-about 8 to 10 ns, not the 16 to 36 ns of the first budget.
+internal energies), and adds the output capacitor's energy change to the load energy. The AZCD
+trips from about -1.0 mA at code 0 to 18.2 mA at code 15, and the loop settles at codes 7 to 9,
+where the trip current of 8 to 10 mA makes up for the delay of 14 to 18 ns from the AZCD crossing
+to the low-side turn-off.
 
 The rows that are not met yet, and the parts not built yet, are listed in signoff/pending.
 

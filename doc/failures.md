@@ -279,3 +279,41 @@ as the reset release, and while the clock ran through reset (SET high at ss_cold
 reached the co-simulator's outputs. The load now waits 1 ns after the release, and the deck prints
 `code_first`, the code at the first low side, which rows of the start-code cases hold to the start
 code (0 and 15 at ss_cold after the change).
+
+## 5. Drawn core
+
+5.1 LVS short between PGND, low_drain and high_drain, and between EN_VXNEG and mirror (`signoff
+extract signoff/core.toml loizcd_core`). A net strapped from both sides of a channel had one track
+in the far part, so straps of other nets crossed it. Each side now has its own track, joined by a
+trunk.
+
+5.2 LVS length of gain_set 57.23 um against 60 um. Magic extracts a snake resistor of n segments
+4.29 - 0.13 n um short, so the segment lengths are lengthened to suit.
+
+5.3 DRC nwell.2a, nwell.8 and hvi.5, where the generators' own n-wells stuck out under the gate pads.
+The row's n-well now covers the whole cell outlines.
+
+5.4 DRC latch-up rules LU.3 in the IDAC rows and LU.2 in the input-pair row, mended with more taps.
+
+5.5 DRC capm.11, capm.2b_a and met3.3d, where trunks ran too close to the MIM plates. Trunks now keep
+1.6 um from the plates and the capacitors stand 1.5 um above their band line.
+
+5.6 Every low side timed out with the first extracted core at tt, 5 mA. A single trunk column put
+95 fF on ready_ramp against its 8 fF capacitor, 89 fF on lsg_low and 142 fF on out1. Trunks now run
+next to their straps and the core is placed by function (ready_ramp 27 fF, out1 78 fF).
+
+5.7 core_turnoff of -5.2 mA at tt with the code pinned at 0, on the first AZCD. The wiring of the
+extracted core added delay that the first IDAC span could not reach. The recentred AZCD settles at
+codes 9 to 13 on the extracted core.
+
+5.8 Stage runs on the extracted core voided by the deck's probes of inner nets. The extracted core
+is flat, so its inner nets are named xcore.xazcd_NAME where the schematic has xcore.xazcd.NAME. The
+stage's stress figure now leaves the core's inner nets out (listed in signoff/pending).
+
+5.9 Stage runs on the extracted core seven times slower than on the schematic (14.6 against 2.1
+CPU-minutes at tt, 5 mA), because every finger extracted as its own device, 679 in all. The core's
+own flat extraction merges the fingers that share all four nets into one device, 120 in all, and
+the same run takes 2.9 CPU-minutes.
+
+5.10 Blank layout picture from Magic's `plot pnm` without a display, and a first picture of 198 kB.
+The picture is drawn under a virtual X server and quantised to 64 colours (37 kB).
