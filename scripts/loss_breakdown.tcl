@@ -247,7 +247,7 @@ proc losses::main {arguments} {
     set run [file join $root build blocks stage_losses-$corner]
     spit [file join $run run.log] $log
     set post [exec env SIGNOFF_DIR=$run SIGNOFF_CORNER=$corner \
-        SIGNOFF_VDD=[corner_vdd $corner] tclsh benches/stage_post.tcl]
+        SIGNOFF_VDD=[run_vdd $run] tclsh benches/stage_post.tcl]
     set figures [figures "$log\n$post"]
 
     puts [format "losses at %s, VBAT %s V, load %s A (schematic)" $corner $vbat $iload]
@@ -261,12 +261,13 @@ proc losses::main {arguments} {
     }
 }
 
-proc losses::corner_vdd {corner} {
-    array set vdd {tt 1.80 ss_hot 1.71 ss_cold 1.71 ff_cold 1.89}
-    if {![info exists vdd($corner)]} {
-        error "unknown corner $corner"
+# the control supply of the run, as the block runner wrote it for the corner
+proc losses::run_vdd {run} {
+    set header [slurp [file join $run corner.spice]]
+    if {![regexp -line {^\.param vdd=(\S+)} $header -> vdd]} {
+        error "no vdd in the corner header of $run"
     }
-    return $vdd($corner)
+    return $vdd
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

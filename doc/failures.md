@@ -1,7 +1,8 @@
 # loizcd design failures
 
 Each entry is a failure met while designing, with its cause and its fix. Figures come from the
-block testbench or stage run named in the entry, on the schematic.
+block testbench or stage run named in the entry, on the schematic, except in section 5, where an
+entry that names the extracted core gives figures of the extracted layout.
 
 ## 1. Power path
 
