@@ -17,8 +17,9 @@ rload     load_mid   0          {1.7/iload}
 
 * A relative tolerance of 1e-2 moved the turn-off currents of the first
 * three pulses by less than 0.1 mA against 1e-3 at tt, 3.3 V, 5 mA, and
-* runs 2.5 times faster.
-.option klu reltol=1e-2
+* runs 2.5 times faster. Gear integration, because the trapezoidal rule
+* overshot fast logic edges by up to 170 mV where a 20 ps step shows 16 mV.
+.option klu reltol=1e-2 method=gear
 
 * ------------------------------------------------------------------------------
 * Run length
@@ -51,8 +52,8 @@ save v(vdd18_pin) v(vref_pin) v(vss_pin) v(vxh) v(vxn) v(vxneg_en)
 save v(xstage.azcd_en_core) v(xstage.code0_core) v(xstage.code1_core) v(xstage.code2_core) v(xstage.code3_core) v(xstage.damp_en_core)
 save v(xstage.hs_on_core) v(xstage.ib_azcd) v(xstage.ib_set) v(xstage.ib_vxneg) v(xstage.ipk_core) v(xstage.ipk_en_core)
 save v(xstage.ls_on_core) v(xstage.set_core) v(xstage.vxh_core) v(xstage.vxn_core) v(xstage.vxneg_en_core) v(xstage.xbias.ipksrc)
-save v(xstage.xbias.vxnegsrc) v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb) v(xstage.xipk.andstk) v(xstage.xipk.enlate) v(xstage.xipk.ipkn)
-save v(xstage.xipk.kick) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xipk.nbias)
+save v(xstage.xbias.vxnegsrc) v(xstage.xdamp.xshift.inb) v(xstage.xdecap.plate) v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb) v(xstage.xipk.andstk)
+save v(xstage.xipk.enlate) v(xstage.xipk.ipkn) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn)
 save v(xstage.xset.copy) v(xstage.xset.first) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn)
 save v(xstage.zc_core) v(zc)
 * end generated save lines
@@ -136,29 +137,29 @@ set lv_pairs = ( $lv_pairs v(vdd18_pin) v(vxn) v(vdd18_pin) v(vxneg_en) v(vdd18_
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.code1_core) v(vdd18_pin) v(xstage.code2_core) v(vdd18_pin) v(xstage.code3_core) v(vdd18_pin) v(xstage.damp_en_core) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.hs_on_core) v(vdd18_pin) v(xstage.ipk_core) v(vdd18_pin) v(xstage.ipk_en_core) v(vdd18_pin) v(xstage.ls_on_core) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.set_core) v(vdd18_pin) v(xstage.vxh_core) v(vdd18_pin) v(xstage.vxn_core) v(vdd18_pin) v(xstage.vxneg_en_core) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xdrv.xshifths.inb) v(vdd18_pin) v(xstage.xdrv.xshiftls.inb) v(vdd18_pin) v(xstage.xipk.enlate) v(vdd18_pin) v(xstage.xipk.ipkn) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.kick) v(vdd18_pin) v(xstage.xipk.kickn) v(vdd18_pin) v(xstage.xipk.lat) v(vdd18_pin) v(xstage.xipk.latn) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.nbias) v(vdd18_pin) v(xstage.xset.copy) v(vdd18_pin) v(xstage.xset.first) v(vdd18_pin) v(xstage.xset.mirror) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.second) v(vdd18_pin) v(xstage.xset.setn) v(vdd18_pin) v(xstage.zc_core) v(vdd18_pin) v(zc) )
-set lv_pairs = ( $lv_pairs v(vref_pin) v(vss_pin) v(vref_pin) v(xstage.ib_set) v(vref_pin) v(xstage.xset.first) v(vss_pin) v(vxh) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(vxn) v(vss_pin) v(vxneg_en) v(vss_pin) v(xstage.azcd_en_core) v(vss_pin) v(xstage.code0_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.code1_core) v(vss_pin) v(xstage.code2_core) v(vss_pin) v(xstage.code3_core) v(vss_pin) v(xstage.damp_en_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.hs_on_core) v(vss_pin) v(xstage.ib_azcd) v(vss_pin) v(xstage.ib_set) v(vss_pin) v(xstage.ib_vxneg) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ipk_core) v(vss_pin) v(xstage.ipk_en_core) v(vss_pin) v(xstage.ls_on_core) v(vss_pin) v(xstage.set_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.vxh_core) v(vss_pin) v(xstage.vxn_core) v(vss_pin) v(xstage.vxneg_en_core) v(vss_pin) v(xstage.xbias.ipksrc) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xbias.vxnegsrc) v(vss_pin) v(xstage.xdrv.xshifths.inb) v(vss_pin) v(xstage.xdrv.xshiftls.inb) v(vss_pin) v(xstage.xipk.andstk) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.enlate) v(vss_pin) v(xstage.xipk.ipkn) v(vss_pin) v(xstage.xipk.kick) v(vss_pin) v(xstage.xipk.kickn) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xdamp.xshift.inb) v(vdd18_pin) v(xstage.xdrv.xshifths.inb) v(vdd18_pin) v(xstage.xdrv.xshiftls.inb) v(vdd18_pin) v(xstage.xipk.enlate) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.ipkn) v(vdd18_pin) v(xstage.xipk.kickn) v(vdd18_pin) v(xstage.xipk.lat) v(vdd18_pin) v(xstage.xipk.latn) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.copy) v(vdd18_pin) v(xstage.xset.first) v(vdd18_pin) v(xstage.xset.mirror) v(vdd18_pin) v(xstage.xset.second) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.setn) v(vdd18_pin) v(xstage.zc_core) v(vdd18_pin) v(zc) v(vref_pin) v(vss_pin) )
+set lv_pairs = ( $lv_pairs v(vref_pin) v(xstage.ib_set) v(vref_pin) v(xstage.xset.first) v(vss_pin) v(vxh) v(vss_pin) v(vxn) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(vxneg_en) v(vss_pin) v(xstage.azcd_en_core) v(vss_pin) v(xstage.code0_core) v(vss_pin) v(xstage.code1_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.code2_core) v(vss_pin) v(xstage.code3_core) v(vss_pin) v(xstage.damp_en_core) v(vss_pin) v(xstage.hs_on_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ib_azcd) v(vss_pin) v(xstage.ib_set) v(vss_pin) v(xstage.ib_vxneg) v(vss_pin) v(xstage.ipk_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ipk_en_core) v(vss_pin) v(xstage.ls_on_core) v(vss_pin) v(xstage.set_core) v(vss_pin) v(xstage.vxh_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.vxn_core) v(vss_pin) v(xstage.vxneg_en_core) v(vss_pin) v(xstage.xbias.ipksrc) v(vss_pin) v(xstage.xbias.vxnegsrc) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xdamp.xshift.inb) v(vss_pin) v(xstage.xdecap.plate) v(vss_pin) v(xstage.xdrv.xshifths.inb) v(vss_pin) v(xstage.xdrv.xshiftls.inb) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.andstk) v(vss_pin) v(xstage.xipk.enlate) v(vss_pin) v(xstage.xipk.ipkn) v(vss_pin) v(xstage.xipk.kickn) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.kickstk) v(vss_pin) v(xstage.xipk.lat) v(vss_pin) v(xstage.xset.copy) v(vss_pin) v(xstage.xset.first) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.half) v(vss_pin) v(xstage.xset.mirror) v(vss_pin) v(xstage.xset.second) v(vss_pin) v(xstage.xset.setn) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.zc_core) v(vss_pin) v(zc) v(vxh) v(xstage.vxh_core) v(vxn) v(xstage.vxn_core) )
-set lv_pairs = ( $lv_pairs v(vxneg_en) v(xstage.vxneg_en_core) v(xstage.hs_on_core) v(xstage.xdrv.xshifths.inb) v(xstage.ib_set) v(xstage.xset.first) v(xstage.ib_set) v(xstage.xset.half) )
-set lv_pairs = ( $lv_pairs v(xstage.ib_set) v(xstage.xset.mirror) v(xstage.ib_vxneg) v(xstage.vxneg_en_core) v(xstage.ib_vxneg) v(xstage.xbias.vxnegsrc) v(xstage.ipk_core) v(xstage.xipk.ipkn) )
-set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.andstk) v(xstage.ipk_en_core) v(xstage.xipk.enlate) v(xstage.ipk_en_core) v(xstage.xipk.ipkn) v(xstage.ipk_en_core) v(xstage.xipk.kickn) )
-set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.kickstk) v(xstage.ls_on_core) v(xstage.xdrv.xshiftls.inb) v(xstage.set_core) v(xstage.xset.setn) v(xstage.vxneg_en_core) v(xstage.xbias.vxnegsrc) )
-set lv_pairs = ( $lv_pairs v(xstage.xipk.andstk) v(xstage.xipk.ipkn) v(xstage.xipk.andstk) v(xstage.xipk.lat) v(xstage.xipk.enlate) v(xstage.xipk.kickn) v(xstage.xipk.enlate) v(xstage.xipk.kickstk) )
-set lv_pairs = ( $lv_pairs v(xstage.xipk.ipkn) v(xstage.xipk.lat) v(xstage.xipk.kick) v(xstage.xipk.kickn) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.kickn) v(xstage.xipk.nbias) )
-set lv_pairs = ( $lv_pairs v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy) v(xstage.xset.mirror) v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) )
-set lv_pairs = ( $lv_pairs v(xstage.xset.first) v(xstage.xset.second) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
+set lv_pairs = ( $lv_pairs v(vxneg_en) v(xstage.vxneg_en_core) v(xstage.damp_en_core) v(xstage.xdamp.xshift.inb) v(xstage.hs_on_core) v(xstage.xdrv.xshifths.inb) v(xstage.ib_set) v(xstage.xset.first) )
+set lv_pairs = ( $lv_pairs v(xstage.ib_set) v(xstage.xset.half) v(xstage.ib_set) v(xstage.xset.mirror) v(xstage.ib_vxneg) v(xstage.vxneg_en_core) v(xstage.ib_vxneg) v(xstage.xbias.vxnegsrc) )
+set lv_pairs = ( $lv_pairs v(xstage.ipk_core) v(xstage.xipk.ipkn) v(xstage.ipk_en_core) v(xstage.xipk.andstk) v(xstage.ipk_en_core) v(xstage.xipk.enlate) v(xstage.ipk_en_core) v(xstage.xipk.ipkn) )
+set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.kickn) v(xstage.ipk_en_core) v(xstage.xipk.kickstk) v(xstage.ls_on_core) v(xstage.xdrv.xshiftls.inb) v(xstage.set_core) v(xstage.xset.setn) )
+set lv_pairs = ( $lv_pairs v(xstage.vxneg_en_core) v(xstage.xbias.vxnegsrc) v(xstage.xipk.andstk) v(xstage.xipk.ipkn) v(xstage.xipk.andstk) v(xstage.xipk.lat) v(xstage.xipk.enlate) v(xstage.xipk.kickn) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.enlate) v(xstage.xipk.kickstk) v(xstage.xipk.ipkn) v(xstage.xipk.lat) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) )
+set lv_pairs = ( $lv_pairs v(xstage.xset.copy) v(xstage.xset.mirror) v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) v(xstage.xset.first) v(xstage.xset.second) )
+set lv_pairs = ( $lv_pairs v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
 let vmax_lv = 0
 let lv_index = 0
 let lv_count = $#lv_pairs

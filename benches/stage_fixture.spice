@@ -15,6 +15,7 @@
 .include $ROOT/spice/loizcd_hs.spice
 .include $ROOT/spice/loizcd_ls.spice
 .include $ROOT/spice/loizcd_damp.spice
+.include $ROOT/spice/loizcd_decap.spice
 .include $ROOT/spice/loizcd_ipk.spice
 .include $ROOT/spice/loizcd_set.spice
 .include $ROOT/spice/loizcd_bias.spice
@@ -40,7 +41,12 @@ rbat      bat_pkg    vbat_pin   20m
 vdd_src   vdd_src    0          {vdd}
 lvdd      vdd_src    vdd_pkg    1n
 rvdd      vdd_pkg    vdd18_pin  20m
-cvdd      vdd18_pin  0          100p
+* The pin capacitance carries the resistance of an on-die MOS capacitor.
+* Without it the package's 1 nH rang against it near 500 MHz with a Q above
+* 100, kept the timestep under 0.5 ns for about 500 ns after each pulse, and
+* added up to 40 mV to the rail.
+cvdd      vdd18_pin  vdd_esr    100p
+rvdd_esr  vdd_esr    0          2
 
 lpgnd     pgnd_pin   pgnd_pkg   1n
 rpgnd     pgnd_pkg   0          20m
@@ -83,17 +89,43 @@ vstart2     start2     0 {start2 * vdd}
 vstart1     start1     0 {start1 * vdd}
 vstart0     start0     0 {start0 * vdd}
 
+* The comparator outputs drive the sequencer's input cells and their route.
+cseq_set  set  vss_pin  10f
+cseq_ipk  ipk  vss_pin  10f
+cseq_zc   zc   vss_pin  10f
+cseq_vxn  vxn  vss_pin  10f
+cseq_vxh  vxh  vss_pin  10f
+
 aseq_in  [rst_n en set ipk zc vxn vxh start_load start3 start2 start1 start0]
 +        [d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
 +         d_start_load d_start3 d_start2 d_start1 d_start0] seq_in
-aseq     [d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
+aseq     [d_clk d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
 +         d_start_load d_start3 d_start2 d_start1 d_start0]
-+        [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
++        [d_osc_en d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
 +         d_damp_en d_code3 d_code2 d_code1 d_code0] sequencer
 aseq_out [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
 +         d_damp_en d_code3 d_code2 d_code1 d_code0]
 +        [done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en
 +         damp_en code3 code2 code1 code0] seq_out
+
+* gated 32 MHz clock
+* An ideal ring of one gate stands in for the stage's own oscillator, which is
+* not built yet. It rests low while osc_en is low, and its first edge comes
+* half a period after osc_en rises.
+aosc_stop  d_osc_en  d_osc_stop        osc_stop
+aosc_ring  [d_osc_stop d_clk]  d_clk   osc_ring
+.model osc_stop d_inverter rise_delay=1p fall_delay=1p
+.model osc_ring d_nor      rise_delay=15.625n fall_delay=15.625n
+
+* timestep pacer
+* The co-simulation sees its inputs only at ngspice's time points, and cannot
+* take back a step that ngspice then rejects. While the oscillator runs, this
+* 200 MHz sine on an idle node holds the step near 0.4 ns, so that comparator
+* edges reach the sequencer within that time. Between pulses it is still and
+* the step grows to 20 ns.
+apace_en  [d_osc_en]  [pace_en]  seq_out
+bpace     pace        0          v = v(pace_en) / {vdd} * sin(1.2566e9 * time)
+cpace     pace        0          1n
 
 * Bridge delays stand for the kit cells of the synthesised fast paths.
 .model seq_in  adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}

@@ -5,7 +5,10 @@
 # Every finger of the drawn core extracts as its own device, 679 in all, and
 # the stage then runs about seven times slower than on the schematic. The
 # fingers that share all four nets are merged into one device with M, which
-# the simulation sees alike and the LVS match merges anyway.
+# the LVS match merges anyway. The kit scales a device's mismatch by its mult
+# parameter, not by M, so each merged device is written with both, as the
+# schematic writes its parallel fingers. It then draws the mismatch of its
+# fingers in parallel, not the mismatch of one finger.
 
 proc schematic_ports {path name} {
     set channel [open $path]
@@ -17,7 +20,8 @@ proc schematic_ports {path name} {
     return $ports
 }
 
-# the netlist's header renamed to the cell and put in the schematic's order
+# the netlist's header renamed to the cell and put in the schematic's order,
+# and its multipliers written as the schematic writes them
 proc reorder {path name ports} {
     set channel [open $path]
     set text [read $channel]
@@ -31,6 +35,7 @@ proc reorder {path name ports} {
     }
     set text [string map [list $header ".subckt $name $ports"] $text]
     set text [regsub -line {^\.ends.*$} $text ".ends $name"]
+    set text [regsub -all {\sM=(\d+)} $text { mult=\1 m=\1}]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel

@@ -22,6 +22,7 @@ module pfm_seq #(
     output logic       ipk_en,
     output logic       vxneg_en,
     output logic       damp_en,
+    output logic       osc_en,
     output logic [3:0] code
 );
 
@@ -47,7 +48,9 @@ module pfm_seq #(
     assign kick   = set && ready && !off;
     assign active = pulse || kick;
 
+    // The oscillator runs while the gate is open, and rests low once closed.
     assign gate_enable = set || pulse || !ready;
+    assign osc_en      = gate_enable;
 
     always_latch begin
         if (!clk) gate_latched = gate_enable;

@@ -56,11 +56,17 @@ xkickn1   kickn    EN       kickstk  VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkickn2   kickstk  enlate   VSS      VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkickip   kick     kickn    VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
+* The kick drivers are thick, because the gates that they drive sit on PGND,
+* whose bounce against VSS lifted thin drivers' outputs 0.15 V past VDD18.
+xkickip   kick     kickn    VDD18    VDD18  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickin   kick     kickn    VSS      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkickin   kick     kickn    VSS      VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xkickbp   kickb    kick     VDD18    VDD18  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkickbn   kickb    kick     VSS      VSS    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpushn    nbias    kickn    VDD18    VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
+xpushn    nbias    kickn    VDD18    VDD18  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpullib   IB       kick     PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -168,14 +174,14 @@ xtcap     PGND     timer    PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l
 + ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * one bias unit of 4 uA
-* kickn stops the sink during the kick, whose bias overshoot would shorten
+* kickb stops the sink during the kick, whose bias overshoot would shorten
 * the blank. Its switch sits at the foot, because at the top the timer reset
-* lifted kickn 0.1 V above VDD18.
+* lifted its gate 0.1 V above VDD18.
 xtcas     timer    VDD18    tcas     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtsink    tcas     nbias    tsink    PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtswitch  tsink    kickn    PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
+xtswitch  tsink    kickb    PGND     PGND   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * done rises once the timer is one PMOS gate voltage below VBAT

@@ -13,7 +13,8 @@
 xhs      VX HSG VBAT                                   loizcd_hs
 xls      VX LSG PGND                                   loizcd_ls
 xdrv     hs_on_core ls_on_core HSG LSG VDD18 VBAT VSS PGND loizcd_drv
-xdamp    VX VOUT damp_en_core PGND                      loizcd_damp
+xdamp    VX VOUT damp_en_core VBAT VDD18 VSS PGND      loizcd_damp
+xdecap   VDD18 VSS                                      loizcd_decap
 
 * ------------------------------------------------------------------------------
 * Detectors and comparators
@@ -30,6 +31,11 @@ xbias    IBIAS vxneg_en_core ipk_en_core ib_set ib_azcd ib_vxneg ib_ipk
 * ------------------------------------------------------------------------------
 * Interface cells to the sequencer
 * ------------------------------------------------------------------------------
+
+* The core's thick ZC stage kicked zc_core 70 mV past VDD18 when it fell,
+* through its gate-drain capacitance. About 20 fF more holds the buffer's
+* thin input under 1.95 V and costs about 60 ps on the rising edge.
+xfilt_zc     zc_core VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 xbuf_set     set_core      VSS VSS VDD18 VDD18 SET           sky130_fd_sc_hd__buf_2
 xbuf_ipk     ipk_core      VSS VSS VDD18 VDD18 IPK           sky130_fd_sc_hd__buf_2

@@ -110,20 +110,18 @@ set values = ( 0 2.2 3.3 )
 
 * terminal pairs of the 1.8 V devices in ipk, first(k) against second(k)
 set first  = ( vss          vss          vss          vss          vss
-+              vss          vss          vss          vss          en
-+              en           en           en           en           en
-+              ipk          ipk          vddipk       vddipk       vddipk
-+              vddipk       vddipk       vddipk       vddipk       xipk.andstk
-+              xipk.andstk  xipk.enlate  xipk.enlate  xipk.ipkn    xipk.kick
-+              xipk.kickn   xipk.kickn   xipk.lat )
++              vss          vss          vss          en           en
++              en           en           en           en           ipk
++              ipk          vddipk       vddipk       vddipk       vddipk
++              vddipk       vddipk       xipk.andstk  xipk.andstk  xipk.enlate
++              xipk.enlate  xipk.ipkn    xipk.kickn   xipk.kickn   xipk.lat )
 set second = ( en           ipk          xipk.andstk  xipk.enlate  xipk.ipkn
-+              xipk.kick    xipk.kickn   xipk.kickstk xipk.lat     vddipk
-+              xipk.andstk  xipk.enlate  xipk.ipkn    xipk.kickn   xipk.kickstk
-+              vddipk       xipk.ipkn    xipk.enlate  xipk.ipkn    xipk.kick
-+              xipk.kickn   xipk.lat     xipk.latn    xipk.nbias   xipk.ipkn
-+              xipk.lat     xipk.kickn   xipk.kickstk xipk.lat     xipk.kickn
-+              xipk.kickstk xipk.nbias   xipk.latn )
-set stress_nodes = ( en ipk vddipk vss xipk.andstk xipk.enlate xipk.ipkn xipk.kick
++              xipk.kickn   xipk.kickstk xipk.lat     vddipk       xipk.andstk
++              xipk.enlate  xipk.ipkn    xipk.kickn   xipk.kickstk vddipk
++              xipk.ipkn    xipk.enlate  xipk.ipkn    xipk.kickn   xipk.lat
++              xipk.latn    xipk.nbias   xipk.ipkn    xipk.lat     xipk.kickn
++              xipk.kickstk xipk.lat     xipk.kickstk xipk.nbias   xipk.latn )
+set stress_nodes = ( en ipk vddipk vss xipk.andstk xipk.enlate xipk.ipkn
 +                    xipk.kickn xipk.kickstk xipk.lat xipk.latn xipk.nbias )
 
 set measures = ( gate1 gate2 rise1 rise2 cross1 itrip ithreshold ipkblank

@@ -1,52 +1,32 @@
 // -----------------------------------------------------------------------------
-// pfm_cosim.sv  d_cosim wrapper with clock and activity log
+// pfm_cosim.sv  d_cosim wrapper with activity log
 // -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ns
 
 module pfm_cosim (
-    input  logic [11:0] inputs,  // rst_n en set ipk zc vxn vxh start_load start_code[3:0]
-    output logic [11:0] outputs  // done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en damp_en code[3:0]
+    input  logic [12:0] inputs,  // clk rst_n en set ipk zc vxn vxh start_load start_code[3:0]
+    output logic [12:0] outputs  // osc_en done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en damp_en code[3:0]
 );
 
     localparam int  CLOCKED_FLOPS  = 25;
 
-    logic       clk;
     logic       hs_on;
     logic       ls_on;
     logic       azcd_en;
     logic       ipk_en;
     logic       vxneg_en;
     logic       damp_en;
+    logic       osc_en;
     logic [3:0] code;
     logic       done_short;
     logic       done_long;
 
-    // The clock keeps to its 32 MHz grid, each edge rounded to the 1 ns
-    // precision, but pauses while the sequencer's clock gate is closed. The
-    // gated flops see the same edges as from a free clock. The 1 ns precision
-    // is also the co-simulator's tolerance when ngspice rejects a timestep and
-    // steps back behind the Verilog time.
-    integer edge_index;
-    integer edge_time;
-
-    initial begin
-        clk = 1'b0;
-        edge_index = 0;
-    end
-
-    always begin
-        wait (sequencer.gate_enable || clk);
-        edge_time = (edge_index * 15625 + 500) / 1000;
-        while (edge_time <= $time) begin
-            edge_index = edge_index + 1;
-            edge_time = (edge_index * 15625 + 500) / 1000;
-        end
-        #(edge_time - $time) clk = !clk;
-    end
-
+    // The clock comes from the testbench's gated oscillator, so that every
+    // edge is a time point of ngspice. Edges made inside the co-simulation
+    // ran it ahead of a timestep that ngspice then shortened.
     pfm_seq sequencer (
-        .clk      (clk),
+        .clk      (inputs[12]),
         .rst_n    (inputs[11]),
         .en       (inputs[10]),
         .set      (inputs[9]),
@@ -60,10 +40,12 @@ module pfm_cosim (
         .ipk_en   (ipk_en),
         .vxneg_en (vxneg_en),
         .damp_en  (damp_en),
+        .osc_en   (osc_en),
         .code     (code)
     );
 
-    assign outputs = {done_long, done_short, hs_on, ls_on, azcd_en, ipk_en, vxneg_en, damp_en, code};
+    assign outputs = {osc_en, done_long, done_short, hs_on, ls_on, azcd_en, ipk_en, vxneg_en, damp_en,
+                      code};
 
     // -------------------------------------------------------------------------
     // Activity log

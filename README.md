@@ -26,7 +26,7 @@ The blocks of the stage and the signals between them are shown below.
   │  32 MHz)◄── ipk    loizcd_ipk   VX against a 1:1000 sense FET (VBAT domain)
   │         ◄── zc     loizcd_azcd  common-gate VX through a 1:200 replica, 4-bit IDAC
   │         ◄── vxn vxh loizcd_vxneg VX below -150 mV, VX above 1 V
-  │         ──► damp   loizcd_damp  VX to VOUT through 600 ohm between pulses
+  │         ──► damp   loizcd_damp  VX to VOUT through about 1 kohm between pulses
   └──────── hs_on ls_on azcd_en ipk_en vxneg_en code[3:0]      loizcd_bias  mirrors of IBIAS
 ```
 
@@ -130,7 +130,7 @@ The sources are listed below.
 | benches/stage_fixture.spice   | stage on its board with supplies and the co-simulated sequencer |
 | benches/idle.sp               | stage at rest, current drawn through VX                         |
 | benches/stage_post.tcl        | efficiency and rail current with the logic power estimate       |
-| benches/cosim/pfm_cosim.sv    | d_cosim wrapper: clock, activity log, pulse count               |
+| benches/cosim/pfm_cosim.sv    | d_cosim wrapper: activity log, pulse count, start code          |
 | benches/blocks/               | block testbenches, run by `make bench-NAME CORNER=tt`           |
 | scripts/loss_breakdown.tcl    | stage losses by block, `make losses`                            |
 | signoff/                      | sign-off configurations, locked limits and pending list         |

@@ -36,9 +36,12 @@ sky130_fd_sc_hd__buf_2 cells.
 | DAMP_EN                      | input     | 1.8 V logic           | ring damper between pulses                  |
 | CODE0 to CODE3               | input     | 1.8 V logic           | AZCD offset code, CODE0 is the LSB          |
 
-The sequencer ``pfm_seq`` takes CLK (32 MHz), RST_N and EN. CLK must come from an oscillator that
-is supplied independently of VOUT and runs before EN rises, because VOUT supplies the
-microcontroller. RST_N or EN low holds both switches off and sets the code to 8.
+The sequencer ``pfm_seq`` takes CLK (32 MHz), RST_N and EN, and drives OSC_EN, which is high from
+the rise of SET until one clock period after a pulse ends. CLK must come from an oscillator that
+OSC_EN starts and stops and that is supplied independently of VOUT, because VOUT supplies the
+microcontroller. The stage's own oscillator is not built yet. The testbenches use an ideal gated
+ring in its place, whose first rising edge comes half a period after OSC_EN rises and which rests low
+while OSC_EN is low. RST_N or EN low holds both switches off and sets the code to 8.
 
 ## 3. Operation
 
@@ -57,7 +60,8 @@ A pulse runs as follows.
 
 The code saturates at 0 and 15. A high side longer than 2 us or a low side longer than 300 ns is ended
 by a timeout, and the code is not stepped on that pulse. Between pulses ``loizcd_damp`` connects VX to
-VOUT through about 800 ohm, so the VX ring decays within about 400 ns instead of tens of microseconds.
+VOUT through 0.8 to 1.2 kohm (a PMOS on a VBAT-domain gate), so the VX ring decays within about
+200 ns instead of several microseconds.
 
 ## 4. Electrical characteristics
 
@@ -101,12 +105,13 @@ the schematic (``make bench-NAME CORNER=tt``), as last run while designing.
 | loizcd_ls     | nfet_g5v0d10v5, 200 fingers of 10/0.5 um         | Ron 1.48 ohm at VGS 2.2 V                                          |
 | loizcd_lvlsh  | thick cross-coupled shifter with reset           | 0.27 to 1.21 ns, no static current                                 |
 | loizcd_drv    | shifters, tapers, dead time, VDD18 detector      | LS_ON to LSG 1.59 ns, dead time 4.70 / 4.41 ns, no overlap         |
-| loizcd_damp   | thick NMOS and res_high_po, VX to VOUT           | about 800 ohm on (not run in a testbench of its own)               |
+| loizcd_damp   | thick PMOS on a VBAT-domain gate and res_high_po | 0.8 to 1.2 kohm on (DC operating points, no testbench of its own)  |
 | loizcd_azcd   | common-gate comparator, 1:200 replicas, IDAC     | trip -1.03 / 9.36 / 18.17 mA at codes 0 / 8 / 15, 11.6 ns at code 8 |
 | loizcd_vxneg  | VX below ground and VX high detectors            | thresholds -148.5 mV and 1.03 V, 0.75 / 1.57 ns                    |
-| loizcd_ipk    | 1:1000 sense FET, comparator on VBAT             | trip 41.7 mA at 3.0 V, blanking 23.6 ns, 97 uA from VBAT           |
+| loizcd_ipk    | 1:1000 sense FET, comparator on VBAT             | trip 41.7 mA at 3.0 V, blanking 23.8 ns, 97 uA from VBAT           |
 | loizcd_set    | 2 x 650 kohm res_high_po divider, comparator     | trip 1.6979 / 1.7028 V falling / rising, 2.55 uA                   |
 | loizcd_bias   | mirrors of IBIAS, gated branches                 | 1.005 uA a branch, ipk branch settles in 21.5 ns                   |
+| loizcd_decap  | 100 pF thin-oxide MOS capacitor through 3 ohm    | damps the VDD18 leads (stage testbench only)                       |
 | pfm_seq       | sequencer RTL, co-simulated through d_cosim      | see section 3                                                      |
 
 ## 6. Verification

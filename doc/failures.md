@@ -281,6 +281,68 @@ reached the co-simulator's outputs. The load now waits 1 ns after the release, a
 `code_first`, the code at the first low side, which rows of the start-code cases hold to the start
 code (0 and 15 at ss_cold after the change).
 
+4.15 Damper with no drive around VOUT. ``loizcd_damp`` was a thick NMOS with its gate on VDD18, so
+it conducted only while VX lay below about 0.9 V. Around VOUT it measured 30 Gohm (DC operating
+points at every corner, VX 1.65 V, VOUT 1.7 V), and the ring after each pulse decayed over about
+3 us (39 MHz, +-0.5 V at 9 us in the run at tt, 2.2 V, 1 mA). That ring held the step near 3.5 ns
+through every idle, 70,000 of the run's 96,000 time points. The switch is now a PMOS with its body
+on VBAT and its gate pulled to PGND through a ``loizcd_lvlsh``, 0.8 to 1.2 kohm with the resistor
+at every corner and VBAT, and the ring is gone within 200 ns.
+
+4.16 Rail ringing in the testbench. The 1 nH lead and the 100 pF pin capacitance of VDD18 had no
+loss but the lead's 20 mohm, so they rang near 500 MHz with a Q above 100 after every switching
+edge (250 uA peak to peak in the lead 300 ns after a pulse, and 40 mV on the rail during it). The
+lead's current held the step under 0.5 ns for about 500 ns after each pulse and through each pulse.
+The pin capacitance now carries 2 ohm, as an on-die MOS capacitor does, which cut the 12 us run at
+tt, 2.2 V, 1 mA from 9,031 to 2,082 time points.
+
+4.17 Offset code wandering once the step grew. With the rail damped the step inside a pulse grew to
+several nanoseconds. The co-simulation sees its inputs only at ngspice's time points, so comparator
+edges reached the sequencer up to one step late, and it reported time reversals where ngspice
+rejected a step after the sequencer had run through it. At tt, 3.3 V, 5 mA the code wandered from 8
+to 12 with turn-off currents of -3.8 to +6.6 mA, against a steady 7/8 dither with -0.5 to +1.2 mA
+before (`signoff sim signoff/loizcd.toml stage --corner tt --at vbat=3.3 --at iload=5e-3`). A
+relative tolerance of 1e-3 restored the dither at 2.7 times the CPU time. The sequencer now drives
+OSC_EN, the testbench's clock is a gated ring outside the co-simulation, and while OSC_EN is high a
+200 MHz sine on an idle node holds the step near 0.4 ns. The same point then gave the 7/8 dither
+with -0.45 to +1.24 mA, no time reversal, in 77 CPU-seconds instead of about 150.
+
+4.18 Rail bounce at ff_cold. Nothing on the die joined VDD18 to VSS, so both 1 nH leads carried
+the logic's switching current on their own, and VDD18 against VSS reached 1.948 V at ff_cold
+(1.89 V), 2 mV under the 1.95 V stress limit (ff_cold, 3.3 V, 1 mA, first 30 us). The first try of
+``loizcd_decap`` (100 pF of thin-oxide MOS capacitor through 3 ohm) was taken out again because the
+code wandered with it, which 4.17 later explained. With 4.17 mended it is back, and the rail stays
+under 1.92 V at that point.
+
+4.19 The drawn core slowed the stage five times. With the merged extraction the run at tt, 2.2 V,
+1 mA needed 153,700 Newton iterations for its first 16 us, against 19,128 on the schematic with the
+same three pulses (115 and 19 CPU-seconds), at about the same number of time points. Taking out all
+61 parasitic capacitors, or either the largest four or the smallest 48 of them, restored the
+schematic's count, and taking out any one of the largest four did not. With a 5 ns step limit the
+run took 42 s, and with a 1 Tohm shunt from every node to ground (ngspice's rshunt) 28 s with
+20,023 iterations, so a node of the extraction is nearly floating between edges. It is not found
+yet. At 1.5 times the schematic's cost the whole CI would need about 250 CPU-minutes, so the stage
+rows of signoff/loizcd.toml keep the core's schematic, and signoff/core.toml runs core_turnoff on
+the extraction (about 4 CPU-minutes a run).
+
+4.20 Stress figure raised by the integration. At tt, 2.2 V, 1 mA the largest 1.8 V stress was IPK
+against the inverted node inside ``loizcd_ipk`` (2.00 V), then IPK, VXH and ZC of the core against
+VSS, each output 0.11 to 0.17 V above VDD18 for about 0.3 ns after its rising edge. The edge fell
+inside one or two steps of 0.6 to 0.9 ns, and the trapezoidal rule overshot it. The same 2 us with
+a 20 ps step limit gave 16 mV of overshoot on IPK, and Gear integration at the deck's own steps gave
+16 mV too (10.7 CPU-seconds against 75). The stage deck now integrates with Gear.
+
+4.21 1.8 V stress at ff_cold after 4.20, 2.06 V at 3.3 V, 1 mA. Three causes were left. The thin
+inverter that drives the enable kick of ``loizcd_ipk`` held its output with 0.42 um devices while
+the gate it drives, and the timer switch on the NAND's output, sat on PGND, which bounced 0.24 V
+against VSS at the low-side edges, so kick rose 0.15 V past VDD18 (1.8 V is 1.89 V there). The kick
+drivers and the bias push device are now thick, and the timer switch takes its own thick inverter.
+The rail of 4.18 was the second cause. The third was the core's thick ZC stage, whose gate-drain
+capacitance kicked zc_core 70 mV past VDD18 each time ZC fell, so the stage now holds about 20 fF of
+MIM capacitor on zc_core. The comparator outputs also drive 10 fF each in the testbench, for the
+sequencer's input cells and their route, where they drove nothing before. The same point then gave
+1.945 V (`signoff sim signoff/loizcd.toml stage --corner ff_cold --at vbat=3.3 --at iload=1e-3`).
+
 ## 5. Drawn core
 
 5.1 LVS short between PGND, low_drain and high_drain, and between EN_VXNEG and mirror (`signoff
@@ -318,3 +380,10 @@ the same run takes 2.9 CPU-minutes.
 
 5.10 Blank layout picture from Magic's `plot pnm` without a display, and a first picture of 198 kB.
 The picture is drawn under a virtual X server and quantised to 64 colours (37 kB).
+
+5.11 Mismatch of the merged extraction out of scale. Magic writes the merged fingers with M, and
+ngspice multiplies the device by it, but the kit scales a device's mismatch by its mult parameter
+alone. A merged device of 104 fingers therefore drew the mismatch of one finger, about ten times
+its own. The extraction script now writes each merged device with mult and m, as the schematic
+writes its parallel fingers, and the match with the schematic still holds (`signoff run
+signoff/core.toml --only drawn`).
