@@ -21,6 +21,11 @@ rload     load_mid   0          {1.7/iload}
 * overshot fast logic edges by up to 170 mV where a 20 ps step shows 16 mV.
 .option klu reltol=1e-2 method=gear
 
+* A node of the core's extraction is nearly floating between edges, and the
+* stage then needed five times the Newton iterations of the schematic. A
+* 1 Tohm shunt on every node, a few picoamperes each, restores the count.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Run length
 * ------------------------------------------------------------------------------

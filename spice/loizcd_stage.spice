@@ -33,9 +33,9 @@ xbias    IBIAS vxneg_en_core ipk_en_core ib_set ib_azcd ib_vxneg ib_ipk
 * ------------------------------------------------------------------------------
 
 * The core's thick ZC stage kicked zc_core 70 mV past VDD18 when it fell,
-* through its gate-drain capacitance. About 20 fF more holds the buffer's
-* thin input under 1.95 V and costs about 60 ps on the rising edge.
-xfilt_zc     zc_core VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* through its gate-drain capacitance. About 27 fF more holds the buffer's
+* thin input under 1.95 V and costs about 80 ps on the rising edge.
+xfilt_zc     zc_core VSS  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 xbuf_set     set_core      VSS VSS VDD18 VDD18 SET           sky130_fd_sc_hd__buf_2
 xbuf_ipk     ipk_core      VSS VSS VDD18 VDD18 IPK           sky130_fd_sc_hd__buf_2
@@ -65,21 +65,10 @@ cwire_hsg      HSG            PGND 0.5p
 cwire_lsg      LSG            PGND 0.5p
 cwire_set      set_core       VSS  20f
 cwire_ipk      ipk_core       VSS  20f
-cwire_zc       zc_core        VSS  20f
-cwire_vxn      vxn_core       VSS  20f
-cwire_vxh      vxh_core       VSS  20f
 cwire_hs_on    hs_on_core     VSS  20f
 cwire_ls_on    ls_on_core     VSS  20f
-cwire_azcd_en  azcd_en_core   VSS  20f
 cwire_ipk_en   ipk_en_core    VSS  20f
-cwire_vxneg_en vxneg_en_core  VSS  20f
 cwire_damp_en  damp_en_core   VSS  20f
-cwire_code0    code0_core     VSS  20f
-cwire_code1    code1_core     VSS  20f
-cwire_code2    code2_core     VSS  20f
-cwire_code3    code3_core     VSS  20f
-cwire_ib_azcd  ib_azcd        VSS  20f
-cwire_ib_vxneg ib_vxneg       VSS  20f
 cwire_ib_ipk   ib_ipk         VSS  20f
 cwire_ib_set   ib_set         VSS  20f
 

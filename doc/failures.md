@@ -319,11 +319,10 @@ under 1.92 V at that point.
 same three pulses (115 and 19 CPU-seconds), at about the same number of time points. Taking out all
 61 parasitic capacitors, or either the largest four or the smallest 48 of them, restored the
 schematic's count, and taking out any one of the largest four did not. With a 5 ns step limit the
-run took 42 s, and with a 1 Tohm shunt from every node to ground (ngspice's rshunt) 28 s with
-20,023 iterations, so a node of the extraction is nearly floating between edges. It is not found
-yet. At 1.5 times the schematic's cost the whole CI would need about 250 CPU-minutes, so the stage
-rows of signoff/loizcd.toml keep the core's schematic, and signoff/core.toml runs core_turnoff on
-the extraction (about 4 CPU-minutes a run).
+run took 42 s. With a 1 Tohm shunt from every node to ground (ngspice's rshunt) it took 20,023
+iterations and 17.3 CPU-seconds, against 17.7 on the schematic, so a node of the extraction is
+nearly floating between edges. The node is not found yet. The stage deck now sets rshunt, and every
+stage run of both configurations simulates the extracted core.
 
 4.20 Stress figure raised by the integration. At tt, 2.2 V, 1 mA the largest 1.8 V stress was IPK
 against the inverted node inside ``loizcd_ipk`` (2.00 V), then IPK, VXH and ZC of the core against
