@@ -10,7 +10,9 @@
 * starts and every current below is the stage's own at rest.
 .ic v(vcap)=1.76 v(vout_board)=1.76
 
-.option klu
+* The same node shunt as the stage deck, without which a nearly floating node
+* of the core's extraction stalled the run at tt, 2.2 V.
+.option klu rshunt=1e12
 
 .csparam vdd_v = {vdd}
 

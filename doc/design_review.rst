@@ -133,8 +133,8 @@ schematic, the model or the extracted layout.
 2. Later changes to the architecture
 ====================================
 
-Two changes were made after the first stage runs. They were checked against the same cases as the
-findings above.
+The changes below were made after the first stage runs. They were checked against the same cases
+as the findings above.
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +151,13 @@ findings above.
      - CPU time. The VX ring keeps the timestep near 0.25 ns through every idle, so the point at
        ss_hot, 2.2 V, 1 mA (about 240 us) would take about 4 CPU-hours against a budget of 8
        CPU-minutes.
-     - ``loizcd_damp`` connects VX to VOUT through about 800 ohm (thick NMOS on a 1.8 V gate, and
-       res_high_po) whenever no pulse is active. It opens with the pulse, so the first VX
+     - ``loizcd_damp`` connects VX to VOUT through about 1 kohm (a thick PMOS with its gate pulled
+       to PGND, and res_high_po, D3) whenever no pulse is active. It opens with the pulse, so the first VX
        excursion after turn-off still decides the sign. The ring energy, about 7 pJ a pulse, was
        lost in the coil before. With KLU and a relative tolerance of 1e-2 the step grows to
        20 ns within about 400 ns of a burst.
      - timed stage run at ss_hot, 2.2 V, 1 mA; the turnoff and efficiency rows
-     - met for CPU time per pulse (about 6.7 CPU-minutes at tt, 3.0 V, 5 mA); the longest point still misses its budget (R9)
+     - met: see V5 in section 4
    * - D2
      - high
      - The pulse started on a clock edge after a quiet stretch, and ngspice's rejected steps left
@@ -165,7 +165,44 @@ findings above.
      - A pulse starts directly on the set level while the sequencer is ready, and the clocked
        logic takes it over once set is synchronised. The clock pauses while the gate is closed.
      - every stage run (no co-simulator error in its log)
-     - met: no co-simulator error in the corner and verification runs after the change
+     - met: no co-simulator error in the final CI run; the clock now comes from outside the
+       co-simulation (D5)
+   * - D3
+     - high
+     - The damper's NMOS, on a 1.8 V gate, had no drive while VX sat near VOUT (30 Gohm at every
+       corner), so the ring after each pulse decayed over about 3 us and held the step near
+       3.5 ns through every idle.
+     - A PMOS with its body on VBAT, driven through a ``loizcd_lvlsh`` so that its gate is at PGND
+       between pulses and at VBAT during them: 0.8 to 1.2 kohm with the resistor.
+     - DC operating points at every corner; row ``idle_vx_drain``; every stage run
+     - met: the ring is gone within 200 ns of a pulse (``signoff sim`` at tt, 2.2 V, 1 mA,
+       schematic); idle_vx_drain in the final CI run
+   * - D4
+     - high
+     - VDD18's 1 nH lead rang against its 100 pF pin capacitance with a Q above 100, and with no
+       capacitance between VDD18 and VSS the rail reached 1.948 V at ff_cold (1.89 V).
+     - The testbench's pin capacitance carries the 2 ohm of an on-die MOS capacitor, and the stage
+       holds ``loizcd_decap``, 100 pF of thin-oxide MOS capacitor through 3 ohm between VDD18 and
+       VSS.
+     - rows ``lv_stress*``; every stage run
+     - met: the rail stays under 1.92 V at ff_cold, 3.3 V, 1 mA (``signoff sim``, schematic)
+   * - D5
+     - high
+     - With a quiet rail the step inside a pulse grew to several nanoseconds, comparator edges
+       reached the co-simulated sequencer up to one step late, and the code wandered (8 to 12 at
+       tt, 3.3 V, 5 mA, turn-off current -3.8 to +6.6 mA).
+     - ``pfm_seq`` drives OSC_EN. The clock is an ideal gated ring in the testbench, outside the
+       co-simulation, in place of the stage's own oscillator (V1). While OSC_EN is high a 200 MHz
+       sine on an idle node holds the step near 0.4 ns.
+     - every stage run; row ``turnoff_sigma``
+     - met: a steady 7/8 dither at that point again, and no co-simulator error in the final CI run
+   * - D6
+     - medium
+     - The trapezoidal rule overshot fast logic edges by up to 170 mV, which the 1.8 V stress
+       figure took for device stress (16 mV with a 20 ps step).
+     - The stage deck integrates with Gear, which gave the same 16 mV at its own steps.
+     - rows ``lv_stress*``
+     - met: see V3 in section 4
 
 3. Cases from the second review
 ===============================

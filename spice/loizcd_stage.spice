@@ -37,11 +37,11 @@ xbias    IBIAS vxneg_en_core ipk_en_core ib_set ib_azcd ib_vxneg ib_ipk
 * thin input under 1.95 V and costs about 80 ps on the rising edge.
 xfilt_zc     zc_core VSS  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-xbuf_set     set_core      VSS VSS VDD18 VDD18 SET           sky130_fd_sc_hd__buf_2
-xbuf_ipk     ipk_core      VSS VSS VDD18 VDD18 IPK           sky130_fd_sc_hd__buf_2
-xbuf_zc      zc_core       VSS VSS VDD18 VDD18 ZC            sky130_fd_sc_hd__buf_2
-xbuf_vxn     vxn_core      VSS VSS VDD18 VDD18 VXN           sky130_fd_sc_hd__buf_2
-xbuf_vxh     vxh_core      VSS VSS VDD18 VDD18 VXH           sky130_fd_sc_hd__buf_2
+xbuf_set     set_core      VSS VSS VDD18 VDD18 SET           sky130_fd_sc_hd__buf_1
+xbuf_ipk     ipk_core      VSS VSS VDD18 VDD18 IPK           sky130_fd_sc_hd__buf_1
+xbuf_zc      zc_core       VSS VSS VDD18 VDD18 ZC            sky130_fd_sc_hd__buf_1
+xbuf_vxn     vxn_core      VSS VSS VDD18 VDD18 VXN           sky130_fd_sc_hd__buf_1
+xbuf_vxh     vxh_core      VSS VSS VDD18 VDD18 VXH           sky130_fd_sc_hd__buf_1
 
 xbuf_hs      HS_ON         VSS VSS VDD18 VDD18 hs_on_core    sky130_fd_sc_hd__buf_2
 xbuf_ls      LS_ON         VSS VSS VDD18 VDD18 ls_on_core    sky130_fd_sc_hd__buf_2

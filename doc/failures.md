@@ -342,6 +342,15 @@ MIM capacitor on zc_core. The comparator outputs also drive 10 fF each in the te
 sequencer's input cells and their route, where they drove nothing before. The same point then gave
 1.945 V (`signoff sim signoff/loizcd.toml stage --corner ff_cold --at vbat=3.3 --at iload=1e-3`).
 
+4.22 CI run of commit 24a0d31 with two stress misses and one stalled run. lv_stress gave 1.9512 V
+at ff_cold, 2.2 V, 1 mA and lv_stress_mismatch_ff 1.9526 V in sample 1, both on VXH against VSS:
+the interface buf_2 that drives VXH kicked its own output about 60 mV past VDD18 through its output
+stage's gate-drain capacitance before each falling edge. The five comparator outputs now leave
+through buf_1, whose smaller output stage kicks about half as far into the same 10 fF, and the
+two points gave 1.936 V. The idle run at tt, 2.2 V had not finished after 10 minutes, because the
+idle deck ran the extracted core without the node shunt of 4.19. It now sets it too, and the run
+takes 8 seconds.
+
 ## 5. Drawn core
 
 5.1 LVS short between PGND, low_drain and high_drain, and between EN_VXNEG and mirror (`signoff
