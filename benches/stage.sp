@@ -62,10 +62,13 @@ save v(xstage.xipk.enlate) v(xstage.xipk.ipkn) v(xstage.xipk.kickn) v(xstage.xip
 save v(xstage.xset.copy) v(xstage.xset.first) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn)
 save v(xstage.zc_core) v(zc)
 * end generated save lines
+* Three quarters of VDD18, so that an unknown output, which the bridge
+* drives to half of it, never ends the run.
+let stop_level = 0.75 * vdd_v
 if pulses lt 15
-  stop when v(done_short) > 0.9
+  stop when v(done_short) > $&stop_level
 else
-  stop when v(done_long) > 0.9
+  stop when v(done_long) > $&stop_level
 end
 tran 1n $&tmax 0 20n
 

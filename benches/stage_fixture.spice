@@ -127,8 +127,11 @@ apace_en  [d_osc_en]  [pace_en]  seq_out
 bpace     pace        0          v = v(pace_en) / {vdd} * sin(1.2566e9 * time)
 cpace     pace        0          1n
 
-* Bridge delays stand for the kit cells of the synthesised fast paths.
-.model seq_in  adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+* Bridge delays stand for the kit cells of the synthesised fast paths. Their
+* inputs switch at half of VDD18 with no band between, because an input in
+* the band reaches the sequencer as unknown, which its flops can take as an
+* edge.
+.model seq_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 +                         rise_delay=0.15n fall_delay=0.15n
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 +                         t_rise=0.2n t_fall=0.2n

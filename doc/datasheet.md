@@ -19,7 +19,8 @@ offset current is the adaptive code.
 
 ## 2. Ports
 
-The ports of ``loizcd_stage`` are listed below. The sequencer side is 1.8 V logic through
+The ports of ``loizcd_stage`` are listed below. The sequencer side is 1.8 V logic. The comparator
+outputs leave through sky130_fd_sc_hd__buf_1 cells and the commands enter through
 sky130_fd_sc_hd__buf_2 cells.
 
 | Port                         | Direction | Range                 | Function                                    |

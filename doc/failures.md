@@ -351,6 +351,15 @@ two points gave 1.936 V. The idle run at tt, 2.2 V had not finished after 10 min
 idle deck ran the extracted core without the node shunt of 4.19. It now sets it too, and the run
 takes 8 seconds.
 
+4.23 Two runs of the CI run of commit a721ea6 ended after four pulses with no error (ss_hot, 2.2 V,
+1 mA and sample 10 at ff_cold, 3.3 V, 1 mA), and a rerun of the same deck ran to the end. The deck
+stopped on done_long above 0.9 V, which at ff_cold lies under the 0.945 V that the output bridge
+drives for an unknown, and the input bridges passed a 20 % band of VDD18 to the sequencer as
+unknown, which its edge-triggered flops can take as an edge. The buf_1 outputs of 4.22 spend longer
+in that band. The deck now stops at three quarters of VDD18 and the input bridges switch at half of
+it with no band. Both points ran to the end with every row met (`signoff sim`); no whole CI run has
+been made with this change yet.
+
 ## 5. Drawn core
 
 5.1 LVS short between PGND, low_drain and high_drain, and between EN_VXNEG and mirror (`signoff
