@@ -179,7 +179,7 @@ as the findings above.
        schematic); idle_vx_drain in the final CI run
    * - D4
      - high
-     - VDD18's 1 nH lead rang against its 100 pF pin capacitance with a Q above 100, and with no
+     - VDD18's 1 nH package wire rang against its 100 pF pin capacitance with a Q above 100, and with no
        capacitance between VDD18 and VSS the rail reached 1.948 V at ff_cold (1.89 V).
      - The testbench's pin capacitance carries the 2 ohm of an on-die MOS capacitor, and the stage
        holds ``loizcd_decap``, 100 pF of thin-oxide MOS capacitor through 3 ohm between VDD18 and

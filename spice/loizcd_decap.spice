@@ -4,7 +4,7 @@
 
 .subckt loizcd_decap VDD18 VSS
 
-* VDD18 against VSS rose to 1.948 V at ff_cold, 1.89 V, because both leads
+* VDD18 against VSS rose to 1.948 V at ff_cold, 1.89 V, because both wires
 * carry the logic's switching current and nothing on the die joined them.
 * about 3 ohm, which damps 2 nH of supply and return against 100 pF
 xres    VDD18  plate  sky130_fd_pr__res_generic_po  w=16  l=1

@@ -112,7 +112,7 @@ the schematic (``make bench-NAME CORNER=tt``), as last run while designing.
 | loizcd_ipk    | 1:1000 sense FET, comparator on VBAT             | trip 41.7 mA at 3.0 V, blanking 23.8 ns, 97 uA from VBAT           |
 | loizcd_set    | 2 x 650 kohm res_high_po divider, comparator     | trip 1.6979 / 1.7028 V falling / rising, 2.55 uA                   |
 | loizcd_bias   | mirrors of IBIAS, gated branches                 | 1.005 uA a branch, ipk branch settles in 21.5 ns                   |
-| loizcd_decap  | 100 pF thin-oxide MOS capacitor through 3 ohm    | damps the VDD18 leads (stage testbench only)                       |
+| loizcd_decap  | 100 pF thin-oxide MOS capacitor through 3 ohm    | damps the VDD18 package wires (stage testbench)                    |
 | pfm_seq       | sequencer RTL, co-simulated through d_cosim      | see section 3                                                      |
 
 ## 6. Verification

@@ -253,7 +253,7 @@ longest point meets with one run per core.
 on-chip capacitor of VDD18 moved from ground to the VSS pin, two of the three stage runs at tt,
 3.3 V, 1 mA reported "time reversal" from the co-simulator, and all three did with 2 ohm in series
 with it (`signoff sim signoff/loizcd.toml stage --corner tt --at vbat=3.3 --at iload=1e-3`). The
-capacitor rang with the two 1 nH package leads, and the analog solver then rejected steps that lay
+capacitor rang with the two 1 nH package wires, and the analog solver then rejected steps that lay
 more than the co-simulator's 1 ns tolerance behind the sequencer's last output. The capacitor stays
 between VDD18 and ground.
 
@@ -289,10 +289,10 @@ through every idle, 70,000 of the run's 96,000 time points. The switch is now a 
 on VBAT and its gate pulled to PGND through a ``loizcd_lvlsh``, 0.8 to 1.2 kohm with the resistor
 at every corner and VBAT, and the ring is gone within 200 ns.
 
-4.16 Rail ringing in the testbench. The 1 nH lead and the 100 pF pin capacitance of VDD18 had no
-loss but the lead's 20 mohm, so they rang near 500 MHz with a Q above 100 after every switching
-edge (250 uA peak to peak in the lead 300 ns after a pulse, and 40 mV on the rail during it). The
-lead's current held the step under 0.5 ns for about 500 ns after each pulse and through each pulse.
+4.16 Rail ringing in the testbench. The 1 nH package wire and the 100 pF pin capacitance of VDD18 had no
+loss but the wire's 20 mohm, so they rang near 500 MHz with a Q above 100 after every switching
+edge (250 uA peak to peak in the wire 300 ns after a pulse, and 40 mV on the rail during it). The
+wire's current held the step under 0.5 ns for about 500 ns after each pulse and through each pulse.
 The pin capacitance now carries 2 ohm, as an on-die MOS capacitor does, which cut the 12 us run at
 tt, 2.2 V, 1 mA from 9,031 to 2,082 time points.
 
@@ -307,7 +307,7 @@ OSC_EN, the testbench's clock is a gated ring outside the co-simulation, and whi
 200 MHz sine on an idle node holds the step near 0.4 ns. The same point then gave the 7/8 dither
 with -0.45 to +1.24 mA, no time reversal, in 77 CPU-seconds instead of about 150.
 
-4.18 Rail bounce at ff_cold. Nothing on the die joined VDD18 to VSS, so both 1 nH leads carried
+4.18 Rail bounce at ff_cold. Nothing on the die joined VDD18 to VSS, so both 1 nH package wires carried
 the logic's switching current on their own, and VDD18 against VSS reached 1.948 V at ff_cold
 (1.89 V), 2 mV under the 1.95 V stress limit (ff_cold, 3.3 V, 1 mA, first 30 us). The first try of
 ``loizcd_decap`` (100 pF of thin-oxide MOS capacitor through 3 ohm) was taken out again because the
