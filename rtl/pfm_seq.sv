@@ -38,6 +38,7 @@ module pfm_seq #(
     logic gclk;
     logic gate_enable;
     logic gate_latched;
+    logic drain;
 
     assign off = !rst_n || !en;
 
@@ -49,6 +50,7 @@ module pfm_seq #(
     assign active = pulse || kick;
 
     // The oscillator runs while the gate is open, and rests low once closed.
+    // It keeps running after a timed-out low side until vxn falls.
     assign gate_enable = set || pulse || !ready;
     assign osc_en      = gate_enable;
 
@@ -123,12 +125,18 @@ module pfm_seq #(
     // -------------------------------------------------------------------------
 
     logic [1:0] set_sync;
+    logic [1:0] vxn_sync;
     logic [1:0] hs_end_sync;
     logic [1:0] ls_end_sync;
 
     always_ff @(posedge gclk or posedge off) begin
         if (off) set_sync <= '0;
         else     set_sync <= {set_sync[0], set};
+    end
+
+    always_ff @(posedge gclk or posedge off) begin
+        if (off) vxn_sync <= '0;
+        else     vxn_sync <= {vxn_sync[0], vxn};
     end
 
     // cleared with the flags, because the clock may stop right after a pulse
@@ -162,17 +170,27 @@ module pfm_seq #(
             ls_timeout <= 1'b0;
             hs_count   <= '0;
             ls_count   <= '0;
+            drain      <= 1'b0;
             code       <= 4'd8;
         end else if (!pulse) begin
             hs_timeout <= 1'b0;
             ls_timeout <= 1'b0;
             hs_count   <= '0;
             ls_count   <= '0;
-            if (!ready)                  ready <= 1'b1;
-            else if (set_sync[1] && set) pulse <= 1'b1;
+            // After a timed-out low side the coil can still carry current
+            // through the body diode, so ready waits until vxn has fallen.
+            if (!ready) begin
+                if (!drain || !vxn_sync[1]) begin
+                    ready <= 1'b1;
+                    drain <= 1'b0;
+                end
+            end else if (set_sync[1] && set) begin
+                pulse <= 1'b1;
+            end
         end else if (decide) begin
             pulse <= 1'b0;
             ready <= 1'b0;
+            drain <= ls_timeout;
             if (!hs_timeout && !ls_timeout) begin
                 if (sign_up && !current_left && code != 4'd15) code <= code + 4'd1;
                 if (current_left && !sign_up && code != 4'd0)  code <= code - 4'd1;
@@ -197,10 +215,10 @@ module pfm_seq #(
     assign ls_on    = active && hs_end && !ls_end;
     assign azcd_en  = window && !ls_end;
     assign ipk_en   = active && !hs_end;
-    assign vxneg_en = active;
+    assign vxneg_en = active || drain;
 
     // The damper holds VX at VOUT between pulses. It opens with the pulse, so
     // the first VX excursion after turn-off is seen undamped by the sign flags.
-    assign damp_en  = !active;
+    assign damp_en  = !active && !drain;
 
 endmodule
