@@ -6,6 +6,10 @@
 
 .include $ROOT/benches/stage_fixture.spice
 
+* The co-simulator's output delay stands for a kit flop and gate (0.5 ns).
+.model sequencer d_cosim simulation="ivlng" delay=0.5n
++ sim_args=["$ROOT/build/cosim/pfm_cosim.vvp"]
+
 * VOUT starts above the 1.70 V set point and no load is fitted, so no pulse
 * starts and every current below is the stage's own at rest.
 .ic v(vcap)=1.76 v(vout_board)=1.76

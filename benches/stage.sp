@@ -6,6 +6,12 @@
 
 .include $ROOT/benches/stage_fixture.spice
 
+* Pulses are counted by the co-simulation, which raises done_short and
+* done_long after 10 and 20 of them. Its output delay stands for a kit flop
+* and gate (0.5 ns).
+.model sequencer d_cosim simulation="ivlng" delay=0.5n
++ sim_args=["$ROOT/build/cosim/pfm_cosim.vvp" "+short=10" "+long=20"]
+
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------

@@ -136,7 +136,3 @@ cpace     pace        0          1n
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 +                         t_rise=0.2n t_fall=0.2n
 
-* The co-simulator's output delay stands for a kit flop and gate (0.5 ns).
-.model sequencer d_cosim simulation="ivlng" delay=0.5n
-+ sim_args=["$ROOT/build/cosim/pfm_cosim.vvp" "+short=10" "+long=20"]
-

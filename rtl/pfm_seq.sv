@@ -51,7 +51,7 @@ module pfm_seq #(
 
     // The oscillator runs while the gate is open, and rests low once closed.
     // It keeps running after a timed-out low side until vxn falls.
-    assign gate_enable = set || pulse || !ready;
+    assign gate_enable = !off && (set || pulse || !ready);
     assign osc_en      = gate_enable;
 
     always_latch begin

@@ -9,7 +9,7 @@ module pfm_cosim (
     output logic [12:0] outputs  // osc_en done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en damp_en code[3:0]
 );
 
-    localparam int  CLOCKED_FLOPS  = 25;
+    localparam int  CLOCKED_FLOPS  = 28;
 
     logic       hs_on;
     logic       ls_on;
@@ -52,13 +52,14 @@ module pfm_cosim (
     // -------------------------------------------------------------------------
 
     // Every stored bit of the sequencer, for the logic power estimate
-    logic [31:0] state;
-    logic [31:0] last_state;
+    logic [34:0] state;
+    logic [34:0] last_state;
     integer      log;
 
     assign state = {sequencer.pulse, sequencer.hs_timeout, sequencer.ls_timeout,
                     sequencer.hs_count, sequencer.ls_count, sequencer.code,
-                    sequencer.set_sync, sequencer.hs_end_sync, sequencer.ls_end_sync, sequencer.ready,
+                    sequencer.set_sync, sequencer.vxn_sync, sequencer.hs_end_sync,
+                    sequencer.ls_end_sync, sequencer.ready, sequencer.drain,
                     sequencer.hs_done, sequencer.window, sequencer.ls_done, sequencer.left_at_zc,
                     sequencer.sign_down, sequencer.sign_up, sequencer.gate_latched};
 
