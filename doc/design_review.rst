@@ -247,8 +247,9 @@ A second reading of the plan found the three cases below.
 The first stage was read with its netlists, benches and the figures of one CI run, and the second
 version of the plan was checked against it by reading and arithmetic. The findings and their states
 are listed below. A state names the run that made it and says whether its figures come from the
-schematic or the extracted core. "The final CI run" is the run of `.ci/run` in a fresh clone that
-the README's results come from.
+schematic or the extracted core. "The final CI run" is the run of `.ci/run` in a fresh clone of
+commit 67e6137 that the README's results come from, in which every stage run used the extracted
+core.
 
 .. list-table::
    :header-rows: 1
@@ -277,22 +278,22 @@ the README's results come from.
        1.88 mA at ff_cold (30 fixed-seed samples of ``azcd.sp``). The settled trips of 7.9 to
        10.4 mA widened by 3 sigma need 2.4 to 13.6 mA, inside codes 1 to 14.
      - rows ``code_headroom*`` and ``turnoff_mismatch_ff``; the ss_hot record below
-     - met: codes 7 to 9 at every stage point and from both ends of the code, turn-off current
-       -1.03 to 1.78 mA over the 10 ff_cold samples and sigma 0.38 mA over the 30 tt samples (final
-       CI run, schematic); 10 ss_hot samples settle at codes 7 to 11 with -0.52 to 2.04 mA (below)
+     - met: codes 7 to 11 at every stage point and 8 to 9 from both ends of the code, turn-off
+       current -1.14 to 2.24 mA over the 10 ff_cold samples and sigma 0.52 mA over the 30 tt samples,
+       whose codes settled at 5 to 13 (final CI run, extracted core); 10 ss_hot samples settle at
+       codes 7 to 11 with -0.52 to 2.04 mA (below, schematic)
    * - V3
      - high
      - vmax_lv_v reached 2.41 V at tt and 2.60 V at ff_cold.
      - ipk's one-shot, latch and gating rebuilt, the AZCD's stacks kept and its mask gates thick,
        the core's bodies on VSS.
      - rows ``lv_stress*``
-     - missed, listed in signoff/pending: vmax_lv_v 1.85 to 1.89 V at ss_hot, 1.95 to 1.98 V at
-       ss_cold, 1.97 to 2.05 V at tt and 2.03 to 2.07 V at ff_cold (final CI run, schematic), against
-       2.41 and 2.60 V before. The largest pairs left are the enable kick of loizcd_ipk and the
-       vxneg outputs into their interface buffers. The core's inner nodes are judged in its block
-       benches (vxneg stacks 2.02 V at ff_cold, failure 2.12). A run with Gear integration at tt,
-       3.3 V, 5 mA gave 1.98 V where trapezoidal integration gave 1.98 to 2.05 V, so part of the
-       excess is numerical ringing
+     - met: vmax_lv_v 1.75 to 1.94 V at every stage point and mismatch sample (final CI run,
+       extracted core), against 2.41 and 2.60 V before. The comparator outputs drive buf_1 cells,
+       the ipk kick has thick drivers, and the stage integrates with Gear, whose steps remove the
+       numerical overshoot of the trapezoidal rule on fast edges. The core's inner nodes are judged
+       only in its block benches (vxneg stacks 2.02 V at ff_cold, failure 2.12), listed in
+       signoff/pending as ``core-inner-stress``
    * - V4
      - medium
      - From VOUT = 0 the pulses start before the coil has discharged and the peaks ratchet up.
@@ -304,9 +305,8 @@ the README's results come from.
      - CPU of the whole CI against 200 CPU-minutes and a 2-core machine.
      - Cost cut by profiling only.
      - wall and CPU time of CI in the README
-     - missed, listed in signoff/pending: 35.0 minutes of wall time and 265 CPU-minutes in the
-       final CI run on 8 cores. The extracted core runs on its merged netlist at 2.9 CPU-minutes a
-       stage run (failure 5.9), but is simulated in signoff/core.toml alone
+     - met: 15.9 minutes of wall time and 117 CPU-minutes of user time in the final CI run on 8
+       cores, with every stage run on the merged extraction of the core (failure 5.9)
    * - V6
      - high
      - A drawn core whose children are not reachable cannot be matched.
@@ -351,7 +351,8 @@ the README's results come from.
      - ``azcd.sp`` dead-time case, 30 fixed-seed samples at tt and ff_cold; ``turnoff_mismatch_ff``
      - met in the block: no early trip at codes 8 and 15 in 30 samples at tt and ff_cold and at
        every corner and crossing (``tclsh scripts/blockbench.tcl benches/blocks/azcd.sp CORNER
-       seed=N``, schematic); the 10 ff_cold samples of the final CI run end between -1.03 and 1.78 mA (schematic)
+       seed=N``, schematic); the 10 ff_cold samples of the final CI run end between -1.14 and 2.24 mA
+       (extracted core)
    * - V12
      - high
      - A low side so short that vxn never fell left no vxn edge after it, and vxh stepped the

@@ -50,63 +50,67 @@ signoff/pending.
 
 ## 3. Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit ebc68fe on
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 67e6137 on
 2026-12-22, with nothing else running. `signoff run signoff/loizcd.toml` ended `SIGNOFF OPEN` and
-`signoff run signoff/core.toml` ended `SIGNOFF PASS`. The rows of signoff/loizcd.toml come from the
-schematic (transistor-level blocks with estimated wire loads), and core_turnoff from the stage with
-the drawn core extracted. The corners are tt (3.0 V), ss_hot (85 C), ss_cold (-40 C) and ff_cold
+`signoff run signoff/core.toml` ended `SIGNOFF PASS`. Every stage row ran with the drawn core
+(loizcd_azcd with loizcd_vxneg) taken from its extracted layout and every other block from its
+schematic, so the source column says "extracted core". The driver rows come from the driver's block
+testbench on the schematic. The corners are tt (3.0 V), ss_hot (85 C), ss_cold (-40 C) and ff_cold
 (-40 C), each at the VBAT ends named in the row.
 
-| Row                   | Limit           | Measured (least to greatest)        | Points                               | Source    |
-|-----------------------|-----------------|-------------------------------------|--------------------------------------|-----------|
-| function_tt           | -3 to 10 mA     | -0.05 to 1.34 mA                    | tt, 5 mA                             | schematic |
-| function              | -3 to 10 mA     | -0.49 to 1.49 mA                    | 5 mA, every corner                   | schematic |
-| turnoff               | -3 to 10 mA     | -0.68 to 1.39 mA                    | 2.2 and 3.3 V, 1 and 10 mA, corners  | schematic |
-| turnoff_sigma         | at most 5 mA    | 0.38 mA (30 mismatch samples)       | tt, 5 mA                             | schematic |
-| vout_mean             | 1.66 to 1.74 V  | 1.6997 to 1.7006 V                  | 2.2 and 3.3 V, 0.5 and 10 mA         | schematic |
-| efficiency            | at least 78 %   | 91.2 to 94.0 %                      | 2.2 and 3.3 V, 5 mA, corners         | schematic |
-| rail_current          | at most 40 uA   | 6.7 to 8.3 uA                       | tt, 2.2 and 3.3 V, 1 mA              | schematic |
-| reverse_current       | at least -1 mA  | -0.68 mA (stretch, met)             | 2.2 and 3.3 V, 1 and 10 mA, corners  | schematic |
-| turnoff_from_code0    | -3 to 10 mA     | -0.42 to 1.22 mA                    | tt, 3.3 V, 5 mA, started at code 0   | schematic |
-| turnoff_from_code15   | -3 to 10 mA     | -0.28 to 0.86 mA                    | tt, 3.3 V, 5 mA, started at code 15  | schematic |
-| regulating            | at least 1      | 1 at every point                    | 2.2 and 3.3 V, 0.5 and 10 mA         | schematic |
-| code_headroom         | 3 to 12         | 7 to 9                              | every stage point, both start codes  | schematic |
-| turnoff_mismatch_ff   | -3 to 10 mA     | -1.03 to 1.78 mA                    | ff_cold, 3.3 V, 1 mA, 10 samples     | schematic |
-| idle_vx_drain         | at most 1 uA    | 0.0002 to 0.014 uA                  | VOUT 1.76 V at rest, corners         | schematic |
-| dead_time_hl / _lh    | 3 to 8 ns       | 3.45 to 7.37 / 3.15 to 7.29 ns      | driver bench, corners                | schematic |
-| switch_overlap        | at most 0 ns    | 0 ns                                | driver bench, corners                | schematic |
-| lv_stress             | at most 1.95 V  | 1.85 to 2.07 V, missed              | every stage point                    | schematic |
-| core_turnoff          | -3 to 10 mA     | -0.44 to 2.28 mA                    | tt, ss_hot, ff_cold, 5 mA            | extracted |
+| Row                   | Limit           | Measured (least to greatest)        | Points                               | Source         |
+|-----------------------|-----------------|-------------------------------------|--------------------------------------|----------------|
+| function_tt           | -3 to 10 mA     | -0.30 to 0.87 mA                    | tt, 5 mA                             | extracted core |
+| function              | -3 to 10 mA     | -0.30 to 1.94 mA                    | 5 mA, every corner                   | extracted core |
+| turnoff               | -3 to 10 mA     | -0.34 to 2.03 mA                    | 2.2 and 3.3 V, 1 and 10 mA, corners  | extracted core |
+| turnoff_sigma         | at most 5 mA    | 0.52 mA (30 mismatch samples)       | tt, 5 mA                             | extracted core |
+| vout_mean             | 1.66 to 1.74 V  | 1.6997 to 1.7006 V                  | 2.2 and 3.3 V, 0.5 and 10 mA         | extracted core |
+| efficiency            | at least 78 %   | 91.1 to 94.0 %                      | 2.2 and 3.3 V, 5 mA, corners         | extracted core |
+| rail_current          | at most 40 uA   | 6.9 to 8.8 uA                       | tt, 2.2 and 3.3 V, 1 mA              | extracted core |
+| reverse_current       | at least -1 mA  | -0.34 mA (stretch, met)             | 2.2 and 3.3 V, 1 and 10 mA, corners  | extracted core |
+| turnoff_from_code0    | -3 to 10 mA     | -0.53 to 2.32 mA                    | tt, 3.3 V, 5 mA, started at code 0   | extracted core |
+| turnoff_from_code15   | -3 to 10 mA     | -0.37 to 1.17 mA                    | tt, 3.3 V, 5 mA, started at code 15  | extracted core |
+| regulating            | at least 1      | 1 at every point                    | 2.2 and 3.3 V, 0.5 and 10 mA         | extracted core |
+| code_headroom         | 3 to 12         | 7 to 11                             | every stage point, both start codes  | extracted core |
+| turnoff_mismatch_ff   | -3 to 10 mA     | -1.14 to 2.24 mA                    | ff_cold, 3.3 V, 1 mA, 10 samples     | extracted core |
+| lv_stress             | at most 1.95 V  | 1.75 to 1.94 V                      | every stage point and sample         | extracted core |
+| idle_vx_drain         | at most 1 uA    | 0.0002 to 0.014 uA                  | VOUT 1.76 V at rest, corners         | extracted core |
+| dead_time_hl / _lh    | 3 to 8 ns       | 3.45 to 7.37 / 3.15 to 7.29 ns      | driver bench, corners                | schematic      |
+| switch_overlap        | at most 0 ns    | 0 ns                                | driver bench, corners                | schematic      |
+| core_turnoff          | -3 to 10 mA     | -0.37 to 1.92 mA                    | tt, ss_hot, ff_cold, 5 mA            | extracted core |
 
-The rows of the model, the logic testbench and the flow are not measured, because those parts are
-not built yet. They stand in signoff/pending with lv_stress, whose worst pairs are the enable kick
-of `loizcd_ipk` and the vxneg outputs into their interface buffers. Both planted faults were caught
+The 1.8 V stress figure of the stage leaves out the inner nets of the extracted core, which are
+judged in the block testbenches of loizcd_azcd and loizcd_vxneg on the schematic. That gap stands
+in signoff/pending as `core-inner-stress`. The rows of the model, the logic testbench and the flow
+were not measured in this run, because those parts were not built. Both planted faults were caught
 in the same run: the driver's wait net of the wrong polarity failed dead_time_hl, and the missing
 contact in the core failed its LVS. The same run also printed the figures below, which no row
 judges.
 
 | Figure                          | tt            | ss_hot        | ss_cold       | ff_cold       |
 |---------------------------------|---------------|---------------|---------------|---------------|
-| code_final                      | 7 (8 once)    | 9             | 9             | 7             |
+| code_final                      | 9             | 11            | 11            | 7             |
 | timeouts                        | 0             | 0             | 0             | 0             |
-| eff_pct at 0.5 mA, 2.2 / 3.3 V  | 92.3 / 91.0 % | 91.6 / 90.4 % | 92.3 / 89.6 % | 93.1 / 90.7 % |
-| eff_pct at 1 mA, 2.2 / 3.3 V    | 92.7 / 91.4 % | 91.7 / 90.8 % | 92.8 / 91.3 % | 93.6 / 92.1 % |
+| eff_pct at 0.5 mA, 2.2 / 3.3 V  | 92.3 / 90.9 % | 91.6 / 90.4 % | 92.3 / 89.4 % | 93.1 / 90.1 % |
+| eff_pct at 1 mA, 2.2 / 3.3 V    | 92.7 / 91.3 % | 91.7 / 90.8 % | 92.8 / 91.1 % | 93.6 / 92.0 % |
+
+Over the 30 mismatch samples at tt, 5 mA the code settled between 5 and 13, and over the 10 samples
+at ff_cold, 3.3 V, 1 mA between 5 and 11. No row judges the code of a mismatch sample.
 
 Light-load efficiency rose from 75.5 % to 92.3 % at tt, 2.2 V, 0.5 mA once the peak-current
 comparator stopped draining VOUT through VX between pulses. The loss breakdown is in the design
 review (`make losses`).
 
-The whole `.ci/run` took 35.0 minutes of wall time and 265 CPU-minutes of user time on 8 cores
-(`/usr/bin/time -v`), against the aim of 30 minutes and the budget of 200 CPU-minutes. Both are
-missed and stand in signoff/pending. The ten mismatch samples at ff_cold take 4 to 7 CPU-minutes
-each, because a sample with a low set trip first lets VOUT droop before its first pulse, and they
-end the run.
+The whole `.ci/run` took 15.9 minutes of wall time and 117 CPU-minutes of user time (7040 s, with
+85 s of system time) on 8 cores (`/usr/bin/time -v`), within the aim of 30 minutes and the budget
+of 200 CPU-minutes.
 
 ![Offset code per pulse](doc/code_convergence.png)
 
 The plot shows the code per pulse at tt, 3.3 V, 5 mA from the reset code and from both ends of the
-code, taken from the stage runs of `signoff sim signoff/loizcd.toml stage --corner tt --at vbat=3.3
---at iload=5e-3 --samples 0` at commit ebc68fe on the schematic, and drawn by `make plots`.
+code, taken from the stage runs at tt, 3.3 V, 5 mA of the CI run of commit 67e6137 above (extracted
+core), and drawn by scripts/plot_code.tcl, which `make plots` runs on the runs of `signoff sim
+signoff/loizcd.toml stage --corner tt --at vbat=3.3 --at iload=5e-3 --samples 0`.
 
 ![Drawn core](doc/core_layout.png)
 
