@@ -8,7 +8,7 @@ ILOAD  ?= 5e-3
 
 COSIM := build/cosim/pfm_cosim.vvp
 
-.PHONY: all setup cosim stage plots losses mismatch-ss-hot layout test unit clean
+.PHONY: all setup cosim stage startup logic plots losses mismatch-ss-hot layout test unit clean
 
 all: cosim layout
 
@@ -34,6 +34,13 @@ $(COSIM): rtl/pfm_seq.sv benches/cosim/pfm_cosim.sv
 
 stage: cosim
 	signoff sim signoff/loizcd.toml stage --corner $(CORNER) --at vbat=$(VBAT) --at iload=$(ILOAD) --samples 0
+
+startup: cosim
+	signoff sim signoff/loizcd.toml startup --corner $(CORNER) --at vbat=3.3 --samples 0
+
+# sequencer testbench and reset test in Icarus
+logic:
+	tclsh benches/logic.tcl
 
 bench-%:
 	tclsh scripts/blockbench.tcl benches/blocks/$*.sp $(CORNER)
