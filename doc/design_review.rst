@@ -299,7 +299,11 @@ core.
      - From VOUT = 0 the pulses start before the coil has discharged and the peaks ratchet up.
      - vxneg stays enabled after a timed-out low side until vxn falls.
      - start-up bench
-     - not built yet, listed in signoff/pending
+     - met with the ideal gated clock: over the first 30 pulses from VOUT = 0 at 3.3 V the largest
+       peak was 53.3, 53.3 and 51.5 mA and the largest coil current at a pulse start 0.37, 0.35 and
+       0.32 mA at tt, ss_cold and ff_cold, VOUT rose on every pulse and the code stayed at 8
+       (``signoff sim signoff/loizcd.toml startup``, extracted core, commit 8e3a680). The run with
+       the stage's own oscillator is not made, because the oscillator is not in the stage yet
    * - V5
      - medium
      - CPU of the whole CI against 200 CPU-minutes and a 2-core machine.
@@ -359,9 +363,10 @@ core.
        code up while 20 mA was left.
      - A vxn still high when zc ends the low side counts as current left (``left_at_zc`` in
        pfm_seq).
-     - ``turnoff_mismatch_ff``; the logic bench's short-low-side case, which comes with the logic
-     - met in the stage as far as run: codes and turn-off currents of every stage run unchanged at
-       tt, 3.3 V, 1 mA with the change (``signoff sim``, schematic); the logic bench is not built
+     - ``turnoff_mismatch_ff``; the logic bench's short-low-side case
+     - met: codes and turn-off currents of every stage run unchanged at tt, 3.3 V, 1 mA with the
+       change (``signoff sim``, schematic), and the short-low-side case of the sequencer's testbench
+       passes (``make logic``, commit 8e3a680)
 
 The settled trip current was recorded, outside CI, over 10 fixed-seed samples at ss_hot, 2.2 V,
 10 mA (``make mismatch-ss-hot``, schematic, commit 34aa225, before the repaired ipk was merged).

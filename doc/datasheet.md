@@ -38,7 +38,7 @@ sky130_fd_sc_hd__buf_2 cells.
 | CODE0 to CODE3               | input     | 1.8 V logic           | AZCD offset code, CODE0 is the LSB          |
 
 The sequencer ``pfm_seq`` takes CLK (32 MHz), RST_N and EN, and drives OSC_EN, which is high from
-the rise of SET until one clock period after a pulse ends. CLK must come from an oscillator that
+the rise of SET until one clock period after a pulse ends, and low while RST_N or EN is low. CLK must come from an oscillator that
 OSC_EN starts and stops and that is supplied independently of VOUT, because VOUT supplies the
 microcontroller. The stage's own oscillator is not built yet. The testbenches use an ideal gated
 ring in its place, whose first rising edge comes half a period after OSC_EN rises and which rests low
@@ -60,38 +60,58 @@ A pulse runs as follows.
    DAMP_EN rises. One clock period later the sequencer is ready again.
 
 The code saturates at 0 and 15. A high side longer than 2 us or a low side longer than 300 ns is ended
-by a timeout, and the code is not stepped on that pulse. Between pulses ``loizcd_damp`` connects VX to
+by a timeout, and the code is not stepped on that pulse.
+
+At start-up VOUT is near 0 V, so the low side cannot discharge the coil within its 300 ns and every
+low side ends on its timeout. The coil then drains through the low-side body diode. After such a
+pulse the sequencer keeps VXNEG_EN high and DAMP_EN low, and holds the next pulse until VXN,
+synchronised to CLK, has fallen, so that each pulse starts from about zero current. The table below
+gives the start-up over the first 30 pulses from VOUT = 0 at 3.3 V with no load, from the stage
+testbench ``benches/startup.sp`` (``signoff sim signoff/loizcd.toml startup``, schematic blocks with
+the extracted core, ideal gated clock, commit 8e3a680).
+
+| Figure over 30 pulses                 | tt       | ss_cold  | ff_cold  | Limit        |
+|---------------------------------------|----------|----------|----------|--------------|
+| Largest coil current                  | 53.3 mA  | 53.3 mA  | 51.5 mA  | at most 60 mA |
+| Largest coil current at a pulse start | 0.37 mA  | 0.35 mA  | 0.32 mA  | below 1 mA   |
+| VOUT rose on every pulse              | yes      | yes      | yes      | yes          |
+| VOUT after 30 pulses                  | 0.108 V  | 0.108 V  | 0.105 V  |              |
+| Offset code                           | 8        | 8        | 8        | 8            |
+
+RST_N or EN low opens both switches at once, stops the oscillator and sets the code to 8. A pulse in
+progress then ends in a body diode. Between pulses ``loizcd_damp`` connects VX to
 VOUT through 0.8 to 1.2 kohm (a PMOS on a VBAT-domain gate), so the VX ring decays within about
 200 ns instead of several microseconds.
 
 ## 4. Electrical characteristics
 
-The figures below come from the schematic in one run of `.ci/run` in a fresh clone of commit
-ebc68fe (`signoff run signoff/loizcd.toml`, 2026-12-22), except the last row, which comes from the
-stage with the drawn core extracted (`signoff run signoff/core.toml` in the same run). Each covers
-the four corners (tt at 25 C, ss at 85 C and -40 C, ff at -40 C) at the points named.
+The figures below come from one run of `.ci/run` in a fresh clone of commit 67e6137
+(`signoff run signoff/loizcd.toml`, 2026-12-22), in which every stage run used the drawn core
+(loizcd_azcd with loizcd_vxneg) from its extracted layout and every other block from its
+schematic. The last row comes from `signoff run signoff/core.toml` in the same run. Each covers the
+four corners (tt at 25 C, ss at 85 C and -40 C, ff at -40 C) at the points named.
 
 | Parameter                              | Condition                          | Min      | Max      | Limit          |
 |----------------------------------------|------------------------------------|----------|----------|----------------|
-| Turn-off current, pulses 17 to 20      | 1, 5 and 10 mA, 2.2 and 3.3 V      | -0.68 mA | 1.49 mA  | -3 to 10 mA    |
-| Turn-off current sigma, 30 samples     | tt, 3.0 V, 5 mA                    |          | 0.38 mA  | at most 5 mA   |
-| Turn-off current, 10 samples           | ff_cold, 3.3 V, 1 mA               | -1.03 mA | 1.78 mA  | -3 to 10 mA    |
+| Turn-off current, pulses 17 to 20      | 1, 5 and 10 mA, 2.2 and 3.3 V      | -0.34 mA | 2.03 mA  | -3 to 10 mA    |
+| Turn-off current sigma, 30 samples     | tt, 3.0 V, 5 mA                    |          | 0.52 mA  | at most 5 mA   |
+| Turn-off current, 10 samples           | ff_cold, 3.3 V, 1 mA               | -1.14 mA | 2.24 mA  | -3 to 10 mA    |
 | Mean output voltage                    | 0.5 and 10 mA, 2.2 and 3.3 V       | 1.6997 V | 1.7006 V | 1.66 to 1.74 V |
-| Efficiency                             | 5 mA, 2.2 and 3.3 V                | 91.2 %   | 94.0 %   | at least 78 %  |
+| Efficiency                             | 5 mA, 2.2 and 3.3 V                | 91.1 %   | 94.0 %   | at least 78 %  |
 | Efficiency                             | 1 mA, 2.2 and 3.3 V                | 90.8 %   | 93.6 %   |                |
-| Efficiency                             | 0.5 mA, 2.2 and 3.3 V              | 89.6 %   | 93.1 %   |                |
-| 1.8 V rail current                     | tt, 1 mA, 2.2 and 3.3 V            | 6.7 uA   | 8.3 uA   | at most 40 uA  |
+| Efficiency                             | 0.5 mA, 2.2 and 3.3 V              | 89.4 %   | 93.1 %   |                |
+| 1.8 V rail current                     | tt, 1 mA, 2.2 and 3.3 V            | 6.9 uA   | 8.8 uA   | at most 40 uA  |
 | Current through VX at rest             | VOUT 1.76 V, 2.2 and 3.3 V         |          | 0.014 uA | 1 uA (plan)    |
-| Settled offset code                    | every point                        | 7        | 9        | 3 to 12 (plan) |
-| Largest voltage on a 1.8 V device      | every point                        | 1.85 V   | 2.07 V   | 1.95 V (plan)  |
-| Turn-off current, extracted core       | tt, ss_hot, ff_cold, 5 mA          | -0.44 mA | 2.28 mA  | -3 to 10 mA    |
+| Settled offset code                    | every point                        | 7        | 11       | 3 to 12 (plan) |
+| Largest voltage on a 1.8 V device      | every point and sample             | 1.75 V   | 1.94 V   | 1.95 V (plan)  |
+| Turn-off current, core configuration   | tt, ss_hot, ff_cold, 5 mA          | -0.37 mA | 1.92 mA  | -3 to 10 mA    |
 
 Efficiency counts the battery, the 10 uF input capacitor's released energy, the 1.8 V rail and the
 sequencer's logic energy (toggle and clock counts of the co-simulation times the kit Liberty's
 internal energies), and adds the output capacitor's energy change to the load energy. The AZCD
-trips from about -1.0 mA at code 0 to 18.2 mA at code 15, and the loop settles at codes 7 to 9,
-where the trip current of 8 to 10 mA makes up for the delay of 14 to 18 ns from the AZCD crossing
-to the low-side turn-off.
+trips from about -1.0 mA at code 0 to 18.2 mA at code 15, and the loop settles at codes 7 to 11,
+where the trip current of about 8 to 13 mA makes up for the delay from the AZCD crossing to the
+low-side turn-off at 0.567 mA/ns of coil slope.
 
 The rows that are not met yet, and the parts not built yet, are listed in signoff/pending.
 
@@ -120,7 +140,20 @@ the schematic (``make bench-NAME CORNER=tt``), as last run while designing.
 The block testbenches were run at the four corners and at the crossings (ff at 85 C and 1.71 V, ss
 with low resistance, ff with high resistance) while designing. The results are kept in the design
 review. The stage testbench ``benches/stage.sp`` is run at every corner by ``signoff run`` in CI,
-with 30 mismatch samples at tt and 10 at ff_cold. The drawn core is signed off with its extracted
-netlist in signoff/core.toml, while the models configuration still simulates its schematic. The
-sequencer is exercised only inside the stage runs. It has no self-checking testbench, reset test or
-flow run yet, and the model is not built.
+with 30 mismatch samples at tt and 10 at ff_cold, and every stage run simulates the drawn core from
+its extracted layout. The start-up testbench ``benches/startup.sp`` runs the first 30 pulses from
+VOUT = 0 at tt, ss_cold and ff_cold (section 3).
+
+The sequencer has a self-checking testbench (``benches/logic/pfm_seq_tb.sv``) and a reset test
+(``benches/logic/pfm_reset_tb.sv``), both run in Icarus by ``make logic`` and by the logic bench of
+``signoff run``. The testbench drives the comparator inputs with directed edges and clocks the
+sequencer from a gated clock that behaves as the stage's ring. It checks the pulse order, the window
+and both sign flags on 1 ns VXN and VXH pulses at 16 phases of the clock, a low side so short that
+VXN stays high across its end, code steps and saturation at 0 and 15, no step after a high-side or
+a low-side timeout, the wait for VXN to fall after a timed-out low side, EN dropped mid high side
+and RST_N dropped mid low side, the start and stop of the clock, and that neither both switches
+nor a shortened gated clock pulse ever occur. It made 494 checks with no failure, and the reset
+test found no unknown output in reset, after release, with the clock running, in a reset mid pulse
+and with EN low (``make logic``, commit 8e3a680). A planted fault that swaps the code steps makes
+the testbench fail. The timed real-number model and the OpenROAD flow of the sequencer are not
+built, and stand in signoff/pending.

@@ -404,3 +404,11 @@ alone. A merged device of 104 fingers therefore drew the mismatch of one finger,
 its own. The extraction script now writes each merged device with mult and m, as the schematic
 writes its parallel fingers, and the match with the schematic still holds (`signoff run
 signoff/core.toml --only drawn`).
+
+## 6. Sequencer and start-up
+
+6.1 Oscillator enabled while the stage was disabled. OSC_EN was `set || pulse || !ready`, so with EN
+or RST_N low and VOUT below its set point the clock ran, against the plan's stopped oscillator in
+reset. The enable is now gated by the same off term as the rest of the sequencer, and the testbench
+checks OSC_EN low with EN dropped mid high side and RST_N dropped mid low side.
+
