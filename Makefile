@@ -32,10 +32,10 @@ $(COSIM): rtl/pfm_seq.sv benches/cosim/pfm_cosim.sv
 # Stage and block benches
 # ------------------------------------------------------------------------------
 
-stage: cosim
+stage: all
 	signoff sim signoff/loizcd.toml stage --corner $(CORNER) --at vbat=$(VBAT) --at iload=$(ILOAD) --samples 0
 
-startup: cosim
+startup: all
 	signoff sim signoff/loizcd.toml startup --corner $(CORNER) --at vbat=3.3 --samples 0
 
 # sequencer testbench and reset test in Icarus
@@ -62,12 +62,12 @@ plots:
 # ------------------------------------------------------------------------------
 
 # losses by block at the light-load points of the design review
-losses: cosim
+losses: all
 	tclsh scripts/loss_breakdown.tcl tt 2.2 0.5e-3
 	tclsh scripts/loss_breakdown.tcl tt 2.2 1e-3
 
 # ten fixed-seed mismatch samples at the slow corner and full load
-mismatch-ss-hot: cosim
+mismatch-ss-hot: all
 	signoff sim signoff/loizcd.toml stage --corner ss_hot --at vbat=2.2 --at iload=10e-3 --samples 10 -j 4
 
 # ------------------------------------------------------------------------------
@@ -108,7 +108,7 @@ doc/core_layout.png: $(LAYOUT) layout/plot.tcl
 unit:
 	tclsh tests/all.tcl
 
-test: cosim
+test: all
 	tclsh scripts/check.tcl
 
 clean:

@@ -108,14 +108,15 @@ aseq_out [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
 +        [done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en
 +         damp_en code3 code2 code1 code0] seq_out
 
-* gated 32 MHz clock
+* gated clock, 32 MHz unless a row sets fclk
 * An ideal ring of one gate stands in for the stage's own oscillator, which is
 * not built yet. It rests low while osc_en is low, and its first edge comes
 * half a period after osc_en rises.
+.param fclk = 32e6
 aosc_stop  d_osc_en  d_osc_stop        osc_stop
 aosc_ring  [d_osc_stop d_clk]  d_clk   osc_ring
 .model osc_stop d_inverter rise_delay=1p fall_delay=1p
-.model osc_ring d_nor      rise_delay=15.625n fall_delay=15.625n
+.model osc_ring d_nor      rise_delay={0.5/fclk} fall_delay={0.5/fclk}
 
 * timestep pacer
 * The co-simulation sees its inputs only at ngspice's time points, and cannot
