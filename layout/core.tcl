@@ -270,6 +270,41 @@ set ports {
 }
 
 # ------------------------------------------------------------------------------
+# Inner net labels
+# ------------------------------------------------------------------------------
+
+# Every inner net that a 1.8 V device touches is labelled with its path in
+# the schematic, so that the stage probes it by the same name on the
+# extraction and on the schematic. Unlabelled nets extract under names made
+# from their positions.
+#   net             label
+set net_labels {
+    en_b            xazcd.en_b
+    select0         xazcd.select0
+    select0_stack   xazcd.select0_stack
+    select1         xazcd.select1
+    select1_stack   xazcd.select1_stack
+    select2         xazcd.select2
+    select2_stack   xazcd.select2_stack
+    select3         xazcd.select3
+    select3_stack   xazcd.select3_stack
+    kick            xazcd.kick
+    mirror          xazcd.mirror
+    out2            xazcd.out2
+    compare         xazcd.compare
+    tail            xazcd.tail
+    ready_ramp      xazcd.ready_ramp
+    ready_b         xazcd.ready_b
+    ready           xazcd.ready
+    low_flag        xvxneg.low_flag
+    vxn_b           xvxneg.vxn_b
+    vxn_stack       xvxneg.vxn_stack
+    high_flag       xvxneg.high_flag
+    vxh_b           xvxneg.vxh_b
+    vxh_stack       xvxneg.vxh_stack
+}
+
+# ------------------------------------------------------------------------------
 # Drawing rules, in um
 # ------------------------------------------------------------------------------
 
@@ -941,6 +976,39 @@ proc draw_row_extras {built} {
     }
 }
 
+# One m2 label at the middle of each labelled net's first track. A 1.8 V
+# device on an unlisted inner net stops the drawing, because the stage would
+# otherwise leave it out of the stress figure.
+proc label_inner_nets {channels} {
+    global devices ports net_labels
+    dict for {device line} $devices {
+        lassign $line kind - - - nets
+        if {$kind ni {nlv plv}} { continue }
+        foreach net $nets {
+            if {![dict exists $ports $net] && ![dict exists $net_labels $net]} {
+                error "$device: inner net $net of a 1.8 V device has no label"
+            }
+        }
+    }
+
+    dict for {net label} $net_labels {
+        set found ""
+        foreach track_y $channels {
+            foreach part {lower upper} {
+                if {$found eq "" && [dict exists $track_y $part $net]} {
+                    set found [dict get $track_y $part $net]
+                }
+            }
+        }
+        if {$found eq ""} { error "labelled net $net has no track" }
+        lassign $found ty x0 x1
+        set x [snap5 [expr {($x0 + $x1) / 2.0}]]
+        set y [snap5 $ty]
+        box values ${x}um ${y}um ${x}um ${y}um
+        label $label c m2
+    }
+}
+
 proc draw_core {} {
     global bands ports devices placed
 
@@ -976,6 +1044,7 @@ proc draw_core {} {
     set trunk_y [draw_channels $built $channels $parts $trunks]
     draw_trunks $trunks $trunk_y $top
     draw_row_extras $built
+    label_inner_nets $channels
 }
 
 # ------------------------------------------------------------------------------
