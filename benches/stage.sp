@@ -63,10 +63,14 @@ save v(vdd18_pin) v(vref_pin) v(vss_pin) v(vxh) v(vxn) v(vxneg_en)
 save v(xstage.azcd_en_core) v(xstage.code0_core) v(xstage.code1_core) v(xstage.code2_core) v(xstage.code3_core) v(xstage.damp_en_core)
 save v(xstage.hs_on_core) v(xstage.ib_azcd) v(xstage.ib_set) v(xstage.ib_vxneg) v(xstage.ipk_core) v(xstage.ipk_en_core)
 save v(xstage.ls_on_core) v(xstage.set_core) v(xstage.vxh_core) v(xstage.vxn_core) v(xstage.vxneg_en_core) v(xstage.xbias.ipksrc)
-save v(xstage.xbias.vxnegsrc) v(xstage.xdamp.xshift.inb) v(xstage.xdecap.plate) v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb) v(xstage.xipk.andstk)
-save v(xstage.xipk.enlate) v(xstage.xipk.ipkn) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn)
-save v(xstage.xset.copy) v(xstage.xset.first) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn)
-save v(xstage.zc_core) v(zc)
+save v(xstage.xbias.vxnegsrc) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.kick) v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2)
+save v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.select1)
+save v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.tail)
+save v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.low_flag) v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack)
+save v(xstage.xdamp.xshift.inb) v(xstage.xdecap.plate) v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb) v(xstage.xipk.andstk) v(xstage.xipk.enlate)
+save v(xstage.xipk.ipkn) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy)
+save v(xstage.xset.first) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core)
+save v(zc)
 * end generated save lines
 * Three quarters of VDD18, so that an unknown output, which the bridge
 * drives to half of it, never ends the run.
@@ -151,6 +155,10 @@ set lv_pairs = ( $lv_pairs v(vdd18_pin) v(vxn) v(vdd18_pin) v(vxneg_en) v(vdd18_
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.code1_core) v(vdd18_pin) v(xstage.code2_core) v(vdd18_pin) v(xstage.code3_core) v(vdd18_pin) v(xstage.damp_en_core) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.hs_on_core) v(vdd18_pin) v(xstage.ipk_core) v(vdd18_pin) v(xstage.ipk_en_core) v(vdd18_pin) v(xstage.ls_on_core) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.set_core) v(vdd18_pin) v(xstage.vxh_core) v(vdd18_pin) v(xstage.vxn_core) v(vdd18_pin) v(xstage.vxneg_en_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.compare) v(vdd18_pin) v(xstage.xcore.xazcd.en_b) v(vdd18_pin) v(xstage.xcore.xazcd.kick) v(vdd18_pin) v(xstage.xcore.xazcd.mirror) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.out2) v(vdd18_pin) v(xstage.xcore.xazcd.ready) v(vdd18_pin) v(xstage.xcore.xazcd.ready_b) v(vdd18_pin) v(xstage.xcore.xazcd.ready_ramp) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.select0) v(vdd18_pin) v(xstage.xcore.xazcd.select1) v(vdd18_pin) v(xstage.xcore.xazcd.select2) v(vdd18_pin) v(xstage.xcore.xazcd.select3) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xvxneg.high_flag) v(vdd18_pin) v(xstage.xcore.xvxneg.low_flag) v(vdd18_pin) v(xstage.xcore.xvxneg.vxh_b) v(vdd18_pin) v(xstage.xcore.xvxneg.vxn_b) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xdamp.xshift.inb) v(vdd18_pin) v(xstage.xdrv.xshifths.inb) v(vdd18_pin) v(xstage.xdrv.xshiftls.inb) v(vdd18_pin) v(xstage.xipk.enlate) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.ipkn) v(vdd18_pin) v(xstage.xipk.kickn) v(vdd18_pin) v(xstage.xipk.lat) v(vdd18_pin) v(xstage.xipk.latn) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.copy) v(vdd18_pin) v(xstage.xset.first) v(vdd18_pin) v(xstage.xset.mirror) v(vdd18_pin) v(xstage.xset.second) )
@@ -161,31 +169,56 @@ set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.code2_core) v(vss_pin) v(xstage.c
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ib_azcd) v(vss_pin) v(xstage.ib_set) v(vss_pin) v(xstage.ib_vxneg) v(vss_pin) v(xstage.ipk_core) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ipk_en_core) v(vss_pin) v(xstage.ls_on_core) v(vss_pin) v(xstage.set_core) v(vss_pin) v(xstage.vxh_core) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.vxn_core) v(vss_pin) v(xstage.vxneg_en_core) v(vss_pin) v(xstage.xbias.ipksrc) v(vss_pin) v(xstage.xbias.vxnegsrc) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xdamp.xshift.inb) v(vss_pin) v(xstage.xdecap.plate) v(vss_pin) v(xstage.xdrv.xshifths.inb) v(vss_pin) v(xstage.xdrv.xshiftls.inb) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.andstk) v(vss_pin) v(xstage.xipk.enlate) v(vss_pin) v(xstage.xipk.ipkn) v(vss_pin) v(xstage.xipk.kickn) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.kickstk) v(vss_pin) v(xstage.xipk.lat) v(vss_pin) v(xstage.xset.copy) v(vss_pin) v(xstage.xset.first) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.half) v(vss_pin) v(xstage.xset.mirror) v(vss_pin) v(xstage.xset.second) v(vss_pin) v(xstage.xset.setn) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.zc_core) v(vss_pin) v(zc) v(vxh) v(xstage.vxh_core) v(vxn) v(xstage.vxn_core) )
-set lv_pairs = ( $lv_pairs v(vxneg_en) v(xstage.vxneg_en_core) v(xstage.damp_en_core) v(xstage.xdamp.xshift.inb) v(xstage.hs_on_core) v(xstage.xdrv.xshifths.inb) v(xstage.ib_set) v(xstage.xset.first) )
-set lv_pairs = ( $lv_pairs v(xstage.ib_set) v(xstage.xset.half) v(xstage.ib_set) v(xstage.xset.mirror) v(xstage.ib_vxneg) v(xstage.vxneg_en_core) v(xstage.ib_vxneg) v(xstage.xbias.vxnegsrc) )
-set lv_pairs = ( $lv_pairs v(xstage.ipk_core) v(xstage.xipk.ipkn) v(xstage.ipk_en_core) v(xstage.xipk.andstk) v(xstage.ipk_en_core) v(xstage.xipk.enlate) v(xstage.ipk_en_core) v(xstage.xipk.ipkn) )
-set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.kickn) v(xstage.ipk_en_core) v(xstage.xipk.kickstk) v(xstage.ls_on_core) v(xstage.xdrv.xshiftls.inb) v(xstage.set_core) v(xstage.xset.setn) )
-set lv_pairs = ( $lv_pairs v(xstage.vxneg_en_core) v(xstage.xbias.vxnegsrc) v(xstage.xipk.andstk) v(xstage.xipk.ipkn) v(xstage.xipk.andstk) v(xstage.xipk.lat) v(xstage.xipk.enlate) v(xstage.xipk.kickn) )
-set lv_pairs = ( $lv_pairs v(xstage.xipk.enlate) v(xstage.xipk.kickstk) v(xstage.xipk.ipkn) v(xstage.xipk.lat) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) )
-set lv_pairs = ( $lv_pairs v(xstage.xset.copy) v(xstage.xset.mirror) v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) v(xstage.xset.first) v(xstage.xset.second) )
-set lv_pairs = ( $lv_pairs v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.compare) v(vss_pin) v(xstage.xcore.xazcd.en_b) v(vss_pin) v(xstage.xcore.xazcd.kick) v(vss_pin) v(xstage.xcore.xazcd.ready) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.ready_b) v(vss_pin) v(xstage.xcore.xazcd.ready_ramp) v(vss_pin) v(xstage.xcore.xazcd.select0) v(vss_pin) v(xstage.xcore.xazcd.select0_stack) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select1) v(vss_pin) v(xstage.xcore.xazcd.select1_stack) v(vss_pin) v(xstage.xcore.xazcd.select2) v(vss_pin) v(xstage.xcore.xazcd.select2_stack) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select3) v(vss_pin) v(xstage.xcore.xazcd.select3_stack) v(vss_pin) v(xstage.xcore.xazcd.tail) v(vss_pin) v(xstage.xcore.xvxneg.high_flag) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xvxneg.low_flag) v(vss_pin) v(xstage.xcore.xvxneg.vxh_b) v(vss_pin) v(xstage.xcore.xvxneg.vxh_stack) v(vss_pin) v(xstage.xcore.xvxneg.vxn_b) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xvxneg.vxn_stack) v(vss_pin) v(xstage.xdamp.xshift.inb) v(vss_pin) v(xstage.xdecap.plate) v(vss_pin) v(xstage.xdrv.xshifths.inb) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xdrv.xshiftls.inb) v(vss_pin) v(xstage.xipk.andstk) v(vss_pin) v(xstage.xipk.enlate) v(vss_pin) v(xstage.xipk.ipkn) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.kickn) v(vss_pin) v(xstage.xipk.kickstk) v(vss_pin) v(xstage.xipk.lat) v(vss_pin) v(xstage.xset.copy) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.first) v(vss_pin) v(xstage.xset.half) v(vss_pin) v(xstage.xset.mirror) v(vss_pin) v(xstage.xset.second) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.setn) v(vss_pin) v(xstage.zc_core) v(vss_pin) v(zc) v(vxh) v(xstage.vxh_core) )
+set lv_pairs = ( $lv_pairs v(vxn) v(xstage.vxn_core) v(vxneg_en) v(xstage.vxneg_en_core) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.en_b) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0) )
+set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select1) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select1_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select2) )
+set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select2_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.tail) )
+set lv_pairs = ( $lv_pairs v(xstage.code0_core) v(xstage.xcore.xazcd.select0) v(xstage.code0_core) v(xstage.xcore.xazcd.select0_stack) v(xstage.code1_core) v(xstage.xcore.xazcd.select1) v(xstage.code1_core) v(xstage.xcore.xazcd.select1_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.code2_core) v(xstage.xcore.xazcd.select2) v(xstage.code2_core) v(xstage.xcore.xazcd.select2_stack) v(xstage.code3_core) v(xstage.xcore.xazcd.select3) v(xstage.code3_core) v(xstage.xcore.xazcd.select3_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.damp_en_core) v(xstage.xdamp.xshift.inb) v(xstage.hs_on_core) v(xstage.xdrv.xshifths.inb) v(xstage.ib_set) v(xstage.xset.first) v(xstage.ib_set) v(xstage.xset.half) )
+set lv_pairs = ( $lv_pairs v(xstage.ib_set) v(xstage.xset.mirror) v(xstage.ib_vxneg) v(xstage.vxneg_en_core) v(xstage.ib_vxneg) v(xstage.xbias.vxnegsrc) v(xstage.ipk_core) v(xstage.xipk.ipkn) )
+set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.andstk) v(xstage.ipk_en_core) v(xstage.xipk.enlate) v(xstage.ipk_en_core) v(xstage.xipk.ipkn) v(xstage.ipk_en_core) v(xstage.xipk.kickn) )
+set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.kickstk) v(xstage.ls_on_core) v(xstage.xdrv.xshiftls.inb) v(xstage.set_core) v(xstage.xset.setn) v(xstage.vxh_core) v(xstage.xcore.xvxneg.vxh_b) )
+set lv_pairs = ( $lv_pairs v(xstage.vxn_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xbias.vxnegsrc) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_b) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.ready_b) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.kick) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select1_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.ready) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.select1) v(xstage.xcore.xazcd.select1_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.vxh_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xvxneg.low_flag) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.low_flag) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.andstk) v(xstage.xipk.ipkn) v(xstage.xipk.andstk) v(xstage.xipk.lat) v(xstage.xipk.enlate) v(xstage.xipk.kickn) v(xstage.xipk.enlate) v(xstage.xipk.kickstk) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.ipkn) v(xstage.xipk.lat) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy) v(xstage.xset.mirror) )
+set lv_pairs = ( $lv_pairs v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) v(xstage.xset.first) v(xstage.xset.second) v(xstage.xset.half) v(xstage.xset.mirror) )
+set lv_pairs = ( $lv_pairs v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
 let vmax_lv = 0
+let lv_missing = 0
 let lv_index = 0
 let lv_count = $#lv_pairs
 while lv_index lt lv_count
   let lvfirst = lv_index + 1
   let lvsecond = lv_index + 2
+  let stress = -1
   let stress = vecmax(abs($lv_pairs[$&lvfirst] - $lv_pairs[$&lvsecond]))
+  if stress lt 0
+    echo "lv_probe: no vector for $lv_pairs[$&lvfirst] - $lv_pairs[$&lvsecond]"
+    let lv_missing = lv_missing + 1
+  end
   let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
   let lv_index = lv_index + 2
 end
+if lv_missing eq 0
+  echo "vmax_lv_v = $&vmax_lv"
+end
 * end generated stress lines
-echo "vmax_lv_v = $&vmax_lv"
 
 * code at the first low side, which must be the start code where one is set
 let half = 0.5 * vdd_v

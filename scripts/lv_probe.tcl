@@ -167,6 +167,9 @@ proc lv_probe::save_lines {pairs} {
 # The pairs go into one list variable, four to a line, and a short loop
 # takes the largest difference over the run. The subscripts use vector names
 # without underscores, because ngspice expands none inside the brackets.
+# A let on a vector that the run lacks fails and keeps its old value, so each
+# pair starts from -1, and a pair still at -1 is named and withholds the
+# figure.
 proc lv_probe::stress_lines {pairs} {
     set words {}
     foreach pair $pairs {
@@ -179,14 +182,23 @@ proc lv_probe::stress_lines {pairs} {
     }
     lappend lines \
         "let vmax_lv = 0" \
+        "let lv_missing = 0" \
         "let lv_index = 0" \
         "let lv_count = \$#lv_pairs" \
         "while lv_index lt lv_count" \
         "  let lvfirst = lv_index + 1" \
         "  let lvsecond = lv_index + 2" \
+        "  let stress = -1" \
         "  let stress = vecmax(abs(\$lv_pairs\[\$&lvfirst\] - \$lv_pairs\[\$&lvsecond\]))" \
+        "  if stress lt 0" \
+        "    echo \"lv_probe: no vector for \$lv_pairs\[\$&lvfirst\] - \$lv_pairs\[\$&lvsecond\]\"" \
+        "    let lv_missing = lv_missing + 1" \
+        "  end" \
         "  let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))" \
         "  let lv_index = lv_index + 2" \
+        "end" \
+        "if lv_missing eq 0" \
+        "  echo \"vmax_lv_v = \$&vmax_lv\"" \
         "end"
     return $lines
 }
@@ -223,24 +235,53 @@ proc lv_probe::top_instance {deck name} {
     error "no instance $name in the fixture"
 }
 
-# The drawn core is simulated flat in one configuration and as subcircuits in
-# the other, so its inner nets have no name that both share. Pairs on them are
-# left out here, and the core's block benches judge its own 1.8 V devices.
-proc lv_probe::outside {pairs prefix} {
-    set kept {}
-    foreach pair $pairs {
-        lassign $pair a b
-        if {[string match $prefix* $a] || [string match $prefix* $b]} continue
-        lappend kept $pair
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+# The stage runs the drawn core from its flat extraction, where an inner net
+# keeps a name only if the layout labels it. The layout labels them with
+# their schematic paths (xazcd.out2), so a node below the core has one name in
+# both netlists, provided that its label is drawn.
+proc lv_probe::drawn_labels {layout_text} {
+    if {![regexp {\nset net_labels \{([^\}]*)\}} $layout_text -> table]} {
+        error "no net_labels table in the layout script"
     }
-    return $kept
+    set labels {}
+    foreach line [split $table \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2} {
+            error "net_labels line '$line' is not a net and a label"
+        }
+        lappend labels [string tolower [lindex $line 1]]
+    }
+    if {[llength $labels] == 0} {
+        error "the net_labels table of the layout script is empty"
+    }
+    return $labels
 }
 
-proc lv_probe::generate {deck fixture netlist_text} {
+proc lv_probe::check_labels {pairs prefix labels} {
+    set missing {}
+    foreach pair $pairs {
+        foreach node $pair {
+            if {![string match $prefix* $node]} continue
+            set inner [string range $node [string length $prefix] end]
+            if {$inner ni $labels} { lappend missing $inner }
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "the drawn core labels no net [join [lsort -unique $missing] {, }]"
+    }
+}
+
+proc lv_probe::generate {deck fixture netlist_text layout_text} {
     set circuits [subcircuits $netlist_text]
     lassign [top_instance $fixture xstage] nodes master
     set pairs [pairs [devices $circuits $master xstage $nodes]]
-    return [splice $deck [outside $pairs xstage.xcore.]]
+    check_labels $pairs xstage.xcore. [drawn_labels $layout_text]
+    return [splice $deck $pairs]
 }
 
 # ------------------------------------------------------------------------------
@@ -263,7 +304,8 @@ proc lv_probe::main {arguments} {
     foreach path [lsort [glob [file join $root spice *.spice]]] {
         append netlist [slurp $path] \n
     }
-    set updated [generate $deck $fixture $netlist]
+    set layout [slurp [file join $root layout core.tcl]]
+    set updated [generate $deck $fixture $netlist $layout]
     if {[lindex $arguments 0] eq "--check"} {
         if {$updated ne $deck} {
             puts stderr "lv_probe: benches/stage.sp is out of date, run tclsh scripts/lv_probe.tcl"
