@@ -201,6 +201,7 @@ set lv_pairs = ( $lv_pairs v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xs
 set lv_pairs = ( $lv_pairs v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
 let vmax_lv = 0
 let lv_missing = 0
+let lv_worst = 0
 let lv_index = 0
 let lv_count = $#lv_pairs
 while lv_index lt lv_count
@@ -212,9 +213,15 @@ while lv_index lt lv_count
     echo "lv_probe: no vector for $lv_pairs[$&lvfirst] - $lv_pairs[$&lvsecond]"
     let lv_missing = lv_missing + 1
   end
+  if stress gt vmax_lv
+    let lv_worst = lv_index
+  end
   let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))
   let lv_index = lv_index + 2
 end
+let lvfirst = lv_worst + 1
+let lvsecond = lv_worst + 2
+echo "lv_probe: largest across $lv_pairs[$&lvfirst] - $lv_pairs[$&lvsecond]"
 if lv_missing eq 0
   echo "vmax_lv_v = $&vmax_lv"
 end

@@ -169,7 +169,7 @@ proc lv_probe::save_lines {pairs} {
 # without underscores, because ngspice expands none inside the brackets.
 # A let on a vector that the run lacks fails and keeps its old value, so each
 # pair starts from -1, and a pair still at -1 is named and withholds the
-# figure.
+# figure. The pair that sets the figure is printed for the record.
 proc lv_probe::stress_lines {pairs} {
     set words {}
     foreach pair $pairs {
@@ -183,6 +183,7 @@ proc lv_probe::stress_lines {pairs} {
     lappend lines \
         "let vmax_lv = 0" \
         "let lv_missing = 0" \
+        "let lv_worst = 0" \
         "let lv_index = 0" \
         "let lv_count = \$#lv_pairs" \
         "while lv_index lt lv_count" \
@@ -194,9 +195,15 @@ proc lv_probe::stress_lines {pairs} {
         "    echo \"lv_probe: no vector for \$lv_pairs\[\$&lvfirst\] - \$lv_pairs\[\$&lvsecond\]\"" \
         "    let lv_missing = lv_missing + 1" \
         "  end" \
+        "  if stress gt vmax_lv" \
+        "    let lv_worst = lv_index" \
+        "  end" \
         "  let vmax_lv = 0.5 * (vmax_lv + stress + abs(vmax_lv - stress))" \
         "  let lv_index = lv_index + 2" \
         "end" \
+        "let lvfirst = lv_worst + 1" \
+        "let lvsecond = lv_worst + 2" \
+        "echo \"lv_probe: largest across \$lv_pairs\[\$&lvfirst\] - \$lv_pairs\[\$&lvsecond\]\"" \
         "if lv_missing eq 0" \
         "  echo \"vmax_lv_v = \$&vmax_lv\"" \
         "end"

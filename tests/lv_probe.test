@@ -84,7 +84,7 @@ test stale-deck {the stage testbench holds the current generated lines} -body {
 # ------------------------------------------------------------------------------
 
 # Two node pairs with known peak differences, 1.2 V and 0.7 V, in both orders.
-proc stress_run {pairs} {
+proc stress_run {pairs {report figure}} {
     set folder [makeDirectory stress_run]
     set deck [list "* stress figure test" \
         "va a 0 pwl(0 0 1u 1.5 2u 0)" "vb b 0 0.3" \
@@ -99,6 +99,12 @@ proc stress_run {pairs} {
     set missing [regexp -all -inline -line {^lv_probe: no vector.*$} $output]
     if {[llength $missing] > 0} {
         error [join $missing \n]
+    }
+    if {$report eq "pair"} {
+        if {![regexp -line {^lv_probe: largest across (.*)$} $output -> pair]} {
+            error "no pair in ngspice output"
+        }
+        return $pair
     }
     if {![regexp -line {^vmax_lv_v = (\S+)$} $output -> value]} {
         error "no figure in ngspice output"
@@ -117,6 +123,14 @@ test stress-second-larger {the larger pair second} -body {
 test stress-ground {a pair with ground uses the node alone} -body {
     stress_run {{0 d}}
 } -result 0.500
+
+test stress-pair-first {the pair that sets the figure is named, first in the list} -body {
+    stress_run {{a b} {c d}} pair
+} -result {v(a) - v(b)}
+
+test stress-pair-second {the pair that sets the figure is named, second in the list} -body {
+    stress_run {{c d} {a b}} pair
+} -result {v(a) - v(b)}
 
 test stress-missing {a pair on a node the run lacks is named and withholds the figure} -body {
     stress_run {{a b} {c absent} {c d}}
