@@ -388,7 +388,8 @@ codes 9 to 13 on the extracted core.
 
 5.8 Stage runs on the extracted core voided by the deck's probes of inner nets. The extracted core
 is flat, so its inner nets are named xcore.xazcd_NAME where the schematic has xcore.xazcd.NAME. The
-stage's stress figure now leaves the core's inner nets out (listed in signoff/pending).
+stage's stress figure first left the core's inner nets out. The layout now labels every inner net of
+a 1.8 V device with its schematic path (xazcd.out2), so both netlists give it one name.
 
 5.9 Stage runs on the extracted core seven times slower than on the schematic (14.6 against 2.1
 CPU-minutes at tt, 5 mA), because every finger extracted as its own device, 679 in all. The core's
@@ -404,6 +405,17 @@ alone. A merged device of 104 fingers therefore drew the mismatch of one finger,
 its own. The extraction script now writes each merged device with mult and m, as the schematic
 writes its parallel fingers, and the match with the schematic still holds (`signoff run
 signoff/core.toml --only drawn`).
+
+5.12 1.8 V stress of 2.054 V across xvxn_nand_n1 (vxn_b to vxn_stack) in the stage on the extracted
+core at ff_cold, 3.3 V, 5 mA, and 1.954 and 1.958 V at 1 and 10 mA. EN_VXNEG falls while low_flag is
+still high, and the flag is reset only after EN has turned the top device off. The bottom device
+then turns off with the stack node isolated, and its channel charge pulls the node about 0.16 V
+below VSS while vxn_b rises to VDD18. The VXH stack does the same on the schematic (2.045 V in
+`tclsh scripts/blockbench.tcl benches/blocks/vxneg.sp ff_cold` with Gear and a 10 ps maximum step,
+2.025 V at the bench's 100 ps), so the figure is no integration artefact. A thick EN device on top
+moved the kick to vxh_b through its larger overlap (2.008 V in the same bench). A thick flag device
+on top with the thin EN device below took the stage to 1.936 V at ff_cold, 3.3 V, 5 mA, with the
+extraction edited by hand. The stacks are still those of failure 2.12.
 
 ## 6. Sequencer and start-up
 
