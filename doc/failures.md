@@ -132,6 +132,12 @@ the reference replica is now 4 units (code 0 near -1.0 mA, code 15 near 18.2 mA,
 2.21 A 12 fF filter on the vxneg low_flag stopped the 2 ns dip from reaching vxn at ss_hot (peak
 3.5 uV), and was taken out again.
 
+2.22 low_flag kicked 0.11 V below VSS by the bench's 1 ns full-swing VX edge, from VBAT + 0.9 V to
+-0.8 V, through the overlap of the thick low inverter. This puts 2.00 V across xvxn_nand_p1 at
+ff_cold with Gear and a 10 ps maximum step. The stage's VX edges are slower. In the stage at
+ff_cold, 3.3 V, 1 to 10 mA, with the stacks of failure 5.12 edited into the extraction, every pair
+stays below 1.94 V, so the inverter is unchanged.
+
 ## 3. Peak-current comparator, set comparator and bias
 
 3.1 ipk sense current of 25 uA instead of 40 uA. Thick-oxide devices of different widths carry
@@ -414,8 +420,9 @@ below VSS while vxn_b rises to VDD18. The VXH stack does the same on the schemat
 `tclsh scripts/blockbench.tcl benches/blocks/vxneg.sp ff_cold` with Gear and a 10 ps maximum step,
 2.025 V at the bench's 100 ps), so the figure is no integration artefact. A thick EN device on top
 moved the kick to vxh_b through its larger overlap (2.008 V in the same bench). A thick flag device
-on top with the thin EN device below took the stage to 1.936 V at ff_cold, 3.3 V, 5 mA, with the
-extraction edited by hand. The stacks are still those of failure 2.12.
+on top with the thin EN device below took the stage to 1.936 V at ff_cold, 3.3 V, at 1, 5 and 10 mA,
+with the extraction edited by hand, where ZC dipping 46 mV below VSS then set the figure. The stacks
+are still those of failure 2.12.
 
 ## 6. Sequencer and start-up
 
