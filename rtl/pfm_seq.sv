@@ -33,6 +33,7 @@ module pfm_seq #(
     logic off;
     logic pulse;
     logic ready;
+    logic held;
     logic kick;
     logic active;
     logic gclk;
@@ -44,14 +45,16 @@ module pfm_seq #(
 
     // A pulse starts on the set level itself while the sequencer is ready,
     // and the clocked logic takes it over once set has been synchronised.
-    // ready drops for one clock after each pulse so that the flags clear
-    // even when set stays high through a burst.
+    // ready drops for one clock after a pulse that ends on the clock, so that
+    // the flags clear even when set stays high through a burst.
     assign kick   = set && ready && !off;
     assign active = pulse || kick;
 
     // The oscillator runs while the gate is open, and rests low once closed.
-    // It keeps running after a timed-out low side until vxn falls.
-    assign gate_enable = !off && (set || pulse || !ready);
+    // It keeps running after a timed-out low side until vxn falls. held keeps
+    // the gate open for one clock after the sign ends a pulse, so that the
+    // gate closes on the clock and never on the asynchronous end.
+    assign gate_enable = !off && (set || pulse || held || !ready);
     assign osc_en      = gate_enable;
 
     always_latch begin
@@ -78,8 +81,9 @@ module pfm_seq #(
     logic sign_down;
     logic sign_up;
     logic current_left;
+    logic sign_step;
 
-    assign flag_clear = off || !active;
+    assign flag_clear = off || !active || sign_step;
 
     assign hs_end = hs_done || hs_timeout;
     assign ls_end = ls_done || ls_timeout;
@@ -127,7 +131,7 @@ module pfm_seq #(
     logic [1:0] set_sync;
     logic [1:0] vxn_sync;
     logic [1:0] hs_end_sync;
-    logic [1:0] ls_end_sync;
+    logic [2:0] ls_end_sync;
 
     always_ff @(posedge gclk or posedge off) begin
         if (off) set_sync <= '0;
@@ -146,32 +150,99 @@ module pfm_seq #(
             ls_end_sync <= '0;
         end else begin
             hs_end_sync <= {hs_end_sync[0], hs_end};
-            ls_end_sync <= {ls_end_sync[0], ls_end};
+            ls_end_sync <= {ls_end_sync[1:0], ls_end};
         end
     end
 
     // -------------------------------------------------------------------------
-    // Pulse control and offset code
+    // Pulse end on the sign
+    // -------------------------------------------------------------------------
+
+    logic taken;
+    logic closing;
+    logic sign_clean;
+    logic sign_request;
+    logic sign_release;
+    logic [3:0] code_up;
+    logic [3:0] code_down;
+    logic [3:0] code_next;
+
+    assign taken = left_at_zc || sign_down || sign_up;
+
+    // The first sign flag of a clean pulse ends it at once: the code steps,
+    // every flag and the pulse clear, and a set still high starts the next
+    // high side. Past closing the clocked decision owns the pulse instead.
+    assign closing    = ls_end_sync[2];
+    assign sign_clean = !hs_timeout && !ls_timeout && !closing;
+
+    // The clear is held until every flag and the pulse read clear.
+    assign sign_release = off || !(hs_done || window || ls_done || left_at_zc || sign_down
+                                   || sign_up || pulse);
+
+    always_ff @(posedge taken or posedge sign_release) begin
+        if (sign_release) sign_request <= 1'b0;
+        else              sign_request <= sign_clean;
+    end
+
+    // The second flop delays the code clock and the clear by one clock-to-Q
+    // behind taken, so the code's data from the same flags arrives first.
+    always_ff @(posedge sign_request or posedge sign_release) begin
+        if (sign_release) sign_step <= 1'b0;
+        else              sign_step <= 1'b1;
+    end
+
+    // offset code
+    assign code_up   = code == 4'd15 ? code : code + 4'd1;
+    assign code_down = code == 4'd0  ? code : code - 4'd1;
+
+    always_comb begin
+        code_next = code;
+        if (sign_up && !current_left) code_next = code_up;
+        if (current_left && !sign_up) code_next = code_down;
+    end
+
+    always_ff @(posedge sign_step or posedge off) begin
+        if (off) code <= 4'd8;
+        else     code <= code_next;
+    end
+
+    // -------------------------------------------------------------------------
+    // Pulse control
     // -------------------------------------------------------------------------
 
     logic [6:0] hs_count;
     logic [3:0] ls_count;
     logic       decide;
 
-    // The decision waits two clocks after the low side opens, long enough
-    // for the first VX excursion to set one of the sign flags.
-    assign decide = pulse && ls_end_sync[1];
+    // The clocked end, for a pulse that timed out or whose sign never came
+    // before closing. It takes no step.
+    assign decide = pulse && closing;
+
+    // The sign clears the pulse. A set still high takes it again on the next
+    // clock, with kick holding the high side meanwhile.
+    logic pulse_clear;
+
+    assign pulse_clear = off || sign_step;
+
+    always_ff @(posedge gclk or posedge pulse_clear) begin
+        if (pulse_clear)   pulse <= 1'b0;
+        else if (!pulse)   pulse <= ready && set_sync[1] && set;
+        else if (decide)   pulse <= 1'b0;
+    end
+
+    always_ff @(posedge gclk or posedge off) begin
+        if (off) held <= 1'b0;
+        else     held <= pulse;
+    end
 
     always_ff @(posedge gclk or posedge off) begin
         if (off) begin
-            pulse      <= 1'b0;
             ready      <= 1'b1;
             hs_timeout <= 1'b0;
             ls_timeout <= 1'b0;
             hs_count   <= '0;
             ls_count   <= '0;
             drain      <= 1'b0;
-            code       <= 4'd8;
         end else if (!pulse) begin
             hs_timeout <= 1'b0;
             ls_timeout <= 1'b0;
@@ -184,17 +255,10 @@ module pfm_seq #(
                     ready <= 1'b1;
                     drain <= 1'b0;
                 end
-            end else if (set_sync[1] && set) begin
-                pulse <= 1'b1;
             end
         end else if (decide) begin
-            pulse <= 1'b0;
             ready <= 1'b0;
             drain <= ls_timeout;
-            if (!hs_timeout && !ls_timeout) begin
-                if (sign_up && !current_left && code != 4'd15) code <= code + 4'd1;
-                if (current_left && !sign_up && code != 4'd0)  code <= code - 4'd1;
-            end
         end else begin
             if (!hs_end) begin
                 hs_count <= hs_count + 7'd1;
@@ -211,10 +275,12 @@ module pfm_seq #(
     // Outputs
     // -------------------------------------------------------------------------
 
-    assign hs_on    = active && !hs_end;
-    assign ls_on    = active && hs_end && !ls_end;
-    assign azcd_en  = window && !ls_end;
-    assign ipk_en   = active && !hs_end;
+    // The clear of the flags is masked from the switches and the AZCD, because
+    // its flops reset in no fixed order.
+    assign hs_on    = active && !hs_end && !sign_step;
+    assign ls_on    = active && hs_end && !ls_end && !sign_step;
+    assign azcd_en  = window && !ls_end && !sign_step;
+    assign ipk_en   = active && !hs_end && !sign_step;
     assign vxneg_en = active || drain;
 
     // The damper holds VX at VOUT between pulses. It opens with the pulse, so

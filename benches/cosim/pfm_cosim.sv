@@ -9,7 +9,7 @@ module pfm_cosim (
     output logic [12:0] outputs  // osc_en done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en damp_en code[3:0]
 );
 
-    localparam int  CLOCKED_FLOPS  = 28;
+    localparam int  CLOCKED_FLOPS  = 26;
 
     logic       hs_on;
     logic       ls_on;
@@ -51,17 +51,20 @@ module pfm_cosim (
     // Activity log
     // -------------------------------------------------------------------------
 
-    // Every stored bit of the sequencer, for the logic power estimate
-    logic [34:0] state;
-    logic [34:0] last_state;
+    // Every stored bit of the sequencer, for the logic power estimate. The
+    // code and the flags are clocked by their own events, so CLOCKED_FLOPS
+    // counts only the flops on the gated clock.
+    logic [38:0] state;
+    logic [38:0] last_state;
     integer      log;
 
     assign state = {sequencer.pulse, sequencer.hs_timeout, sequencer.ls_timeout,
                     sequencer.hs_count, sequencer.ls_count, sequencer.code,
                     sequencer.set_sync, sequencer.vxn_sync, sequencer.hs_end_sync,
-                    sequencer.ls_end_sync, sequencer.ready, sequencer.drain,
+                    sequencer.ls_end_sync, sequencer.ready, sequencer.held, sequencer.drain,
                     sequencer.hs_done, sequencer.window, sequencer.ls_done, sequencer.left_at_zc,
-                    sequencer.sign_down, sequencer.sign_up, sequencer.gate_latched};
+                    sequencer.sign_down, sequencer.sign_up, sequencer.sign_request,
+                    sequencer.sign_step, sequencer.gate_latched};
 
     initial begin
         log = $fopen("logic_activity.log", "w");
@@ -95,7 +98,15 @@ module pfm_cosim (
         if (!$value$plusargs("long=%d", long_run)) long_run = 1 << 30;
     end
 
-    always @(posedge sequencer.decide) begin
+    // A pulse ends on its sign, or on the clock where the decision is
+    // sampled. Both log the code that the pulse ran with.
+    always @(posedge sequencer.sign_step) pulse_end();
+
+    always @(posedge sequencer.gclk) begin
+        if (sequencer.decide) pulse_end();
+    end
+
+    task automatic pulse_end();
         pulses_seen = pulses_seen + 1;
         if (sequencer.hs_timeout || sequencer.ls_timeout)
             $fdisplay(log, "%0.3f timeout", $realtime);
@@ -103,7 +114,7 @@ module pfm_cosim (
         $fflush(log);
         if (pulses_seen >= short_run) done_short = 1'b1;
         if (pulses_seen >= long_run) done_long = 1'b1;
-    end
+    endtask
 
     // The load waits 1 ns after reset ends. Made in the same time step as
     // the release, it reached the code outputs at some corners and not at

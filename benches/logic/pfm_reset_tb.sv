@@ -80,8 +80,24 @@ module pfm_reset_tb;
         en    = 1'b0;
         #100 count("with enable low");
 
-        if (checks != 5) begin
-            $display("reset: %0d of 5 checks ran", checks);
+        // a whole pulse ended by its sign with the clock stopped, so that the
+        // sign's own clear alone must leave the outputs known
+        clk = 1'b0;
+        en  = 1'b1;
+        #20 set = 1'b1;
+        #50 ipk = 1'b1;
+        #3 ipk = 1'b0;
+        #2 vxn = 1'b1;
+        #4 vxn = 1'b0;
+        #60 zc = 1'b1;
+        #3 vxh = 1'b1;
+        #2 set = 1'b0;
+        #3 vxh = 1'b0;
+        zc = 1'b0;
+        #100 count("after a pulse ended by its sign, no clock");
+
+        if (checks != 6) begin
+            $display("reset: %0d of 6 checks ran", checks);
             unknowns += $bits(outputs);
         end
         $display("reset_unknowns = %0d", unknowns);

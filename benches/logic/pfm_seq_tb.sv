@@ -112,12 +112,16 @@ module pfm_seq_tb;
     // One pulse with the high side ended by ipk, a dead-time dip that opens
     // the window, a low side ended by zc, and a sign excursion that starts
     // `delay` after zc. sign: 0 none, 1 vxn (current left), 2 vxh (reversed).
+    // set falls once the clock has taken the pulse over, as VOUT recovers.
     task automatic pulse(input integer sign, input real delay, input real width);
+        logic [3:0] code_at_start;
+        code_at_start = code;
         set = 1'b1;
         #0.5;
         check(hs_on && ipk_en && vxneg_en && osc_en && !damp_en && !ls_on,
                "set starts the high side at once");
-        #(200);
+        #(100) set = 1'b0;
+        #(100);
         strobe_ipk(3);
         check(!hs_on && ls_on && !ipk_en, "ipk ends the high side");
         #2 strobe_vxn(4);
@@ -125,11 +129,29 @@ module pfm_seq_tb;
         #(60);
         zc = 1'b1;
         #0.5 check(!ls_on && !azcd_en, "zc ends the low side");
+        check(!hs_on && !damp_en && vxneg_en, "switches off and damper open in the sign wait");
         #(delay - 0.5);
-        if (sign == 1) strobe_vxn(width);
-        if (sign == 2) strobe_vxh(width);
+        if (sign == 1) vxn = 1'b1;
+        if (sign == 2) vxh = 1'b1;
+        #0.5;
+        if (sign == 1) check(code == (code_at_start == 4'd0 ? code_at_start : code_at_start - 4'd1),
+                             "vxn steps the code down at once");
+        if (sign == 2) check(code == (code_at_start == 4'd15 ? code_at_start : code_at_start + 4'd1),
+                             "vxh steps the code up at once");
+        if (sign != 0) check(damp_en && !vxneg_en && !hs_on && !ls_on,
+                             "the sign ends the pulse at once");
+        #(width - 0.5);
+        vxn = 1'b0;
+        vxh = 1'b0;
         #(5) zc = 1'b0;
         settle();
+    endtask
+
+    // high side and low side of a pulse already started, up to zc
+    task automatic run_to_zc(input real high);
+        #(high) strobe_ipk(3);
+        #2 strobe_vxn(4);
+        #(60) zc = 1'b1;
     endtask
 
     // -------------------------------------------------------------------------
@@ -138,6 +160,8 @@ module pfm_seq_tb;
 
     logic [3:0] code_before;
     integer     edges_before;
+    realtime    sign_time;
+    realtime    zc_time;
 
     initial begin
         rst_n = 1'b0;
@@ -172,27 +196,27 @@ module pfm_seq_tb;
         end
 
         // the first excursion wins: vxn then vxh is current left
+        code_before = code;
         set = 1'b1;
-        #200 strobe_ipk(3);
-        #2 strobe_vxn(4);
-        #60 zc = 1'b1;
+        #100 set = 1'b0;
+        run_to_zc(100);
         #3 strobe_vxn(3);
         #5 strobe_vxh(3);
         #5 zc = 1'b0;
-        code_before = code;
         settle();
         check(code == code_before - 4'd1, "vxn ahead of vxh steps down once");
 
         // a low side so short that vxn stays high across its end
+        code_before = code;
         set = 1'b1;
-        #200 strobe_ipk(3);
+        #100 set = 1'b0;
+        #100 strobe_ipk(3);
         #2 vxn = 1'b1;
         #10 zc = 1'b1;
         #0.5 check(!ls_on, "zc ends the short low side");
         #4 vxn = 1'b0;
         #6 strobe_vxh(3);
         #5 zc = 1'b0;
-        code_before = code;
         settle();
         check(code == code_before - 4'd1, "vxn high across zc counts as current left");
 
@@ -233,6 +257,123 @@ module pfm_seq_tb;
         #60 zc = 1'b1;
         #10 zc = 1'b0;
         settle();
+
+        // back-to-back pulses with set high: each sign starts the next high
+        // side at once with the stepped code, and the next pulse keeps its
+        // own flags, even an ipk that comes before the clock takes it over
+        reset_to_8();
+        code_before = code;
+        set = 1'b1;
+        run_to_zc(200);
+        #1.5 check(!hs_on && !ls_on && !damp_en && vxneg_en,
+                    "set high: both switches off and the damper open in the sign wait");
+        #1.5 vxh = 1'b1;
+        sign_time = $realtime;
+        #0.5 check(hs_on && ipk_en && !ls_on && !damp_en && code == code_before + 4'd1,
+                    "vxh starts the next high side at once with the code stepped up");
+        #2 vxh = 1'b0;
+        #3 zc = 1'b0;
+        #15 strobe_ipk(3);
+        check(!hs_on && ls_on, "ipk 20 ns into the next pulse ends its high side");
+        #2 strobe_vxn(4);
+        #0.5 check(azcd_en, "the next pulse opens its own window");
+        #60 zc = 1'b1;
+        #0.5 check(!ls_on && !azcd_en && !hs_on, "zc ends the next low side");
+        #2.5 vxn = 1'b1;
+        #0.5 check(hs_on && code == code_before, "vxn starts a third high side with the code stepped down");
+        #2 vxn = 1'b0;
+        #3 zc = 1'b0;
+        #100 set = 1'b0;
+        run_to_zc(50);
+        #3 strobe_vxh(2);
+        check(code == code_before + 4'd1 && damp_en && !hs_on, "the third pulse steps and ends with set low");
+        #5 zc = 1'b0;
+        settle();
+        check(code == code_before + 4'd1, "three pulses in a burst step once each");
+
+        // no flag: the clocked decision ends the pulse, and with set high the
+        // next one starts only after it
+        code_before = code;
+        set = 1'b1;
+        run_to_zc(200);
+        zc_time = $realtime;
+        #5 zc = 1'b0;
+        wait (hs_on === 1'b1);
+        check($realtime - zc_time > 2 * PERIOD && $realtime - zc_time < 6 * PERIOD,
+              $sformatf("no flag: the next pulse starts on the clock (%0.1f ns after zc)",
+                        $realtime - zc_time));
+        check(code == code_before, "no flag leaves the code");
+        #100 set = 1'b0;
+        run_to_zc(100);
+        #3 strobe_vxh(2);
+        #5 zc = 1'b0;
+        settle();
+        check(code == code_before + 4'd1, "the pulse after a clocked end steps as usual");
+
+        // a sign after closing is left to the clocked decision and takes no step
+        code_before = code;
+        set = 1'b1;
+        #100 set = 1'b0;
+        run_to_zc(100);
+        #5 zc = 1'b0;
+        wait (dut.closing === 1'b1);
+        #1 vxn = 1'b1;
+        #0.5 check(!damp_en && vxneg_en && code == code_before,
+                    "a sign after closing does not end the pulse");
+        #2 vxn = 1'b0;
+        settle();
+        check(code == code_before, "a sign after closing takes no step");
+
+        // set that arrives in the sign wait starts the next pulse on the sign
+        code_before = code;
+        set = 1'b1;
+        #100 set = 1'b0;
+        run_to_zc(100);
+        #1 set = 1'b1;
+        #1 check(!hs_on && !ls_on && !damp_en,
+                  "set in the sign wait starts no high side before the sign");
+        #2 vxn = 1'b1;
+        #0.5 check(hs_on && code == code_before - 4'd1,
+                    "set in the sign wait: the sign starts the next high side");
+        #2 vxn = 1'b0;
+        #3 zc = 1'b0;
+        #100 set = 1'b0;
+        run_to_zc(100);
+        #3 strobe_vxh(2);
+        #5 zc = 1'b0;
+        settle();
+        check(code == code_before, "set in the sign wait: both pulses step");
+
+        // set that arrives just after a sign that ended the pulse
+        code_before = code;
+        set = 1'b1;
+        #100 set = 1'b0;
+        run_to_zc(100);
+        #3 strobe_vxh(2);
+        #3 set = 1'b1;
+        #0.5 check(hs_on && code == code_before + 4'd1, "set after the sign starts the next pulse at once");
+        #2 zc = 1'b0;
+        #100 set = 1'b0;
+        run_to_zc(100);
+        #3 strobe_vxn(2);
+        #5 zc = 1'b0;
+        settle();
+
+        // enable dropped in the sign wait
+        set = 1'b1;
+        #100 set = 1'b0;
+        run_to_zc(100);
+        #2 en = 1'b0;
+        #0.5 check(!hs_on && !ls_on && !azcd_en && !osc_en && !vxneg_en && code == 4'd8,
+                    "enable low in the sign wait stops the stage and resets the code");
+        #2 strobe_vxh(2);
+        #0.5 check(code == 4'd8 && !hs_on, "a sign with enable low takes no step");
+        #5 zc = 1'b0;
+        #100 en = 1'b1;
+        #(4 * PERIOD);
+        check(!osc_en && damp_en && code == 4'd8, "idle after enable returns");
+        pulse(1, 3, 2);
+        check(code == 4'd7, "the first pulse after enable steps from 8");
 
         // enable dropped mid high side
         set = 1'b1;
