@@ -175,9 +175,10 @@ module pfm_seq #(
     assign closing    = ls_end_sync[2];
     assign sign_clean = !hs_timeout && !ls_timeout && !closing;
 
-    // The clear is held until every flag and the pulse read clear.
+    // The clear is held until every flop that it clears reads clear, so that
+    // each sees it for longer than its own reset time.
     assign sign_release = off || !(hs_done || window || ls_done || left_at_zc || sign_down
-                                   || sign_up || pulse);
+                                   || sign_up || pulse || (|hs_end_sync) || (|ls_end_sync));
 
     always_ff @(posedge taken or posedge sign_release) begin
         if (sign_release) sign_request <= 1'b0;
