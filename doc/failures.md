@@ -412,3 +412,15 @@ or RST_N low and VOUT below its set point the clock ran, against the plan's stop
 reset. The enable is now gated by the same off term as the rest of the sequencer, and the testbench
 checks OSC_EN low with EN dropped mid high side and RST_N dropped mid low side.
 
+
+6.2 Load headroom below 20 % at 3.3 V. Between zc and the next high side the sequencer spent 3 to
+4 clock periods (two synchroniser stages on ls_end, the clocked decision and the clock with ready
+low), about 100 ns at 32 MHz against pulses of about 180 ns, so the largest load scaled with the
+clock. At tt, 3.3 V and 12 mA with the ideal ring at 32 MHz the pulse period was 281 ns and SET
+never fell after the second pulse (`signoff sim signoff/loizcd.toml stage --corner tt --at
+vbat=3.3 --at iload=12e-3 --at fclk=32e6`, schematic blocks with the extracted core). The first
+sign flag of a pulse now ends it through a two-flop handshake that steps the code and clears the
+flags, and a set still high starts the next high side at once. Only a timed-out pulse or one whose
+sign never comes is still ended on the clock. With the ring at 20 MHz the same point now runs at
+165 to 175 ns a pulse inside a burst at every corner, and SET falls (rows load_headroom and
+load_headroom_set).
