@@ -158,11 +158,11 @@ module pfm_seq #(
     // Pulse end on the sign
     // -------------------------------------------------------------------------
 
-    logic taken;
-    logic closing;
-    logic sign_clean;
-    logic sign_request;
-    logic sign_release;
+    logic       taken;
+    logic       closing;
+    logic       sign_clean;
+    logic       sign_request;
+    logic       sign_release;
     logic [3:0] code_up;
     logic [3:0] code_down;
     logic [3:0] code_next;
@@ -172,6 +172,9 @@ module pfm_seq #(
     // The first sign flag of a clean pulse ends it at once: the code steps,
     // every flag and the pulse clear, and a set still high starts the next
     // high side. Past closing the clocked decision owns the pulse instead.
+    // sign_clean changes only on the clock and never near taken: the timeouts
+    // come before the excursion, closing two clocks or more after ls_end,
+    // when the first excursion is long over.
     assign closing    = ls_end_sync[2];
     assign sign_clean = !hs_timeout && !ls_timeout && !closing;
 
@@ -214,6 +217,7 @@ module pfm_seq #(
     logic [6:0] hs_count;
     logic [3:0] ls_count;
     logic       decide;
+    logic       pulse_clear;
 
     // The clocked end, for a pulse that timed out or whose sign never came
     // before closing. It takes no step.
@@ -221,8 +225,6 @@ module pfm_seq #(
 
     // The sign clears the pulse. A set still high takes it again on the next
     // clock, with kick holding the high side meanwhile.
-    logic pulse_clear;
-
     assign pulse_clear = off || sign_step;
 
     always_ff @(posedge gclk or posedge pulse_clear) begin
