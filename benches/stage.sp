@@ -47,6 +47,7 @@ rload     load_mid   0          {1.7/iload}
 .csparam vdd_v = {vdd}
 .csparam cin_v = {cin_f}
 .csparam cout_v = {cout_f}
+.csparam fclk_hz = {fclk}
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -88,6 +89,7 @@ meas tran t_start when v(xstage.lsg)=1.0 fall=$&before
 meas tran t_end   when v(xstage.lsg)=1.0 fall=$&pulses
 echo "window_start_s = $&t_start"
 echo "window_end_s = $&t_end"
+echo "fclk_hz = $&fclk_hz"
 
 * turn-off current per judged pulse
 let k = first

@@ -146,6 +146,33 @@ test post-timeouts {timeouts are counted over the run} -body {
     list $status [figure $output timeouts]
 } -result {0 1}
 
+proc set_clock {folder hertz} {
+    set text [slurp [file join $folder run.log]]
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel [regsub -line {^fclk_hz = .*$} $text "fclk_hz = $hertz"]
+    close $channel
+}
+
+test post-clock {the clock gate's energy follows the deck's clock frequency} -body {
+    set folder [copy_case]
+    set_clock $folder 3.2e+07
+    set slow [figure [lindex [run_post $folder] 1] logic_energy_j]
+    set_clock $folder 6.4e+07
+    set fast [figure [lindex [run_post $folder] 1] logic_energy_j]
+    set liberty [slurp [logic_energy::liberty_path tt]]
+    set gate [dict get [logic_energy::energies $liberty] gate]
+    near [expr {$fast - $slow}] [expr {1e-6 * 32e6 * $gate}] 1e-3
+} -result 1
+
+test post-clock-missing {a run log without the clock frequency fails} -body {
+    set folder [copy_case]
+    set text [slurp [file join $folder run.log]]
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel [string map {{fclk_hz = 3.2e+07} {}} $text]
+    close $channel
+    lindex [run_post $folder] 0
+} -result 1
+
 test post-missing-figure {a run log without an energy fails} -body {
     set folder [copy_case]
     set text [slurp [file join $folder run.log]]
