@@ -6,6 +6,6 @@
 + IB_AZCD IB_VXNEG VDD18 VSS
 
 xazcd   VX LSG PGND EN_AZCD C0 C1 C2 C3 ZC IB_AZCD VDD18 VSS  loizcd_azcd
-xvxneg  VX EN_VXNEG VXN VXH IB_VXNEG VDD18 VSS PGND           loizcd_vxneg
+xvxneg  VX EN_VXNEG LSG VXN VXH IB_VXNEG VDD18 VSS PGND       loizcd_vxneg
 
 .ends loizcd_core

@@ -2,7 +2,7 @@
 * loizcd_vxneg.spice  VX below ground and VX high detectors
 * ------------------------------------------------------------------------------
 
-.subckt loizcd_vxneg VX EN VXN VXH IB VDD18 VSS PGND
+.subckt loizcd_vxneg VX EN LSG VXN VXH IB VDD18 VSS PGND
 
 * Every NMOS body and resistor body sits on VSS, the one substrate net of the
 * core, and PGND is a source net only. With the bodies on PGND its package
@@ -12,43 +12,55 @@
 * bias
 * ------------------------------------------------------------------------------
 
-* 1 uA from IB only while enabled, mirrored in 0.42 um fingers of 0.5 uA
+* Every PMOS mirror is built from 0.5/4 units of 0.5 uA. Thick PMOS matching
+* follows length far more than area here: 0.42/0.5 pairs drew 56 % current
+* sigma at ss_cold and 0.5/4 pairs 5 %, with little gate to slow the start.
 xbias           IB           IB           VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
-+ w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42   mult=2 m=2
++ w=0.5  l=4   nf=1 ad=0.145 as=0.145 pd=1.58   ps=1.58   mult=2 m=2
 
-* 1 uA, half into the reference diode and half into the level shift
+* 1 uA, a quarter into the reference diode and three quarters into the shift
 xref_load       ref_gate     IB           VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
-+ w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42   mult=2 m=2
++ w=0.5  l=4   nf=1 ad=0.145 as=0.145 pd=1.58   ps=1.58   mult=2 m=2
 
 * ------------------------------------------------------------------------------
 * threshold reference
 * ------------------------------------------------------------------------------
 
-* diode on PGND, the same device as the VX input
+* Diode on PGND at the current density of the VX input. The shift sink is
+* three of its units, so a mismatch between them moves the shift current by
+* a quarter of it.
 xref_diode      ref_gate     ref_gate     PGND         VSS    sky130_fd_pr__nfet_g5v0d10v5
-+ w=2    l=1   nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
-
-* 0.5 uA through 370 kohm drops 185 mV, which sets the VXN threshold near
-* -150 mV once the input's body effect and drain bias are counted
-xshift          ref_gate     input_gate   VSS          sky130_fd_pr__res_high_po w=0.35 l=370
++ w=1    l=4   nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
 xshift_sink     input_gate   ref_gate     PGND         VSS    sky130_fd_pr__nfet_g5v0d10v5
-+ w=2    l=1   nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
++ w=1    l=4   nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58   mult=3 m=3
+
+* 0.75 uA through 245 kohm drops 184 mV, which sets the VXN threshold near
+* -150 mV once the input's body effect is counted
+xshift          ref_gate     input_gate   VSS          sky130_fd_pr__res_high_po w=0.35 l=264
 
 * ------------------------------------------------------------------------------
 * VX below ground
 * ------------------------------------------------------------------------------
 
-* Common gate with its source on VX, so it carries the load current once VX
-* is 150 mV below PGND. A dip discharges low_drain at once and the 0.5 uA
-* load recharges it slowly, which stretches short dips for the latch.
+* Common gate with its source on VX, so it carries the 1 uA load once VX is
+* 150 mV below PGND. Short, because its gate charge kicks input_gate on
+* every VX edge. A dip discharges low_drain at once and the load recharges
+* it within 8 ns of VX returning.
 xlow_input      low_drain    input_gate   VX           VSS    sky130_fd_pr__nfet_g5v0d10v5
-+ w=2    l=1   nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
++ w=1    l=1   nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
 xlow_load       low_drain    IB           VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
-+ w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42
++ w=0.5  l=4   nf=1 ad=0.145 as=0.145 pd=1.58   ps=1.58   mult=2 m=2
 
 * keeps low_drain high while disabled
 xlow_reset      low_drain    EN           VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
 + w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42
+
+* Holds low_drain high while the low-side switch conducts, so that VXN reads
+* no current during the low side and starts clear when it ends. It lets go
+* once LSG falls below low_drain plus a threshold, well before the switch
+* opens. With LSG low it also clamps low_drain about a threshold below VSS.
+xlow_hold       VDD18        LSG          low_drain    VSS    sky130_fd_pr__nfet_g5v0d10v5
++ w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * thick because low_drain follows VX down to -0.8 V
 xlow_inv_n      low_flag     low_drain    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5
@@ -70,7 +82,7 @@ xhigh_footer    high_source  EN           VSS          VSS    sky130_fd_pr__nfet
 + w=2    l=0.5 nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 xhigh_load      high_drain   IB           VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
-+ w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42   mult=2 m=2
++ w=0.5  l=4   nf=1 ad=0.145 as=0.145 pd=1.58   ps=1.58   mult=2 m=2
 
 * VX edges couple through the input channel and swing high_drain from about
 * -0.7 V to 2.3 V, so every device on it is thick.

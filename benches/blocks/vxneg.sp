@@ -36,9 +36,10 @@ xvxh_buf  vxh 0 0 vdd18 vdd18 vxh_out sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 
 * 97 ns   2 ns fall to -0.65 V, 0.5 V past the VXN threshold, 48 ns after EN
-* 250 ns  low-side conduction at -0.1 V for 100 ns
+* 250 ns  low-side conduction at -0.1 V for 100 ns, LSG high
 * 400 ns  2 ns dip to -0.3 V
 * 500 ns  2 ns rise to 1.5 V, 0.5 V past the VXH threshold
+* 620 ns  5 ns dip to -0.85 V for the VXN recovery
 * 700 ns  1 mV/ns ramp to -0.3 V for the VXN threshold
 * 1100 ns 5 mV/ns ramp to 1.5 V for the VXH threshold
 * 1500 ns 10 ns edges to -0.5 V and to 1.5 V, then VOUT
@@ -47,6 +48,7 @@ vvx       vx_source  0       pwl(0 1.7 97n 1.7 99n -0.65 150n -0.65 152n 0
 +                            250n 0 252n -0.1 350n -0.1 352n 0
 +                            400n 0 400.5n -0.3 402n -0.3 402.5n 0
 +                            500n 0 502n 1.5 600n 1.5 602n 0
++                            620n 0 621n -0.85 626n -0.85 627n 0
 +                            700n 0 1000n -0.3 1002n 0
 +                            1100n 0 1400n 1.5 1402n 0
 +                            1500n 0 1510n -0.5 1600n -0.5 1610n 0
@@ -56,11 +58,16 @@ vvx       vx_source  0       pwl(0 1.7 97n 1.7 99n -0.65 150n -0.65 152n 0
 rvx       vx_source  vx      5
 cvx       vx         0       1p
 
+* low-side gate around the conduction interval, VBAT high
+vlsg      lsg_source 0       pwl(0 0 247n 0 249n {vbat} 353n {vbat} 355n 0)
+rlsg      lsg_source lsg     100
+clsg      lsg        0       0.5p
+
 * ------------------------------------------------------------------------------
 * detector
 * ------------------------------------------------------------------------------
 
-xvxneg    vx en vxn vxh ib vdd18 0 0 loizcd_vxneg
+xvxneg    vx en lsg vxn vxh ib vdd18 0 0 loizcd_vxneg
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -73,7 +80,7 @@ xvxneg    vx en vxn vxh ib vdd18 0 0 loizcd_vxneg
 set num_threads=1
 option noinit
 option method=gear
-save v(vx) v(vxn) v(vxh) v(en) i(vsupply)
+save v(vx) v(vxn) v(vxh) v(en) v(lsg) i(vsupply)
 * begin 1.8 V device nodes of loizcd_vxneg
 save v(en) v(vdd18) v(vxh) v(vxn) v(xvxneg.high_flag) v(xvxneg.low_flag)
 save v(xvxneg.vxh_b) v(xvxneg.vxh_stack) v(xvxneg.vxn_b) v(xvxneg.vxn_stack)
@@ -96,6 +103,8 @@ let out_high_slow = missing
 let dip_peak = missing
 let dip_width = missing
 let conduction_peak = missing
+let dip_return = missing
+let dip_release = missing
 let supply_idle = missing
 let supply_low = missing
 let supply_high = missing
@@ -130,6 +139,10 @@ meas tran dip_peak max v(vxn) from = 400n to = 450n
 meas tran dip_width trig v(vxn) val = 0.9 rise = 1 from = 400n targ v(vxn) val = 0.9 fall = 1 from = 400n
 meas tran conduction_peak max v(vxn) from = 255n to = 350n
 
+* recovery from a 5 ns dip to -0.85 V
+meas tran dip_return when v(vx) = $&vxn_threshold rise = 1 from = 621n to = 650n
+meas tran dip_release when v(vxn) = 0.9 fall = 1 from = 621n to = 700n
+
 * supply current: idle, VXN load on, VXH load on, disabled
 meas tran supply_idle avg i(vsupply) from = 450n to = 495n
 meas tran supply_low avg i(vsupply) from = 130n to = 148n
@@ -145,7 +158,7 @@ if (cross_low_slow eq missing) or (out_low_slow eq missing) or (cross_high_slow 
   echo "vxneg: slow-edge delay measure failed"
   quit 1
 end
-if (dip_peak eq missing) or (dip_width eq missing) or (conduction_peak eq missing)
+if (dip_peak eq missing) or (dip_width eq missing) or (conduction_peak eq missing) or (dip_return eq missing) or (dip_release eq missing)
   echo "vxneg: dip measure failed"
   quit 1
 end
@@ -171,6 +184,8 @@ let value = dip_width * 1e9
 echo "vxn_dip_peak_v = $&dip_peak"
 echo "vxn_dip_width_ns = $&value"
 echo "vxn_conduction_peak_v = $&conduction_peak"
+let value = (dip_release - dip_return) * 1e9
+echo "vxn_recovery_ns = $&value"
 let value = -supply_idle * 1e6
 echo "ivdd_idle_ua = $&value"
 let value = -supply_low * 1e6
