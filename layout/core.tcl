@@ -111,14 +111,14 @@ set device_table {
     neg_bias          pmv   0.5   4     2        {IB_VXNEG IB_VXNEG VDD18}
     ref_load          pmv   0.5   4     2        {ref_gate IB_VXNEG VDD18}
     ref_diode         nmv   1     4     1        {ref_gate ref_gate PGND}
-    shift             res   0.35  264   26       {ref_gate input_gate}
+    shift             res   0.35  254   26       {ref_gate input_gate}
     shift_sink        nmv   1     4     3        {input_gate ref_gate PGND}
-    low_input         nmv   1     1     1        {low_drain input_gate VX}
-    low_load          pmv   0.5   4     2        {low_drain IB_VXNEG VDD18}
+    low_input         nmv   2     1     1        {low_drain input_gate VX}
+    low_load          pmv   0.5   4     4        {low_drain IB_VXNEG VDD18}
     low_reset         pmv   0.42  0.5   1        {low_drain EN_VXNEG VDD18}
     low_hold          nmv   1     0.5   1        {VDD18 LSG low_drain}
-    low_inv_n         nmv   0.42  0.5   1        {low_flag low_drain VSS}
-    low_inv_p         pmv   1     0.5   1        {low_flag low_drain VDD18}
+    low_inv_n         nmv   1     0.5   1        {low_flag low_drain VSS}
+    low_inv_p         pmv   0.42  0.5   1        {low_flag low_drain VDD18}
     high_input        nmv   1.26  2     1        {high_drain VX high_source}
     high_footer       nmv   2     0.5   1        {high_source EN_VXNEG VSS}
     high_load         pmv   0.5   4     2        {high_drain IB_VXNEG VDD18}
@@ -176,8 +176,8 @@ set outer_centre {{bit1_unit 6} {tap} {bit1_unit 1} {tap} {bit1_unit 6}}
 set bands [list \
     [list 0 [list \
         {vxneg_n nmv VSS -16 {
-            {tap} {low_input 1 g} {ref_diode 1 g} {shift_sink 3 g} {high_input 1 g} {tap}
-            {high_footer 1} {low_hold 1} {low_inv_n 1} {high_inv_n 1} {tap}}} \
+            {tap} {high_input 1 g} {tap} {high_footer 1} {high_inv_n 1} {shift_sink 3 g}
+            {ref_diode 1 g} {low_input 1 g} {low_hold 1} {low_inv_n 1} {tap}}} \
         {replicas nmv VSS 26 {
             {replica_ref 1 g} {replica_sense 1 g} {tap} {standin_sense 6} {standin_ref 1} {tap}}} \
         {inputs nmv VSS 46 {
@@ -196,11 +196,11 @@ set bands [list \
             {tap} {mask_p1 1} {mask_p2 1} {mask_p3 1} {zc_p 1} {tap}}} \
         {output_cap mim VSS 143 {{zc_filter 1}}}]] \
     [list 3.0 [list \
-        {shift_res res VSS -56 {{shift 26}}} \
-        {vxneg_p pmv VDD18 -32 {
-            {tap} {low_load 1} {ref_load 1} {neg_bias 1} {tap} {neg_bias 1} {ref_load 1}
-            {low_load 1} {tap} {high_load 2} {low_reset 1} {high_reset 1} {low_inv_p 1}
-            {high_inv_p 1} {tap}}} \
+        {shift_res res VSS -66 {{shift 26}}} \
+        {vxneg_p pmv VDD18 -42 {
+            {tap} {high_load 2} {high_reset 1} {high_inv_p 1} {tap} {ref_load 1} {neg_bias 1}
+            {tap} {neg_bias 1} {ref_load 1} {tap} {low_load 4} {low_reset 1} {low_inv_p 1}
+            {tap}}} \
         {vxneg_ln nlv VSS 19 {
             {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1} {vxh_nand_n1 1}
             {vxh_nand_n2 1} {vxh_n 1} {tap}}} \

@@ -34,22 +34,23 @@ xref_diode      ref_gate     ref_gate     PGND         VSS    sky130_fd_pr__nfet
 xshift_sink     input_gate   ref_gate     PGND         VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=1    l=4   nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58   mult=3 m=3
 
-* 0.75 uA through 245 kohm drops 184 mV, which sets the VXN threshold near
+* 0.75 uA through 236 kohm drops 177 mV, which sets the VXN threshold near
 * -150 mV once the input's body effect is counted
-xshift          ref_gate     input_gate   VSS          sky130_fd_pr__res_high_po w=0.35 l=264
+xshift          ref_gate     input_gate   VSS          sky130_fd_pr__res_high_po w=0.35 l=254
 
 * ------------------------------------------------------------------------------
 * VX below ground
 * ------------------------------------------------------------------------------
 
-* Common gate with its source on VX, so it carries the 1 uA load once VX is
+* Common gate with its source on VX, so it carries the 2 uA load once VX is
 * 150 mV below PGND. Short, because its gate charge kicks input_gate on
-* every VX edge. A dip discharges low_drain at once and the load recharges
-* it within 8 ns of VX returning.
+* every VX edge. A dip discharges low_drain at once, and the load, sized
+* for the drawn wiring on low_drain, recharges it within 15 ns of VX
+* returning.
 xlow_input      low_drain    input_gate   VX           VSS    sky130_fd_pr__nfet_g5v0d10v5
-+ w=1    l=1   nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
++ w=2    l=1   nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58
 xlow_load       low_drain    IB           VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
-+ w=0.5  l=4   nf=1 ad=0.145 as=0.145 pd=1.58   ps=1.58   mult=2 m=2
++ w=0.5  l=4   nf=1 ad=0.145 as=0.145 pd=1.58   ps=1.58   mult=4 m=4
 
 * keeps low_drain high while disabled
 xlow_reset      low_drain    EN           VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
@@ -62,11 +63,12 @@ xlow_reset      low_drain    EN           VDD18        VDD18  sky130_fd_pr__pfet
 xlow_hold       VDD18        LSG          low_drain    VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* thick because low_drain follows VX down to -0.8 V
+* Thick because low_drain follows VX down to -0.7 V. The strong NMOS sets
+* the trip near 0.7 V, so the load recharges low_drain less far after a dip.
 xlow_inv_n      low_flag     low_drain    VSS          VSS    sky130_fd_pr__nfet_g5v0d10v5
-+ w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42
-xlow_inv_p      low_flag     low_drain    VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
 + w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+xlow_inv_p      low_flag     low_drain    VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
++ w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * VX high
