@@ -57,9 +57,10 @@ xlow_reset      low_drain    EN           VDD18        VDD18  sky130_fd_pr__pfet
 + w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42
 
 * Holds low_drain high while the low-side switch conducts, so that VXN reads
-* no current during the low side and starts clear when it ends. It lets go
-* once LSG falls below low_drain plus a threshold, well before the switch
-* opens. With LSG low it also clamps low_drain about a threshold below VSS.
+* no current during the low side and starts clear when it ends. It pulls
+* only while low_drain sits a threshold below LSG, so it lets go early in
+* the LSG fall, before the switch opens. With LSG low it also clamps
+* low_drain about a threshold below VSS.
 xlow_hold       VDD18        LSG          low_drain    VSS    sky130_fd_pr__nfet_g5v0d10v5
 + w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
 

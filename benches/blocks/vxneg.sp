@@ -42,6 +42,8 @@ xvxh_buf  vxh 0 0 vdd18 vdd18 vxh_out sky130_fd_sc_hd__buf_2
 * 620 ns  5 ns dip to -0.85 V for the VXN recovery
 * 700 ns  1 mV/ns ramp to -0.3 V for the VXN threshold
 * 1100 ns 5 mV/ns ramp to 1.5 V for the VXH threshold
+* 1420 ns low-side conduction at -0.05 V, then a 3 ns dip to -0.3 V as LSG
+*         falls through 0.7 V, which the hold must release in time to see
 * 1500 ns 10 ns edges to -0.5 V and to 1.5 V, then VOUT
 * 1845 ns full swing, VBAT + 0.9 V then -0.8 V in 1 ns edges
 vvx       vx_source  0       pwl(0 1.7 97n 1.7 99n -0.65 150n -0.65 152n 0
@@ -51,6 +53,8 @@ vvx       vx_source  0       pwl(0 1.7 97n 1.7 99n -0.65 150n -0.65 152n 0
 +                            620n 0 621n -0.85 626n -0.85 627n 0
 +                            700n 0 1000n -0.3 1002n 0
 +                            1100n 0 1400n 1.5 1402n 0
++                            1420n 0 1421n -0.05 1446.4n -0.05 1446.9n -0.3
++                            1449.9n -0.3 1450.9n 0
 +                            1500n 0 1510n -0.5 1600n -0.5 1610n 0
 +                            1700n 0 1710n 1.5 1800n 1.5 1802n 1.7
 +                            1845n 1.7 1846n {vbat + 0.9} 1860n {vbat + 0.9}
@@ -58,8 +62,9 @@ vvx       vx_source  0       pwl(0 1.7 97n 1.7 99n -0.65 150n -0.65 152n 0
 rvx       vx_source  vx      5
 cvx       vx         0       1p
 
-* low-side gate around the conduction interval, VBAT high
-vlsg      lsg_source 0       pwl(0 0 247n 0 249n {vbat} 353n {vbat} 355n 0)
+* low-side gate around the conduction intervals, VBAT high
+vlsg      lsg_source 0       pwl(0 0 247n 0 249n {vbat} 353n {vbat} 355n 0
++                            1418n 0 1420n {vbat} 1445n {vbat} 1447n 0)
 rlsg      lsg_source lsg     100
 clsg      lsg        0       0.5p
 
@@ -104,6 +109,7 @@ let dip_peak = missing
 let dip_width = missing
 let conduction_peak = missing
 let dip_return = missing
+let release_peak = missing
 let dip_release = missing
 let supply_idle = missing
 let supply_low = missing
@@ -143,6 +149,9 @@ meas tran conduction_peak max v(vxn) from = 255n to = 350n
 meas tran dip_return when v(vx) = $&vxn_threshold rise = 1 from = 621n to = 650n
 meas tran dip_release when v(vxn) = 0.9 fall = 1 from = 621n to = 700n
 
+* dip right after the low-side turn-off
+meas tran release_peak max v(vxn) from = 1445n to = 1470n
+
 * supply current: idle, VXN load on, VXH load on, disabled
 meas tran supply_idle avg i(vsupply) from = 450n to = 495n
 meas tran supply_low avg i(vsupply) from = 130n to = 148n
@@ -158,7 +167,7 @@ if (cross_low_slow eq missing) or (out_low_slow eq missing) or (cross_high_slow 
   echo "vxneg: slow-edge delay measure failed"
   quit 1
 end
-if (dip_peak eq missing) or (dip_width eq missing) or (conduction_peak eq missing) or (dip_return eq missing) or (dip_release eq missing)
+if (dip_peak eq missing) or (dip_width eq missing) or (conduction_peak eq missing) or (dip_return eq missing) or (dip_release eq missing) or (release_peak eq missing)
   echo "vxneg: dip measure failed"
   quit 1
 end
@@ -186,6 +195,7 @@ echo "vxn_dip_width_ns = $&value"
 echo "vxn_conduction_peak_v = $&conduction_peak"
 let value = (dip_release - dip_return) * 1e9
 echo "vxn_recovery_ns = $&value"
+echo "vxn_release_peak_v = $&release_peak"
 let value = -supply_idle * 1e6
 echo "ivdd_idle_ua = $&value"
 let value = -supply_low * 1e6

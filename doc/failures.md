@@ -132,6 +132,28 @@ the reference replica is now 4 units (code 0 near -1.0 mA, code 15 near 18.2 mA,
 2.21 A 12 fF filter on the vxneg low_flag stopped the 2 ns dip from reaching vxn at ss_hot (peak
 3.5 uV), and was taken out again.
 
+2.22 Code stepped down on reversed current at ss_cold, 2.2 V, 10 mA, in 2 of 10 fixed-seed samples
+(-3.5 to -4.7 mA and -2.6 to -3.2 mA, stage on the extracted core). In the first, vxn rose in the
+dead time and stayed high through the whole low side, so the sequencer's rule for a vxn still high
+at zc read current left. The vxneg threshold spread from -261 to -84 mV over 30 samples at ss_cold
+(block bench, schematic), because the 0.42/0.5 um PMOS mirror fingers drew 56 % current sigma a
+pair and the 2/1 um shift sink 16 %. The kit's thick devices match by length far more than by area
+(0.5/4 um PMOS pairs 5 %, 1/4 um NMOS pairs 6 %). The mirrors are now 0.5/4 um units and the shift
+sink is three 1/4 um units of the reference diode, so its mismatch moves the shift current by a
+quarter. A thick NMOS gated by LSG holds low_drain high while the low side conducts, so vxn is low
+at zc whatever its offset and recovery, and the dip after turn-off gives a fresh edge. The same 10
+samples settle at -0.25 to 1.97 mA, codes 9 to 15 (stage on the extracted core).
+
+2.23 vxneg not ready 50 ns after enable with 2/8 um mirror units, which put about 300 fF on IB, and a
+4/4 um input, whose gate charge kicked input_gate on every VX edge and lost the 2 ns dip. The units
+are 0.5/4 um and the input 2/1 um at the reference diode's current density.
+
+2.24 vxneg recovery of 22 ns on the extracted core against 7 ns on the schematic, from about 12 fF
+of wiring on low_drain against a 1 uA load. The slow edge also read the 1 mV/ns ramp threshold
+18 mV low. The load is now 2 uA, the devices on low_drain are placed together in both rows, and the
+low inverter trips near 0.7 V. Recovery is 13.4 to 15.1 ns over the corners (vxneg bench, extracted
+core).
+
 ## 3. Peak-current comparator, set comparator and bias
 
 3.1 ipk sense current of 25 uA instead of 40 uA. Thick-oxide devices of different widths carry
