@@ -154,6 +154,13 @@ of wiring on low_drain against a 1 uA load. The slow edge also read the 1 mV/ns 
 low inverter trips near 0.7 V. Recovery is 13.4 to 15.1 ns over the corners (vxneg bench, extracted
 core).
 
+2.25 Short dips after turn-off missed by the mended vxneg. The 2 ns dip to -0.3 V at ss_hot no longer
+reaches vxn (peak 8 uV, `make bench-vxneg CORNER=ss_hot`), and in the stage at tt, 3.3 V, 5 mA
+(extracted core) a 2.6 ns dip to -0.33 V after a turn-off at 0.80 mA gave no vxn, while a 2.8 ns dip
+to -0.36 V at 0.95 mA gave vxn 3.7 ns after LSG fell. The sign therefore reads reversed below about
+0.9 mA, and the loop dithers between 0.5 and 2.0 mA there. The lower inverter trip that shortens the
+recovery also lengthens the discharge of low_drain. Not mended, and listed.
+
 ## 3. Peak-current comparator, set comparator and bias
 
 3.1 ipk sense current of 25 uA instead of 40 uA. Thick-oxide devices of different widths carry
