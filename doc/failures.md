@@ -132,7 +132,38 @@ the reference replica is now 4 units (code 0 near -1.0 mA, code 15 near 18.2 mA,
 2.21 A 12 fF filter on the vxneg low_flag stopped the 2 ns dip from reaching vxn at ss_hot (peak
 3.5 uV), and was taken out again.
 
-2.22 low_flag kicked 0.11 V below VSS by the bench's 1 ns full-swing VX edge, from VBAT + 0.9 V to
+2.22 Code stepped down on reversed current at ss_cold, 2.2 V, 10 mA, in 2 of 10 fixed-seed samples
+(-3.5 to -4.7 mA and -2.6 to -3.2 mA, stage on the extracted core). In the first, vxn rose in the
+dead time and stayed high through the whole low side, so the sequencer's rule for a vxn still high
+at zc read current left. The vxneg threshold spread from -261 to -84 mV over 30 samples at ss_cold
+(block bench, schematic), because the 0.42/0.5 um PMOS mirror fingers drew 56 % current sigma a
+pair and the 2/1 um shift sink 16 %. The kit's thick devices match by length far more than by area
+(0.5/4 um PMOS pairs 5 %, 1/4 um NMOS pairs 6 %). The mirrors are now 0.5/4 um units and the shift
+sink is three 1/4 um units of the reference diode, so its mismatch moves the shift current by a
+quarter. A thick NMOS gated by LSG holds low_drain high while the low side conducts, so vxn is low
+at zc whatever its offset and recovery, and the dip after turn-off gives a fresh edge. The same 10
+samples settle at -0.25 to 1.97 mA, codes 9 to 15 (stage on the extracted core).
+
+2.23 vxneg not ready 50 ns after enable with 2/8 um mirror units, which put about 300 fF on IB, and a
+4/4 um input, whose gate charge kicked input_gate on every VX edge and lost the 2 ns dip. The units
+are 0.5/4 um and the input 2/1 um at the reference diode's current density.
+
+2.24 vxneg recovery of 22 ns on the extracted core against 7 ns on the schematic, from about 12 fF
+of wiring on low_drain against a 1 uA load. The slow edge also read the 1 mV/ns ramp threshold
+18 mV low. The load is now 2 uA, the devices on low_drain are placed together in both rows, and the
+low inverter trips near 0.7 V. Recovery is 13.4 to 15.1 ns over the corners (vxneg bench, extracted
+core).
+
+2.25 Short dips after turn-off missed by the mended vxneg. The 2 ns dip to -0.3 V at ss_hot no longer
+reaches vxn (peak 8 uV, `make bench-vxneg CORNER=ss_hot`), and in the stage at tt, 3.3 V, 5 mA
+(extracted core) a 2.6 ns dip to -0.33 V after a turn-off at 0.80 mA gave no vxn, while a 2.8 ns dip
+to -0.36 V at 0.95 mA gave vxn 3.7 ns after LSG fell. The sign therefore reads reversed below about
+0.9 mA, and the loop dithers between 0.5 and 2.0 mA there. The lower inverter trip that shortens the
+recovery also lengthens the discharge of low_drain. Not mended, because every turn-off row holds
+with it, and the flip near 0.9 mA is where the first excursion of the ring reaches the threshold in
+any case.
+
+2.26 low_flag kicked 0.11 V below VSS by the bench's 1 ns full-swing VX edge, from VBAT + 0.9 V to
 -0.8 V, through the overlap of the thick low inverter. This puts 2.00 V across xvxn_nand_p1 at
 ff_cold with Gear and a 10 ps maximum step. The stage's VX edges are slower. In the stage at
 ff_cold, 3.3 V, 1 to 10 mA, with the stacks of failure 5.12 edited into the extraction, every pair
