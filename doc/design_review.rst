@@ -505,3 +505,190 @@ on the schematic. The table gives the range over the three crossings.
      - vxn threshold -125 to -174 mV, vxh threshold 0.95 to 1.07 V, the 2 ns dip reaches vxn, 1.8 V
        stress 1.83 to 1.93 V
      - within -150 +/- 75 mV
+
+6. Findings of the review of the drawn stage
+=============================================
+
+The drawn stage was read again with its netlists and waveforms, and with runs that CI does not
+make: a mismatch run at ss_cold, the stage with a slower clock, EN dropped across a pulse and a
+start from VOUT = 0.45 V. The findings and their states are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 20 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - V13
+     - high
+     - ss_cold, 2.2 V, 10 mA, 2 of 10 fixed-seed samples settled at -3.5 to -4.7 mA and -2.6 to
+       -3.2 mA. vxn rose in the dead time and stayed high through the low side, so the rule of V12
+       read current left on reversed current. The vxn threshold spread from -261 to -84 mV over 30
+       samples of the block testbench at ss_cold, and vxn stayed high 38 ns into a 70 ns low side
+       at tt without mismatch.
+     - The mirrors of loizcd_vxneg are 0.5/4 um units, because the kit's thick devices match by
+       length (56 % current sigma for a 0.42/0.5 um pair, 5 % at 0.5/4 um). The level shift comes
+       from a sink of three units of the reference diode, and the low-side load is 2 uA. A thick
+       NMOS gated by LSG holds the detector clear while the low side conducts, so vxn is low at zc
+       whatever its offset and recovery, and the dip after turn-off gives a fresh edge.
+     - rows ``vxneg_threshold`` and ``vxneg_recovery`` (30 samples at every corner) and
+       ``turnoff_mismatch_ss``
+     - met: threshold -191.9 to -115.1 mV with sigma 5.6 to 6.8 mV, recovery 12.1 to 16.8 ns over
+       30 samples at each corner (``signoff sim signoff/loizcd.toml vxneg``, extracted core). The
+       10 ss_cold samples settle at -0.25 to 1.97 mA (record below)
+   * - V14
+     - high
+     - The sequencer spent 3 to 4 clock periods between zc and the next high side, so the largest
+       load scaled with the clock. At tt, 3.3 V, 12 mA with a 32 MHz clock the pulse period was
+       281 ns and SET never fell after the second pulse.
+     - The first sign flag ends the pulse and clocks the code, and a set still high starts the next
+       high side at once. Only the timeouts and the end of a pulse that takes no sign are still
+       counted in clock periods. The oscillator floor stays at 20 MHz.
+     - rows ``load_headroom`` and ``load_headroom_set`` (3.3 V, 12 mA, every corner, clock at
+       20 MHz)
+     - met: mean VOUT 1.6997 to 1.7005 V and SET falling at every corner, with a pulse period of
+       168 to 174 ns inside a burst (``signoff sim signoff/loizcd.toml stage``, extracted core,
+       ideal gated clock at 20 MHz). At ff_cold the period is the same at 45 MHz
+   * - V15
+     - medium
+     - Once the loop settles, the turn-off current is set where the sign flips, near +0.9 mA with
+       C_VX near 4.5 pF, so a model that flips at 0 mA reads about 0.9 mA low.
+     - The model takes C_VX and the vxn and vxh thresholds, delays and recovery from benches at the
+       same corner and decides the sign from the first excursion of the ring.
+     - ``model_agreement``
+     - not built yet, listed in signoff/pending. The mended detector takes no dip shorter than about
+       2.6 ns that reaches only -0.33 V (0.8 mA left at tt, 3.3 V, 5 mA, extracted core), so the
+       stage's own flip also lies near 0.9 mA (failure 2.25)
+   * - V16
+     - medium
+     - The stage's 1.8 V stress figure left out the extracted core's inner nets, and the vxneg
+       block testbench showed 2.02 V on its output stacks at ff_cold.
+     - Every inner net of a 1.8 V device in the core is labelled in the layout script with its
+       schematic path, so the extraction keeps its name, and the stage judges it.
+     - rows ``lv_stress*``
+     - the stage judges the inner nets. With the stacks of failure 2.12 it reached 2.054 V across
+       ``xvxn_nand_n1`` at ff_cold, 3.3 V, 5 mA (extracted core), which a run with a 10 ps step
+       confirmed (failure 5.12)
+
+The 10 fixed-seed samples at ss_cold, 2.2 V, 10 mA were recorded outside CI before and after the
+repair of V13 (``signoff sim signoff/loizcd.toml stage --corner ss_cold --at vbat=2.2 --at
+iload=10e-3 --samples 10``, extracted core, before at commit b04c1f7, after on the repaired
+detector with the sequencer of V14). Each sample is listed below with its final code and the
+turn-off currents of pulses 17 to 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 30 10 30
+
+   * - Sample
+     - Code before
+     - Turn-off current before (mA)
+     - Code after
+     - Turn-off current after (mA)
+   * - 1
+     - 11
+     - 0.62, 1.73, 0.21, 1.76
+     - 11
+     - 0.87, -0.25, 0.82, 1.97
+   * - 2
+     - 11
+     - 1.70, 0.49, 1.74, 0.59
+     - 9
+     - 1.12, 0.02, 1.16, -0.02
+   * - 3
+     - 11
+     - 1.17, 0.03, 1.11, -0.06
+     - 11
+     - -0.13, 0.99, -0.09, 0.97
+   * - 4
+     - 11
+     - 1.74, 0.51, 1.66, 0.54
+     - 11
+     - 1.54, -0.18, 1.45, -0.17
+   * - 5
+     - 9
+     - -1.49, -0.49, -1.62, -0.53
+     - 9
+     - -0.04, 0.64, 1.86, 1.09
+   * - 6
+     - 9
+     - 1.20, 0.09, 1.08, -0.03
+     - 11
+     - 0.45, 1.52, 0.36, 1.42
+   * - 7
+     - 11
+     - 0.38, 1.46, 0.33, 1.47
+     - 9
+     - 1.74, 0.54, 1.59, 0.57
+   * - 8
+     - 5
+     - -3.50, -4.64, -3.57, -4.74
+     - 11
+     - 0.03, 1.05, -0.11, 1.04
+   * - 9
+     - 7
+     - -0.39, 1.27, -0.36, 0.96
+     - 11
+     - 0.70, 1.81, 0.69, 1.78
+   * - 10
+     - 9
+     - -2.61, -3.16, -2.70, -3.22
+     - 15
+     - 0.31, 1.30, 0.31, 1.32
+
+Sample 10 settles at code 15 after the repair, inside the row's limits but with no code to spare
+for that sample at ss_cold.
+
+7. Asynchronous paths of the sequencer
+======================================
+
+The sequencer runs on the gated clock of the stage's ring, but its comparator inputs follow the
+coil. The paths that cross from them into the clocked logic are argued below, and the SDC of the
+flow (flow/pfm_seq.sdc) declares ipk, zc, vxn, vxh, set, EN and RST_N asynchronous to the clock
+with these reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 30 40
+
+   * - Path
+     - Set by, read by
+     - Why no half-updated value is read
+   * - ``hs_count``, ``ls_count``
+     - enabled by ``hs_end`` and by ``ls_end`` (through ``hs_end_sync``), which ipk and zc set at
+       any time; read by their own compares
+     - A count can take a half-updated value when its enable changes near a clock edge. It then
+       freezes while the enable is held, its compare sits under the same enable, and the idle
+       branch clears it before the next pulse, so the value is never read. A timeout taken at
+       the same edge as the comparator end is a valid end either way.
+   * - ``pulse`` cleared by ``sign_step``
+     - the sign handshake, at any time; read by every clocked flop
+     - At a clear near a clock edge only the counts can be half-updated, and the next edge sees
+       ``pulse`` low and clears them. ``ready``, ``drain`` and the timeouts take the same input in
+       both branches, and ``decide`` is low whenever the handshake runs.
+   * - ``sign_request``
+     - clocked by ``taken`` (any sign flag), data ``sign_clean``; read by ``sign_step``
+     - ``taken`` gives one edge a pulse, because the flags hold until the clear and lock each
+       other out. ``sign_clean`` changes only on the clock and never near ``taken``: the timeouts
+       come before the excursion that they cause, and ``closing`` comes two clock periods or more
+       after ``ls_end``, when the first excursion is over (44 ns at 45 MHz against 5 to 15 ns).
+   * - ``code``
+     - clocked by ``sign_step``; read by the AZCD
+     - Bundled data: the code's input comes from the same flags through at most three gates, and
+       its clock through an OR and two clock-to-Q delays (0.64 / 1.38 / 0.40 ns at tt / ss / ff
+       against setup times of 0.11 / 0.35 / 0.07 ns in the kit's Liberty). The AZCD reads it at
+       the next low side, 60 ns or more later.
+   * - the clear
+     - ``sign_step`` resets the flags, the synchronisers and ``pulse``; ``sign_release`` resets
+       ``sign_step`` once all of them read clear
+     - The switches and the AZCD enable are masked by ``sign_step`` one gate ahead of the resets,
+       and the clear lasts at least one reset-to-Q, the NOR tree and a second reset-to-Q (0.28 /
+       0.47 / 1.1 ns at ff / tt / ss against a minimum reset pulse of 0.20 / 0.18 / 0.42 ns).
+   * - ``held``
+     - samples ``pulse`` on the clock; read by the gating latch
+     - It has half a clock period to resolve before the latch opens, so the gate closes only on a
+       clock edge and never makes a runt gated clock.
