@@ -539,7 +539,7 @@ start from VOUT = 0.45 V. The findings and their states are listed below.
        ``turnoff_mismatch_ss``
      - met: threshold -191.9 to -115.1 mV with sigma 5.6 to 6.8 mV, recovery 12.1 to 16.8 ns over
        30 samples at each corner (``signoff sim signoff/loizcd.toml vxneg``, extracted core). The
-       10 ss_cold samples settle at -0.25 to 1.97 mA (record below)
+       10 ss_cold samples settle at -0.52 to 1.99 mA (record below)
    * - V14
      - high
      - The sequencer spent 3 to 4 clock periods between zc and the next high side, so the largest
@@ -576,8 +576,8 @@ start from VOUT = 0.45 V. The findings and their states are listed below.
 
 The 10 fixed-seed samples at ss_cold, 2.2 V, 10 mA were recorded outside CI before and after the
 repair of V13 (``signoff sim signoff/loizcd.toml stage --corner ss_cold --at vbat=2.2 --at
-iload=10e-3 --samples 10``, extracted core, before at commit b04c1f7, after on the repaired
-detector with the sequencer of V14). Each sample is listed below with its final code and the
+iload=10e-3 --samples 10``, extracted core, before at commit b04c1f7, after at commit c0fef8e with
+the repaired detector and the sequencer of V14). Each sample is listed below with its final code and the
 turn-off currents of pulses 17 to 20.
 
 .. list-table::
@@ -592,56 +592,57 @@ turn-off currents of pulses 17 to 20.
    * - 1
      - 11
      - 0.62, 1.73, 0.21, 1.76
-     - 11
-     - 0.87, -0.25, 0.82, 1.97
+     - 10
+     - 0.80, 1.99, 0.90, -0.26
    * - 2
      - 11
      - 1.70, 0.49, 1.74, 0.59
-     - 9
-     - 1.12, 0.02, 1.16, -0.02
+     - 10
+     - 1.15, 0.08, 1.04, -0.01
    * - 3
      - 11
      - 1.17, 0.03, 1.11, -0.06
-     - 11
-     - -0.13, 0.99, -0.09, 0.97
+     - 10
+     - -0.13, 0.93, -0.08, 0.87
    * - 4
      - 11
      - 1.74, 0.51, 1.66, 0.54
-     - 11
-     - 1.54, -0.18, 1.45, -0.17
+     - 12
+     - 1.45, 0.33, 1.46, -0.06
    * - 5
      - 9
      - -1.49, -0.49, -1.62, -0.53
-     - 9
-     - -0.04, 0.64, 1.86, 1.09
+     - 8
+     - 1.82, 1.20, -0.52, 1.14
    * - 6
      - 9
      - 1.20, 0.09, 1.08, -0.03
-     - 11
-     - 0.45, 1.52, 0.36, 1.42
+     - 10
+     - 0.19, 1.40, 0.18, 1.42
    * - 7
      - 11
      - 0.38, 1.46, 0.33, 1.47
-     - 9
-     - 1.74, 0.54, 1.59, 0.57
+     - 10
+     - 1.63, 0.33, 1.70, 0.53
    * - 8
      - 5
      - -3.50, -4.64, -3.57, -4.74
-     - 11
-     - 0.03, 1.05, -0.11, 1.04
+     - 10
+     - -0.02, 1.03, -0.03, 1.11
    * - 9
      - 7
      - -0.39, 1.27, -0.36, 0.96
-     - 11
-     - 0.70, 1.81, 0.69, 1.78
+     - 10
+     - 0.69, 1.81, 0.71, 1.78
    * - 10
      - 9
      - -2.61, -3.16, -2.70, -3.22
-     - 15
-     - 0.31, 1.30, 0.31, 1.32
+     - 14
+     - 0.68, 1.26, 0.57, 1.23
 
-Sample 10 settles at code 15 after the repair, inside the row's limits but with no code to spare
-for that sample at ss_cold.
+After the repair every sample lies within -0.52 to 1.99 mA at codes 8 to 14. Sample 10 keeps one
+code to spare at the top of the span. On the repaired detector alone, before the sequencer change of
+V14, the same sample settled at code 15.
 
 7. Asynchronous paths of the sequencer
 ======================================
