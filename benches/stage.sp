@@ -67,11 +67,10 @@ save v(xstage.ls_on_core) v(xstage.set_core) v(xstage.vxh_core) v(xstage.vxn_cor
 save v(xstage.xbias.vxnegsrc) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.kick) v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2)
 save v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.select1)
 save v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.tail)
-save v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.low_flag) v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack)
-save v(xstage.xdamp.xshift.inb) v(xstage.xdecap.plate) v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb) v(xstage.xipk.andstk) v(xstage.xipk.enlate)
-save v(xstage.xipk.ipkn) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy)
-save v(xstage.xset.first) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core)
-save v(zc)
+save v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xdamp.xshift.inb) v(xstage.xdecap.plate)
+save v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb) v(xstage.xipk.andstk) v(xstage.xipk.enlate) v(xstage.xipk.ipkn) v(xstage.xipk.kickn)
+save v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy) v(xstage.xset.first) v(xstage.xset.half)
+save v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc)
 * end generated save lines
 * Three quarters of VDD18, so that an unknown output, which the bridge
 * drives to half of it, never ends the run.
@@ -160,22 +159,21 @@ set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.set_core) v(vdd18_pin) v(xstage
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.compare) v(vdd18_pin) v(xstage.xcore.xazcd.en_b) v(vdd18_pin) v(xstage.xcore.xazcd.kick) v(vdd18_pin) v(xstage.xcore.xazcd.mirror) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.out2) v(vdd18_pin) v(xstage.xcore.xazcd.ready) v(vdd18_pin) v(xstage.xcore.xazcd.ready_b) v(vdd18_pin) v(xstage.xcore.xazcd.ready_ramp) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.select0) v(vdd18_pin) v(xstage.xcore.xazcd.select1) v(vdd18_pin) v(xstage.xcore.xazcd.select2) v(vdd18_pin) v(xstage.xcore.xazcd.select3) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xvxneg.high_flag) v(vdd18_pin) v(xstage.xcore.xvxneg.low_flag) v(vdd18_pin) v(xstage.xcore.xvxneg.vxh_b) v(vdd18_pin) v(xstage.xcore.xvxneg.vxn_b) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xdamp.xshift.inb) v(vdd18_pin) v(xstage.xdrv.xshifths.inb) v(vdd18_pin) v(xstage.xdrv.xshiftls.inb) v(vdd18_pin) v(xstage.xipk.enlate) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.ipkn) v(vdd18_pin) v(xstage.xipk.kickn) v(vdd18_pin) v(xstage.xipk.lat) v(vdd18_pin) v(xstage.xipk.latn) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.copy) v(vdd18_pin) v(xstage.xset.first) v(vdd18_pin) v(xstage.xset.mirror) v(vdd18_pin) v(xstage.xset.second) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.setn) v(vdd18_pin) v(xstage.zc_core) v(vdd18_pin) v(zc) v(vref_pin) v(vss_pin) )
-set lv_pairs = ( $lv_pairs v(vref_pin) v(xstage.ib_set) v(vref_pin) v(xstage.xset.first) v(vss_pin) v(vxh) v(vss_pin) v(vxn) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(vxneg_en) v(vss_pin) v(xstage.azcd_en_core) v(vss_pin) v(xstage.code0_core) v(vss_pin) v(xstage.code1_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.code2_core) v(vss_pin) v(xstage.code3_core) v(vss_pin) v(xstage.damp_en_core) v(vss_pin) v(xstage.hs_on_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ib_azcd) v(vss_pin) v(xstage.ib_set) v(vss_pin) v(xstage.ib_vxneg) v(vss_pin) v(xstage.ipk_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ipk_en_core) v(vss_pin) v(xstage.ls_on_core) v(vss_pin) v(xstage.set_core) v(vss_pin) v(xstage.vxh_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.vxn_core) v(vss_pin) v(xstage.vxneg_en_core) v(vss_pin) v(xstage.xbias.ipksrc) v(vss_pin) v(xstage.xbias.vxnegsrc) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.compare) v(vss_pin) v(xstage.xcore.xazcd.en_b) v(vss_pin) v(xstage.xcore.xazcd.kick) v(vss_pin) v(xstage.xcore.xazcd.ready) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.ready_b) v(vss_pin) v(xstage.xcore.xazcd.ready_ramp) v(vss_pin) v(xstage.xcore.xazcd.select0) v(vss_pin) v(xstage.xcore.xazcd.select0_stack) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select1) v(vss_pin) v(xstage.xcore.xazcd.select1_stack) v(vss_pin) v(xstage.xcore.xazcd.select2) v(vss_pin) v(xstage.xcore.xazcd.select2_stack) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select3) v(vss_pin) v(xstage.xcore.xazcd.select3_stack) v(vss_pin) v(xstage.xcore.xazcd.tail) v(vss_pin) v(xstage.xcore.xvxneg.high_flag) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xvxneg.low_flag) v(vss_pin) v(xstage.xcore.xvxneg.vxh_b) v(vss_pin) v(xstage.xcore.xvxneg.vxh_stack) v(vss_pin) v(xstage.xcore.xvxneg.vxn_b) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xvxneg.vxh_b) v(vdd18_pin) v(xstage.xcore.xvxneg.vxn_b) v(vdd18_pin) v(xstage.xdamp.xshift.inb) v(vdd18_pin) v(xstage.xdrv.xshifths.inb) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xdrv.xshiftls.inb) v(vdd18_pin) v(xstage.xipk.enlate) v(vdd18_pin) v(xstage.xipk.ipkn) v(vdd18_pin) v(xstage.xipk.kickn) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.lat) v(vdd18_pin) v(xstage.xipk.latn) v(vdd18_pin) v(xstage.xset.copy) v(vdd18_pin) v(xstage.xset.first) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.mirror) v(vdd18_pin) v(xstage.xset.second) v(vdd18_pin) v(xstage.xset.setn) v(vdd18_pin) v(xstage.zc_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(zc) v(vref_pin) v(vss_pin) v(vref_pin) v(xstage.ib_set) v(vref_pin) v(xstage.xset.first) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(vxh) v(vss_pin) v(vxn) v(vss_pin) v(vxneg_en) v(vss_pin) v(xstage.azcd_en_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.code0_core) v(vss_pin) v(xstage.code1_core) v(vss_pin) v(xstage.code2_core) v(vss_pin) v(xstage.code3_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.damp_en_core) v(vss_pin) v(xstage.hs_on_core) v(vss_pin) v(xstage.ib_azcd) v(vss_pin) v(xstage.ib_set) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ib_vxneg) v(vss_pin) v(xstage.ipk_core) v(vss_pin) v(xstage.ipk_en_core) v(vss_pin) v(xstage.ls_on_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.set_core) v(vss_pin) v(xstage.vxh_core) v(vss_pin) v(xstage.vxn_core) v(vss_pin) v(xstage.vxneg_en_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xbias.ipksrc) v(vss_pin) v(xstage.xbias.vxnegsrc) v(vss_pin) v(xstage.xcore.xazcd.compare) v(vss_pin) v(xstage.xcore.xazcd.en_b) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.kick) v(vss_pin) v(xstage.xcore.xazcd.ready) v(vss_pin) v(xstage.xcore.xazcd.ready_b) v(vss_pin) v(xstage.xcore.xazcd.ready_ramp) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select0) v(vss_pin) v(xstage.xcore.xazcd.select0_stack) v(vss_pin) v(xstage.xcore.xazcd.select1) v(vss_pin) v(xstage.xcore.xazcd.select1_stack) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select2) v(vss_pin) v(xstage.xcore.xazcd.select2_stack) v(vss_pin) v(xstage.xcore.xazcd.select3) v(vss_pin) v(xstage.xcore.xazcd.select3_stack) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.tail) v(vss_pin) v(xstage.xcore.xvxneg.vxh_b) v(vss_pin) v(xstage.xcore.xvxneg.vxh_stack) v(vss_pin) v(xstage.xcore.xvxneg.vxn_b) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xvxneg.vxn_stack) v(vss_pin) v(xstage.xdamp.xshift.inb) v(vss_pin) v(xstage.xdecap.plate) v(vss_pin) v(xstage.xdrv.xshifths.inb) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xdrv.xshiftls.inb) v(vss_pin) v(xstage.xipk.andstk) v(vss_pin) v(xstage.xipk.enlate) v(vss_pin) v(xstage.xipk.ipkn) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.kickn) v(vss_pin) v(xstage.xipk.kickstk) v(vss_pin) v(xstage.xipk.lat) v(vss_pin) v(xstage.xset.copy) )
@@ -195,12 +193,10 @@ set lv_pairs = ( $lv_pairs v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_b) 
 set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.kick) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select1_stack) )
 set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.ready) )
 set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.select1) v(xstage.xcore.xazcd.select1_stack) )
-set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.high_flag) v(xstage.xcore.xvxneg.vxh_stack) )
-set lv_pairs = ( $lv_pairs v(xstage.xcore.xvxneg.low_flag) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.low_flag) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack) )
-set lv_pairs = ( $lv_pairs v(xstage.xipk.andstk) v(xstage.xipk.ipkn) v(xstage.xipk.andstk) v(xstage.xipk.lat) v(xstage.xipk.enlate) v(xstage.xipk.kickn) v(xstage.xipk.enlate) v(xstage.xipk.kickstk) )
-set lv_pairs = ( $lv_pairs v(xstage.xipk.ipkn) v(xstage.xipk.lat) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy) v(xstage.xset.mirror) )
-set lv_pairs = ( $lv_pairs v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) v(xstage.xset.first) v(xstage.xset.second) v(xstage.xset.half) v(xstage.xset.mirror) )
-set lv_pairs = ( $lv_pairs v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xipk.andstk) v(xstage.xipk.ipkn) v(xstage.xipk.andstk) v(xstage.xipk.lat) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.enlate) v(xstage.xipk.kickn) v(xstage.xipk.enlate) v(xstage.xipk.kickstk) v(xstage.xipk.ipkn) v(xstage.xipk.lat) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy) v(xstage.xset.mirror) v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) )
+set lv_pairs = ( $lv_pairs v(xstage.xset.first) v(xstage.xset.second) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
 let vmax_lv = 0
 let lv_missing = 0
 let lv_worst = 0

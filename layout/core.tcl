@@ -126,18 +126,20 @@ set device_table {
     high_inv_n        nmv   0.42  0.5   1        {high_flag high_drain VSS}
     high_inv_p        pmv   3     0.5   1        {high_flag high_drain VDD18}
     high_filter       mim   2.5   2.5   1        {high_flag VSS}
-    vxn_nand_n1       nlv   1     0.15  1        {vxn_b EN_VXNEG vxn_stack}
-    vxn_nand_n2       nlv   1     0.15  1        {vxn_stack low_flag VSS}
-    vxn_nand_p1       plv   0.7   0.15  1        {vxn_b low_flag VDD18}
-    vxn_nand_p2       plv   0.7   0.15  1        {vxn_b EN_VXNEG VDD18}
-    vxn_n             nlv   1     0.15  1        {VXN vxn_b VSS}
-    vxn_p             plv   2     0.15  1        {VXN vxn_b VDD18}
-    vxh_nand_n1       nlv   1     0.15  1        {vxh_b EN_VXNEG vxh_stack}
-    vxh_nand_n2       nlv   1     0.15  1        {vxh_stack high_flag VSS}
-    vxh_nand_p1       plv   0.7   0.15  1        {vxh_b high_flag VDD18}
-    vxh_nand_p2       plv   0.7   0.15  1        {vxh_b EN_VXNEG VDD18}
-    vxh_n             nlv   1     0.15  1        {VXH vxh_b VSS}
-    vxh_p             plv   2     0.15  1        {VXH vxh_b VDD18}
+    vxn_nand_n1       nmv   1     0.5   1        {vxn_b low_flag vxn_stack}
+    vxn_nand_n2       nlv   1     0.15  1        {vxn_stack EN_VXNEG VSS}
+    vxn_nand_p1       pmv   0.42  0.5   1        {vxn_b low_flag VDD18}
+    vxn_nand_p2       plv   0.42  0.15  1        {vxn_b EN_VXNEG VDD18}
+    vxn_filter        mim   2.5   2.5   1        {vxn_b VSS}
+    vxn_n             nlv   2     0.15  1        {VXN vxn_b VSS}
+    vxn_p             plv   4     0.15  1        {VXN vxn_b VDD18}
+    vxh_nand_n1       nmv   1     0.5   1        {vxh_b high_flag vxh_stack}
+    vxh_nand_n2       nlv   1     0.15  1        {vxh_stack EN_VXNEG VSS}
+    vxh_nand_p1       pmv   0.42  0.5   1        {vxh_b high_flag VDD18}
+    vxh_nand_p2       plv   0.42  0.15  1        {vxh_b EN_VXNEG VDD18}
+    vxh_filter        mim   2.5   2.5   1        {vxh_b VSS}
+    vxh_n             nlv   2     0.15  1        {VXH vxh_b VSS}
+    vxh_p             plv   4     0.15  1        {VXH vxh_b VDD18}
 }
 
 set devices [dict create]
@@ -175,6 +177,9 @@ set outer_centre {{bit1_unit 6} {tap} {bit1_unit 1} {tap} {bit1_unit 6}}
 #   space above the band below, then rows: name kind body x groups
 set bands [list \
     [list 0 [list \
+        {nand_cap mim VSS -66 {{vxn_filter 1} {vxh_filter 1}}} \
+        {nand_p pmv VDD18 -50 {{tap} {vxn_nand_p1 1} {vxh_nand_p1 1} {tap}}} \
+        {nand_n nmv VSS -38 {{tap} {vxn_nand_n1 1} {vxh_nand_n1 1} {tap}}} \
         {vxneg_n nmv VSS -16 {
             {tap} {high_input 1 g} {tap} {high_footer 1} {high_inv_n 1} {shift_sink 3 g}
             {ref_diode 1 g} {low_input 1 g} {low_hold 1} {low_inv_n 1} {tap}}} \
@@ -202,11 +207,9 @@ set bands [list \
             {tap} {neg_bias 1} {ref_load 1} {tap} {low_load 4} {low_reset 1} {low_inv_p 1}
             {tap}}} \
         {vxneg_ln nlv VSS 19 {
-            {tap} {vxn_nand_n1 1} {vxn_nand_n2 1} {vxn_n 1} {vxh_nand_n1 1}
-            {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
+            {tap} {vxn_nand_n2 1} {vxn_n 1} {vxh_nand_n2 1} {vxh_n 1} {tap}}} \
         {vxneg_lp plv VDD18 29 {
-            {tap} {vxn_nand_p1 1} {vxn_nand_p2 1} {vxn_p 1} {vxh_nand_p1 1}
-            {vxh_nand_p2 1} {vxh_p 1} {tap}}} \
+            {tap} {vxn_nand_p2 1} {vxn_p 1} {vxh_nand_p2 1} {vxh_p 1} {tap}}} \
         {vxneg_cap mim VSS 39 {{high_filter 1}}} \
         {kick_ln nlv VSS 49 {{tap} {kick_n 1} {tap}}} \
         {kick_lp plv VDD18 54 {{tap} {kick_p 1} {tap}}} \
@@ -298,10 +301,8 @@ set net_labels {
     ready_ramp      xazcd.ready_ramp
     ready_b         xazcd.ready_b
     ready           xazcd.ready
-    low_flag        xvxneg.low_flag
     vxn_b           xvxneg.vxn_b
     vxn_stack       xvxneg.vxn_stack
-    high_flag       xvxneg.high_flag
     vxh_b           xvxneg.vxh_b
     vxh_stack       xvxneg.vxh_stack
 }

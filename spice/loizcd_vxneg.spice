@@ -104,33 +104,43 @@ xhigh_filter    high_flag    VSS          sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 * outputs, low while disabled
 * ------------------------------------------------------------------------------
 
-* EN sits at the top of each stack. With EN at the bottom, its falling edge
-* kicked the stack node 0.2 V below VSS while the output rose to VDD18.
+* The flag devices of each NAND are thick, so no 1.8 V device sees a flag,
+* and the flag device sits on top, so the stack node reaches only the thin
+* EN device below it. With a thin flag device at the bottom, the flag fell
+* after EN had opened the top device, and its channel charge pulled the
+* isolated stack node 0.16 V below VSS while the output sat at VDD18. The
+* stack node may still swing below VSS or up to VDD18 less a threshold, but
+* that voltage falls across the thick device alone.
 
-xvxn_nand_n1    vxn_b        EN           vxn_stack      VSS    sky130_fd_pr__nfet_01v8
+* The thick flag devices couple each flag edge into the output node, the gate
+* of the thin inverter, and a flag rising in 0.1 ns pushed it 0.1 V above
+* VDD18. About 12 fF and the wider inverter hold that to 30 mV.
+xvxn_nand_n1    vxn_b        low_flag     vxn_stack    VSS    sky130_fd_pr__nfet_g5v0d10v5
++ w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+xvxn_nand_n2    vxn_stack    EN           VSS          VSS    sky130_fd_pr__nfet_01v8
 + w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
-xvxn_nand_n2    vxn_stack      low_flag     VSS          VSS    sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
-xvxn_nand_p1    vxn_b        low_flag     VDD18        VDD18  sky130_fd_pr__pfet_01v8
-+ w=0.7  l=0.15 nf=1 ad=0.2  as=0.2   pd=1.98   ps=1.98
+xvxn_nand_p1    vxn_b        low_flag     VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
++ w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42
 xvxn_nand_p2    vxn_b        EN           VDD18        VDD18  sky130_fd_pr__pfet_01v8
-+ w=0.7  l=0.15 nf=1 ad=0.2  as=0.2   pd=1.98   ps=1.98
++ w=0.42 l=0.15 nf=1 ad=0.12 as=0.12  pd=1.42   ps=1.42
+xvxn_filter     vxn_b        VSS          sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xvxn_n          VXN          vxn_b        VSS          VSS    sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
++ w=2    l=0.15 nf=1 ad=0.58 as=0.58  pd=4.58   ps=4.58
 xvxn_p          VXN          vxn_b        VDD18        VDD18  sky130_fd_pr__pfet_01v8
-+ w=2    l=0.15 nf=1 ad=0.58 as=0.58  pd=4.58   ps=4.58
++ w=4    l=0.15 nf=1 ad=1.16 as=1.16  pd=8.58   ps=8.58
 
-xvxh_nand_n1    vxh_b        EN           vxh_stack      VSS    sky130_fd_pr__nfet_01v8
+xvxh_nand_n1    vxh_b        high_flag    vxh_stack    VSS    sky130_fd_pr__nfet_g5v0d10v5
++ w=1    l=0.5 nf=1 ad=0.29  as=0.29  pd=2.58   ps=2.58
+xvxh_nand_n2    vxh_stack    EN           VSS          VSS    sky130_fd_pr__nfet_01v8
 + w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
-xvxh_nand_n2    vxh_stack      high_flag    VSS          VSS    sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
-xvxh_nand_p1    vxh_b        high_flag    VDD18        VDD18  sky130_fd_pr__pfet_01v8
-+ w=0.7  l=0.15 nf=1 ad=0.2  as=0.2   pd=1.98   ps=1.98
+xvxh_nand_p1    vxh_b        high_flag    VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
++ w=0.42 l=0.5 nf=1 ad=0.12  as=0.12  pd=1.42   ps=1.42
 xvxh_nand_p2    vxh_b        EN           VDD18        VDD18  sky130_fd_pr__pfet_01v8
-+ w=0.7  l=0.15 nf=1 ad=0.2  as=0.2   pd=1.98   ps=1.98
++ w=0.42 l=0.15 nf=1 ad=0.12 as=0.12  pd=1.42   ps=1.42
+xvxh_filter     vxh_b        VSS          sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xvxh_n          VXH          vxh_b        VSS          VSS    sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15 nf=1 ad=0.29 as=0.29  pd=2.58   ps=2.58
-xvxh_p          VXH          vxh_b        VDD18        VDD18  sky130_fd_pr__pfet_01v8
 + w=2    l=0.15 nf=1 ad=0.58 as=0.58  pd=4.58   ps=4.58
+xvxh_p          VXH          vxh_b        VDD18        VDD18  sky130_fd_pr__pfet_01v8
++ w=4    l=0.15 nf=1 ad=1.16 as=1.16  pd=8.58   ps=8.58
 
 .ends loizcd_vxneg

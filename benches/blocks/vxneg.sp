@@ -87,8 +87,8 @@ option noinit
 option method=gear
 save v(vx) v(vxn) v(vxh) v(en) v(lsg) i(vsupply)
 * begin 1.8 V device nodes of loizcd_vxneg
-save v(en) v(vdd18) v(vxh) v(vxn) v(xvxneg.high_flag) v(xvxneg.low_flag)
-save v(xvxneg.vxh_b) v(xvxneg.vxh_stack) v(xvxneg.vxn_b) v(xvxneg.vxn_stack)
+save v(en) v(vdd18) v(vxh) v(vxn) v(xvxneg.vxh_b) v(xvxneg.vxh_stack)
+save v(xvxneg.vxn_b) v(xvxneg.vxn_stack)
 * end 1.8 V device nodes
 tran 0.05n 2000n 0 0.1n
 let missing = -1e30
@@ -217,10 +217,6 @@ let stress = vecmax(abs(0 - v(vxh)))
 let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
 let stress = vecmax(abs(0 - v(vxn)))
 let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(0 - v(xvxneg.high_flag)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(0 - v(xvxneg.low_flag)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
 let stress = vecmax(abs(0 - v(xvxneg.vxh_b)))
 let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
 let stress = vecmax(abs(0 - v(xvxneg.vxh_stack)))
@@ -243,10 +239,6 @@ let stress = vecmax(abs(v(vdd18) - v(vxh)))
 let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
 let stress = vecmax(abs(v(vdd18) - v(vxn)))
 let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(v(vdd18) - v(xvxneg.high_flag)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(v(vdd18) - v(xvxneg.low_flag)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
 let stress = vecmax(abs(v(vdd18) - v(xvxneg.vxh_b)))
 let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
 let stress = vecmax(abs(v(vdd18) - v(xvxneg.vxn_b)))
@@ -254,18 +246,6 @@ let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
 let stress = vecmax(abs(v(vxh) - v(xvxneg.vxh_b)))
 let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
 let stress = vecmax(abs(v(vxn) - v(xvxneg.vxn_b)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(v(xvxneg.high_flag) - v(xvxneg.vxh_b)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(v(xvxneg.high_flag) - v(xvxneg.vxh_stack)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(v(xvxneg.low_flag) - v(xvxneg.vxn_b)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(v(xvxneg.low_flag) - v(xvxneg.vxn_stack)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(v(xvxneg.vxh_b) - v(xvxneg.vxh_stack)))
-let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
-let stress = vecmax(abs(v(xvxneg.vxn_b) - v(xvxneg.vxn_stack)))
 let lv_run = 0.5 * (lv_run + stress + abs(lv_run - stress))
 let lv_prev = $lv_value
 let lv_run = 0.5 * (lv_run + lv_prev + abs(lv_run - lv_prev))
