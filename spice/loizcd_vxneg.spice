@@ -96,8 +96,7 @@ xhigh_inv_n     high_flag    high_drain   VSS          VSS    sky130_fd_pr__nfet
 xhigh_inv_p     high_flag    high_drain   VDD18        VDD18  sky130_fd_pr__pfet_g5v0d10v5
 + w=3    l=0.5 nf=1 ad=0.87  as=0.87  pd=6.58   ps=6.58
 
-* About 12 fF keeps the high_drain edges, coupled through the inverter, off
-* the 1.8 V gates that follow.
+* About 12 fF slows the high_drain edges that couple through the inverter.
 xhigh_filter    high_flag    VSS          sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * ------------------------------------------------------------------------------
