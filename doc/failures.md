@@ -456,18 +456,18 @@ with the extraction edited by hand, where ZC dipping 46 mV below VSS then set th
 
 The flag devices of both NANDs are now thick, the NMOS (W 1, L 0.5) on top and the PMOS at W 0.42,
 and the EN devices stay thin, with the NMOS below. No 1.8 V device sees a flag any more, so the pair
-of failure 2.26 is gone as well, and the stack node reaches only the thin EN device, across which it
-puts at most 0.22 V. The thick overlaps then coupled each fast flag edge into the output node, 0.1 V
-above VDD18 as in failure 2.12, and a 12 fF MIM capacitor on each output node with the inverters
-widened to W 2 and 4 holds that to about 30 mV. In `make bench-vxneg CORNER=ff_cold` the stress
-fell from 2.021 to 1.917 V (schematic). VXN and VXH are 0.23 to 0.63 ns slower over the seven
+of failure 2.26 is gone as well, and the stack node reaches only the thin EN device, whose drain it
+takes at most 0.22 V below VSS. The thick overlaps then coupled each fast flag edge into the output
+node, 0.1 V above VDD18 as in failure 2.12, and a 12 fF MIM capacitor on each output node with the
+inverters widened to W 2 and 4 holds that to about 30 mV. In `make bench-vxneg CORNER=ff_cold` the
+stress fell from 2.021 to 1.917 V (schematic). VXN and VXH are 0.23 to 0.63 ns slower over the seven
 corners of the block testbench, for example 1.32 to 1.68 ns and 1.68 to 2.09 ns at tt, and 2.00 to
 2.57 ns and 2.14 to 2.77 ns at ss_hot. The 2 ns dip still reaches VXN at every corner but ss_hot, as
-before. In the stage on the extracted core at ff_cold, 2.2 and 3.3 V, 1, 5 and 10 mA, with every
-start code, vmax_lv_v lies between 1.935 and 1.937 V, set by ZC below VSS or by the AZCD kick node
-against VDD18, and at tt and ss_hot, 3.3 V, 5 mA it is 1.847 and 1.757 V (`signoff sim
-signoff/loizcd.toml stage --samples 0` at those points). No detector pair sets the figure at any
-of them.
+before. In the stage on the extracted core at ff_cold, 2.2 and 3.3 V, 1, 5 and 10 mA, from the reset
+code and from codes 0 and 15, vmax_lv_v lies between 1.935 and 1.937 V, set by ZC below VSS or by
+the AZCD kick node against VDD18, and at tt and ss_hot, 3.3 V, 5 mA it is 1.847 and 1.757 V
+(`signoff sim signoff/loizcd.toml stage --samples 0` at those points). The ten mismatch samples at
+ff_cold, 3.3 V, 1 mA reach at most 1.938 V. No detector pair sets the figure in any of these runs.
 
 ## 6. Sequencer and start-up
 
