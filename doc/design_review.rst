@@ -291,9 +291,8 @@ core.
      - met: vmax_lv_v 1.75 to 1.94 V at every stage point and mismatch sample (final CI run,
        extracted core), against 2.41 and 2.60 V before. The comparator outputs drive buf_1 cells,
        the ipk kick has thick drivers, and the stage integrates with Gear, whose steps remove the
-       numerical overshoot of the trapezoidal rule on fast edges. The core's inner nodes are judged
-       only in its block benches (vxneg stacks 2.02 V at ff_cold, failure 2.12), listed in
-       signoff/pending as ``core-inner-stress``
+       numerical overshoot of the trapezoidal rule on fast edges. The core's inner nets are judged
+       in the stage since V16
    * - V4
      - medium
      - From VOUT = 0 the pulses start before the coil has discharged and the peaks ratchet up.
@@ -366,7 +365,8 @@ core.
      - ``turnoff_mismatch_ff``; the logic bench's short-low-side case
      - met: codes and turn-off currents of every stage run unchanged at tt, 3.3 V, 1 mA with the
        change (``signoff sim``, schematic), and the short-low-side case of the sequencer's testbench
-       passes (``make logic``, commit 8e3a680)
+       passes (``make logic``, commit 8e3a680). Since V13 the LSG hold keeps vxn low at zc, so the
+       rule stays in the sequencer as a guard and the dip after the turn-off gives the edge
 
 The settled trip current was recorded, outside CI, over 10 fixed-seed samples at ss_hot, 2.2 V,
 10 mA (``make mismatch-ss-hot``, schematic, commit 34aa225, before the repaired ipk was merged).
@@ -570,9 +570,12 @@ start from VOUT = 0.45 V. The findings and their states are listed below.
      - Every inner net of a 1.8 V device in the core is labelled in the layout script with its
        schematic path, so the extraction keeps its name, and the stage judges it.
      - rows ``lv_stress*``
-     - the stage judges the inner nets. With the stacks of failure 2.12 it reached 2.054 V across
-       ``xvxn_nand_n1`` at ff_cold, 3.3 V, 5 mA (extracted core), which a run with a 10 ps step
-       confirmed (failure 5.12)
+     - met: with the stacks of failure 2.12 the stage reached 2.054 V across ``xvxn_nand_n1`` at
+       ff_cold, 3.3 V, 5 mA, which a run with a 10 ps step confirmed (failure 5.12). The flag
+       devices of both output NANDs are now thick and the EN devices below them thin, and the
+       stage reads 1.935 to 1.937 V at ff_cold at 1, 5 and 10 mA and both VBAT ends, set by ZC and
+       the AZCD's kick net, not by the detector (``signoff sim signoff/loizcd.toml stage --corner
+       ff_cold``, extracted core)
 
 The 10 fixed-seed samples at ss_cold, 2.2 V, 10 mA were recorded outside CI before and after the
 repair of V13 (``signoff sim signoff/loizcd.toml stage --corner ss_cold --at vbat=2.2 --at
