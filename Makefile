@@ -52,7 +52,7 @@ RUNS := build/signoff/loizcd.sim.stage/spec/stage
 
 plots:
 	tclsh scripts/plot_code.tcl doc/code_convergence.png \
-	    "Offset code per pulse, stage at tt, 3.3 V, 5 mA (schematic)" \
+	    "Offset code per pulse, stage at tt, 3.3 V, 5 mA (extracted core)" \
 	    "reset code 8=$(RUNS)/tt_iload_0.005_vbat_3.3/logic_activity.log" \
 	    "start code 0=$(RUNS)/tt_iload_0.005_start_code_0_vbat_3.3/logic_activity.log" \
 	    "start code 15=$(RUNS)/tt_iload_0.005_start_code_15_vbat_3.3/logic_activity.log"

@@ -537,9 +537,11 @@ start from VOUT = 0.45 V. The findings and their states are listed below.
        whatever its offset and recovery, and the dip after turn-off gives a fresh edge.
      - rows ``vxneg_threshold`` and ``vxneg_recovery`` (30 samples at every corner) and
        ``turnoff_mismatch_ss``
-     - met: threshold -191.9 to -115.1 mV with sigma 5.6 to 6.8 mV, recovery 12.1 to 16.8 ns over
-       30 samples at each corner (``signoff sim signoff/loizcd.toml vxneg``, extracted core). The
-       10 ss_cold samples settle at -0.52 to 1.99 mA (record below)
+     - met: threshold -190.4 to -116.5 mV and recovery 14.4 to 21.4 ns over 30 samples at each
+       corner, and the 10 ss_cold samples within -0.16 to 2.05 mA (CI run of commit 7873b7d,
+       extracted core). Before the thick output stacks of V16 the sigma was 5.6 to 6.8 mV and the
+       recovery 12.1 to 16.8 ns (``signoff sim signoff/loizcd.toml vxneg``, extracted core). The
+       record of the 10 ss_cold samples is below
    * - V14
      - high
      - The sequencer spent 3 to 4 clock periods between zc and the next high side, so the largest
@@ -550,9 +552,10 @@ start from VOUT = 0.45 V. The findings and their states are listed below.
        counted in clock periods. The oscillator floor stays at 20 MHz.
      - rows ``load_headroom`` and ``load_headroom_set`` (3.3 V, 12 mA, every corner, clock at
        20 MHz)
-     - met: mean VOUT 1.6997 to 1.7005 V and SET falling at every corner, with a pulse period of
-       168 to 174 ns inside a burst (``signoff sim signoff/loizcd.toml stage``, extracted core,
-       ideal gated clock at 20 MHz). At ff_cold the period is the same at 45 MHz
+     - met: mean VOUT 1.6997 to 1.7005 V and SET falling at every corner (CI run of commit
+       7873b7d, extracted core, ideal gated clock at 20 MHz). The pulse period inside a burst is 168
+       to 174 ns against 281 ns before, and at ff_cold it is the same at 45 MHz (``signoff sim
+       signoff/loizcd.toml stage``, extracted core)
    * - V15
      - medium
      - Once the loop settles, the turn-off current is set where the sign flips, near +0.9 mA with
@@ -573,9 +576,8 @@ start from VOUT = 0.45 V. The findings and their states are listed below.
      - met: with the stacks of failure 2.12 the stage reached 2.054 V across ``xvxn_nand_n1`` at
        ff_cold, 3.3 V, 5 mA, which a run with a 10 ps step confirmed (failure 5.12). The flag
        devices of both output NANDs are now thick and the EN devices below them thin, and the
-       stage reads 1.935 to 1.937 V at ff_cold at 1, 5 and 10 mA and both VBAT ends, set by ZC and
-       the AZCD's kick net, not by the detector (``signoff sim signoff/loizcd.toml stage --corner
-       ff_cold``, extracted core)
+       stage reads 1.75 to 1.94 V at every point and sample, and at most 1.937 V at ff_cold, set by
+       ZC and the AZCD's kick net, not by the detector (CI run of commit 7873b7d, extracted core)
 
 The 10 fixed-seed samples at ss_cold, 2.2 V, 10 mA were recorded outside CI before and after the
 repair of V13 (``signoff sim signoff/loizcd.toml stage --corner ss_cold --at vbat=2.2 --at

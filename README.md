@@ -50,79 +50,81 @@ signoff/pending.
 
 ## 3. Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 4b0b52b on
-2026-12-22, with nothing else running. `signoff run signoff/loizcd.toml` ended `SIGNOFF OPEN` and
-`signoff run signoff/core.toml` ended `SIGNOFF PASS`. Every stage row ran with the drawn core
-(loizcd_azcd with loizcd_vxneg) taken from its extracted layout and every other block from its
-schematic, so the source column says "extracted core". The driver rows come from the driver's block
-testbench on the schematic. The corners are tt (3.0 V), ss_hot (85 C), ss_cold (-40 C) and ff_cold
-(-40 C), each at the VBAT ends named in the row.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 7873b7d on
+2026-12-23, with nothing else running. `signoff run signoff/loizcd.toml` ended `SIGNOFF OPEN` and
+`signoff run signoff/core.toml` ended `SIGNOFF PASS`. Every stage run and every run of the vxneg
+testbench used the drawn core (loizcd_azcd with loizcd_vxneg) taken from its extracted layout, and
+every other block its schematic, so the source column says "extracted core". The driver rows come
+from the driver's block testbench on the schematic. The corners are tt (3.0 V), ss_hot (85 C),
+ss_cold (-40 C) and ff_cold (-40 C), each at the VBAT ends named in the row. The stage and start-up
+testbenches clock the sequencer from an ideal gated ring at 32 MHz, and at 20 MHz in the load
+headroom rows.
 
 | Row                   | Limit           | Measured (least to greatest)        | Points                               | Source         |
 |-----------------------|-----------------|-------------------------------------|--------------------------------------|----------------|
-| function_tt           | -3 to 10 mA     | -0.30 to 0.87 mA                    | tt, 5 mA                             | extracted core |
-| function              | -3 to 10 mA     | -0.30 to 1.94 mA                    | 5 mA, every corner                   | extracted core |
-| turnoff               | -3 to 10 mA     | -0.34 to 2.03 mA                    | 2.2 and 3.3 V, 1 and 10 mA, corners  | extracted core |
-| turnoff_sigma         | at most 5 mA    | 0.52 mA (30 mismatch samples)       | tt, 5 mA                             | extracted core |
-| vout_mean             | 1.66 to 1.74 V  | 1.6997 to 1.7006 V                  | 2.2 and 3.3 V, 0.5 and 10 mA         | extracted core |
-| efficiency            | at least 78 %   | 91.0 to 94.0 %                      | 2.2 and 3.3 V, 5 mA, corners         | extracted core |
-| rail_current          | at most 40 uA   | 7.3 to 9.3 uA                       | tt, 2.2 and 3.3 V, 1 mA              | extracted core |
-| reverse_current       | at least -1 mA  | -0.34 mA (stretch, met)             | 2.2 and 3.3 V, 1 and 10 mA, corners  | extracted core |
-| turnoff_from_code0    | -3 to 10 mA     | -0.53 to 2.32 mA                    | tt, 3.3 V, 5 mA, started at code 0   | extracted core |
-| turnoff_from_code15   | -3 to 10 mA     | -0.37 to 1.17 mA                    | tt, 3.3 V, 5 mA, started at code 15  | extracted core |
+| function_tt           | -3 to 10 mA     | -0.19 to 1.85 mA                    | tt, 5 mA                             | extracted core |
+| function              | -3 to 10 mA     | -0.20 to 1.95 mA                    | 5 mA, every corner                   | extracted core |
+| turnoff               | -3 to 10 mA     | -0.50 to 2.34 mA                    | 2.2 and 3.3 V, 1 and 10 mA, corners  | extracted core |
+| turnoff_sigma         | at most 5 mA    | 0.25 mA (30 mismatch samples)       | tt, 5 mA                             | extracted core |
+| vout_mean             | 1.66 to 1.74 V  | 1.7001 to 1.7013 V                  | 2.2 and 3.3 V, 0.5 and 10 mA         | extracted core |
+| efficiency            | at least 78 %   | 91.3 to 94.0 %                      | 2.2 and 3.3 V, 5 mA, corners         | extracted core |
+| rail_current          | at most 40 uA   | 6.8 to 9.8 uA                       | tt, 2.2 and 3.3 V, 1 mA              | extracted core |
+| reverse_current       | at least -1 mA  | -0.50 mA (stretch, met)             | 2.2 and 3.3 V, 1 and 10 mA, corners  | extracted core |
+| turnoff_from_code0    | -3 to 10 mA     | -0.19 to 1.92 mA                    | tt, 3.3 V, 5 mA, started at code 0   | extracted core |
+| turnoff_from_code15   | -3 to 10 mA     | 0.83 to 2.17 mA                     | tt, 3.3 V, 5 mA, started at code 15  | extracted core |
 | regulating            | at least 1      | 1 at every point                    | 2.2 and 3.3 V, 0.5 and 10 mA         | extracted core |
-| code_headroom         | 3 to 12         | 7 to 11                             | every stage point, both start codes  | extracted core |
-| turnoff_mismatch_ff   | -3 to 10 mA     | -1.14 to 1.87 mA                    | ff_cold, 3.3 V, 1 mA, 10 samples     | extracted core |
+| load_headroom         | 1.66 to 1.74 V  | 1.6997 to 1.7005 V                  | 3.3 V, 12 mA, corners, 20 MHz clock  | extracted core |
+| load_headroom_set     | at least 1      | 1 at every corner                   | 3.3 V, 12 mA, corners, 20 MHz clock  | extracted core |
+| code_headroom         | 3 to 12         | 8 to 10                             | every stage point, both start codes  | extracted core |
+| turnoff_mismatch_ff   | -3 to 10 mA     | -1.02 to 1.74 mA                    | ff_cold, 3.3 V, 1 mA, 10 samples     | extracted core |
+| turnoff_mismatch_ss   | -3 to 10 mA     | -0.16 to 2.05 mA                    | ss_cold, 2.2 V, 10 mA, 10 samples    | extracted core |
 | lv_stress             | at most 1.95 V  | 1.75 to 1.94 V                      | every stage point and sample         | extracted core |
+| vxneg_threshold       | -225 to -75 mV  | -190.4 to -116.5 mV                 | vxneg testbench, corners, 30 samples | extracted core |
+| vxneg_recovery        | at most 30 ns   | 14.4 to 21.4 ns                     | vxneg testbench, corners, 30 samples | extracted core |
 | idle_vx_drain         | at most 1 uA    | 0.0002 to 0.014 uA                  | VOUT 1.76 V at rest, corners         | extracted core |
 | dead_time_hl / _lh    | 3 to 8 ns       | 3.45 to 7.37 / 3.15 to 7.29 ns      | driver bench, corners                | schematic      |
 | switch_overlap        | at most 0 ns    | 0 ns                                | driver bench, corners                | schematic      |
-| startup_peak          | at most 60 mA   | 51.5 to 53.3 mA                     | VOUT from 0, 3.3 V, 30 pulses        | extracted core |
-| startup_start_current | at most 1 mA    | 0.32 to 0.37 mA                     | tt, ss_cold, ff_cold                 | extracted core |
+| startup_peak          | at most 60 mA   | 50.9 to 53.4 mA                     | VOUT from 0, 3.3 V, 30 pulses        | extracted core |
+| startup_start_current | at most 1 mA    | 0.42 to 0.62 mA                     | tt, ss_cold, ff_cold                 | extracted core |
 | startup_vout_rose     | at least 1      | 1 (VOUT rose on every pulse)        | tt, ss_cold, ff_cold                 | extracted core |
 | startup_code_min/_max | 8               | 8 throughout                        | tt, ss_cold, ff_cold                 | extracted core |
-| logic_bench           | at most 0       | 0 failures of 494 checks            | Icarus, no corner                    | RTL            |
+| logic_bench           | at most 0       | 0 failures of 748 checks            | Icarus, no corner                    | RTL            |
 | logic_reset           | at most 0       | 0 unknown outputs                   | Icarus, no corner                    | RTL            |
-| core_turnoff          | -3 to 10 mA     | -0.37 to 1.92 mA                    | tt, ss_hot, ff_cold, 5 mA            | extracted core |
+| core_turnoff          | -3 to 10 mA     | -0.26 to 2.01 mA                    | tt, ss_hot, ff_cold, 5 mA            | extracted core |
 
-The 1.8 V stress figure of the stage leaves out the inner nets of the extracted core, which are
-judged in the block testbenches of loizcd_azcd and loizcd_vxneg on the schematic. That gap stands
-in signoff/pending as `core-inner-stress`. The stage and start-up testbenches still clock the
-sequencer from an ideal gated ring, because the stage's own oscillator is not in the stage yet. The
-rows of the model and the flow were not measured in this run, because those parts are not built.
-Three planted faults were caught in the same run: the driver's wait net of the wrong polarity failed
-dead_time_hl, the missing contact in the core failed its LVS, and the swapped code steps failed
-logic_bench. The same run also printed the figures below, which no row
-judges.
+The 1.8 V stress figure includes the inner nets of the extracted core, which the layout script
+labels with their schematic names. The rows of the model and the flow were not measured in this
+run, because those parts are not built. Three planted faults were caught in the same run: the
+driver's wait net of the wrong polarity failed dead_time_hl, the missing contact in the core failed
+its LVS, and the swapped code steps failed logic_bench. The same run also printed the figures
+below, which no row judges.
 
 | Figure                          | tt            | ss_hot        | ss_cold       | ff_cold       |
 |---------------------------------|---------------|---------------|---------------|---------------|
-| code_final                      | 9             | 11            | 11            | 7             |
-| timeouts                        | 0             | 0             | 0             | 0             |
-| eff_pct at 0.5 mA, 2.2 / 3.3 V  | 92.3 / 90.8 % | 91.5 / 90.4 % | 92.3 / 89.4 % | 93.0 / 90.0 % |
-| eff_pct at 1 mA, 2.2 / 3.3 V    | 92.7 / 91.3 % | 91.7 / 90.8 % | 92.8 / 91.2 % | 93.6 / 92.0 % |
+| code_final at 5 mA              | 8             | 10            | 10            | 8             |
+| timeouts at 5 mA                | 0             | 0             | 0             | 0             |
+| eff_pct at 0.5 mA, 2.2 / 3.3 V  | 92.0 / 90.9 % | 91.6 / 90.5 % | 92.4 / 91.0 % | 93.1 / 91.5 % |
+| eff_pct at 1 mA, 2.2 / 3.3 V    | 92.8 / 91.6 % | 92.0 / 91.2 % | 92.8 / 91.4 % | 93.3 / 92.0 % |
 
-Over the 30 mismatch samples at tt, 5 mA the code settled between 5 and 13, and over the 10 samples
-at ff_cold, 3.3 V, 1 mA between 5 and 11. No row judges the code of a mismatch sample.
+Over the 30 mismatch samples at tt, 5 mA the code settled between 6 and 11, over the 10 samples at
+ff_cold, 3.3 V, 1 mA between 6 and 10, and over the 10 samples at ss_cold, 2.2 V, 10 mA between 10
+and 14. No row judges the code of a mismatch sample. Because each pulse steps the code by one, the
+code after 20 pulses is mostly even.
 
-Light-load efficiency rose from 75.5 % to 92.3 % at tt, 2.2 V, 0.5 mA once the peak-current
-comparator stopped draining VOUT through VX between pulses. The loss breakdown is in the design
-review (`make losses`).
-
-The whole `.ci/run` took 22.2 minutes of wall time and 148 CPU-minutes of user time (8855 s, with
-105 s of system time) on 8 cores (`/usr/bin/time -v`), within the aim of 30 minutes and the budget
+The whole `.ci/run` took 16.9 minutes of wall time and 114 CPU-minutes of user time (6853 s, with
+54 s of system time) on 8 cores (`/usr/bin/time -v`), within the aim of 30 minutes and the budget
 of 200 CPU-minutes.
 
 ![Offset code per pulse](doc/code_convergence.png)
 
 The plot shows the code per pulse at tt, 3.3 V, 5 mA from the reset code and from both ends of the
-code, taken from the stage runs at tt, 3.3 V, 5 mA of the CI run of commit 67e6137 (extracted
-core, with the same sequencer behaviour in normal pulses), and drawn by scripts/plot_code.tcl, which `make plots` runs on the runs of `signoff sim
+code, taken from the stage runs at that point of the CI run of commit 7873b7d (extracted core). It
+is drawn by scripts/plot_code.tcl, which `make plots` runs on the runs of `signoff sim
 signoff/loizcd.toml stage --corner tt --at vbat=3.3 --at iload=5e-3 --samples 0`.
 
 ![Drawn core](doc/core_layout.png)
 
-The drawn core (loizcd_azcd with loizcd_vxneg) measures 220 by 120 um. The IDAC units and the load
+The drawn core (loizcd_azcd with loizcd_vxneg) measures 246 by 123 um. The IDAC units and the load
 mirrors sit in a four-row common-centroid array with dummies, the common-gate input pair is
 interdigitated with dummies, and the two replicas sit side by side at the edge that faces the
 low-side switch, with guard rings on every device that touches VX. The picture is drawn by
@@ -147,8 +149,10 @@ The sources are listed below.
 | benches/stage_post.tcl        | efficiency and rail current with the logic power estimate       |
 | benches/cosim/pfm_cosim.sv    | d_cosim wrapper: activity log, pulse count, start code          |
 | benches/blocks/               | block testbenches, run by `make bench-NAME CORNER=tt`           |
+| benches/blocks/vxneg_core.sp  | VX detector on the extracted core, the deck of the vxneg rows   |
 | scripts/loss_breakdown.tcl    | stage losses by block, `make losses`                            |
 | scripts/logic_bench.tcl       | figures of the sequencer testbenches                            |
+| flow/pfm_seq.sdc              | timing constraints of the sequencer                             |
 | signoff/                      | sign-off configurations, locked limits and pending list         |
 | tests/                        | unit tests, test cases and planted faults                       |
 | doc/                          | datasheet, design review, failure log and pictures              |

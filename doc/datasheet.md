@@ -37,12 +37,15 @@ sky130_fd_sc_hd__buf_2 cells.
 | DAMP_EN                      | input     | 1.8 V logic           | ring damper between pulses                  |
 | CODE0 to CODE3               | input     | 1.8 V logic           | AZCD offset code, CODE0 is the LSB          |
 
-The sequencer ``pfm_seq`` takes CLK (32 MHz), RST_N and EN, and drives OSC_EN, which is high from
-the rise of SET until one clock period after a pulse ends, and low while RST_N or EN is low. CLK must come from an oscillator that
-OSC_EN starts and stops and that is supplied independently of VOUT, because VOUT supplies the
-microcontroller. The stage's own oscillator is not built yet. The testbenches use an ideal gated
-ring in its place, whose first rising edge comes half a period after OSC_EN rises and which rests low
-while OSC_EN is low. RST_N or EN low holds both switches off and sets the code to 8.
+The sequencer ``pfm_seq`` takes CLK, RST_N and EN, and drives OSC_EN, which is high from the rise
+of SET until one clock period after a pulse ends, and low while RST_N or EN is low. CLK must come
+from an oscillator that OSC_EN starts and stops and that is supplied independently of VOUT, because
+VOUT supplies the microcontroller. Its frequency may lie anywhere from 20 to 45 MHz. The floor of
+20 MHz holds the load headroom because the gap between one pulse's turn-off and the next high side
+is not counted in clock periods, and only the timeouts and a pulse that takes no sign scale with
+the clock. The stage's own oscillator is not built yet. The testbenches use an ideal gated ring in
+its place, whose first rising edge comes half a period after OSC_EN rises and which rests low while
+OSC_EN is low. RST_N or EN low holds both switches off and sets the code to 8.
 
 ## 3. Operation
 
@@ -55,9 +58,13 @@ A pulse runs as follows.
    the AZCD, and the driver closes the low side after its analog dead time of 3 to 8 ns.
 4. ZC ends the low side at once and closes the window.
 5. The first VX excursion after the low-side turn-off sets one of two sign flags, which lock each
-   other out.
-6. Two clock periods later the code steps by the sign, the flags clear, VXNEG_EN falls and
-   DAMP_EN rises. One clock period later the sequencer is ready again.
+   other out. The VX-negative detector is held clear by LSG while the low side conducts, so its
+   flag comes from the excursion after the turn-off.
+6. The flag steps the code at once and ends the pulse. The flags clear, and a SET still high starts
+   the next high side within a few gate delays. With SET low, VXNEG_EN falls and DAMP_EN rises.
+
+A pulse that timed out, or whose sign never came, ends on the clock two to three periods after
+its low side ends. It takes no step.
 
 The code saturates at 0 and 15. A high side longer than 2 us or a low side longer than 300 ns is ended
 by a timeout, and the code is not stepped on that pulse.
@@ -85,31 +92,35 @@ VOUT through 0.8 to 1.2 kohm (a PMOS on a VBAT-domain gate), so the VX ring deca
 
 ## 4. Electrical characteristics
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 67e6137
-(`signoff run signoff/loizcd.toml`, 2026-12-22), in which every stage run used the drawn core
+The figures below come from one run of `.ci/run` in a fresh clone of commit 7873b7d
+(`signoff run signoff/loizcd.toml`, 2026-12-23), in which every stage run used the drawn core
 (loizcd_azcd with loizcd_vxneg) from its extracted layout and every other block from its
 schematic. The last row comes from `signoff run signoff/core.toml` in the same run. Each covers the
 four corners (tt at 25 C, ss at 85 C and -40 C, ff at -40 C) at the points named.
 
 | Parameter                              | Condition                          | Min      | Max      | Limit          |
 |----------------------------------------|------------------------------------|----------|----------|----------------|
-| Turn-off current, pulses 17 to 20      | 1, 5 and 10 mA, 2.2 and 3.3 V      | -0.34 mA | 2.03 mA  | -3 to 10 mA    |
-| Turn-off current sigma, 30 samples     | tt, 3.0 V, 5 mA                    |          | 0.52 mA  | at most 5 mA   |
-| Turn-off current, 10 samples           | ff_cold, 3.3 V, 1 mA               | -1.14 mA | 2.24 mA  | -3 to 10 mA    |
-| Mean output voltage                    | 0.5 and 10 mA, 2.2 and 3.3 V       | 1.6997 V | 1.7006 V | 1.66 to 1.74 V |
-| Efficiency                             | 5 mA, 2.2 and 3.3 V                | 91.1 %   | 94.0 %   | at least 78 %  |
-| Efficiency                             | 1 mA, 2.2 and 3.3 V                | 90.8 %   | 93.6 %   |                |
-| Efficiency                             | 0.5 mA, 2.2 and 3.3 V              | 89.4 %   | 93.1 %   |                |
-| 1.8 V rail current                     | tt, 1 mA, 2.2 and 3.3 V            | 6.9 uA   | 8.8 uA   | at most 40 uA  |
+| Turn-off current, pulses 17 to 20      | 1, 5 and 10 mA, 2.2 and 3.3 V      | -0.50 mA | 2.34 mA  | -3 to 10 mA    |
+| Turn-off current sigma, 30 samples     | tt, 3.0 V, 5 mA                    |          | 0.25 mA  | at most 5 mA   |
+| Turn-off current, 10 samples           | ff_cold, 3.3 V, 1 mA               | -1.02 mA | 1.74 mA  | -3 to 10 mA    |
+| Turn-off current, 10 samples           | ss_cold, 2.2 V, 10 mA              | -0.16 mA | 2.05 mA  | -3 to 10 mA    |
+| Mean output voltage                    | 0.5 and 10 mA, 2.2 and 3.3 V       | 1.7001 V | 1.7013 V | 1.66 to 1.74 V |
+| Mean output voltage, 20 MHz clock      | 12 mA, 3.3 V                       | 1.6997 V | 1.7005 V | 1.66 to 1.74 V |
+| Efficiency                             | 5 mA, 2.2 and 3.3 V                | 91.3 %   | 94.0 %   | at least 78 %  |
+| Efficiency                             | 1 mA, 2.2 and 3.3 V                | 91.2 %   | 93.3 %   |                |
+| Efficiency                             | 0.5 mA, 2.2 and 3.3 V              | 90.5 %   | 93.1 %   |                |
+| 1.8 V rail current                     | tt, 1 mA, 2.2 and 3.3 V            | 6.8 uA   | 9.8 uA   | at most 40 uA  |
 | Current through VX at rest             | VOUT 1.76 V, 2.2 and 3.3 V         |          | 0.014 uA | 1 uA (plan)    |
-| Settled offset code                    | every point                        | 7        | 11       | 3 to 12 (plan) |
+| Settled offset code                    | every point                        | 8        | 10       | 3 to 12 (plan) |
 | Largest voltage on a 1.8 V device      | every point and sample             | 1.75 V   | 1.94 V   | 1.95 V (plan)  |
-| Turn-off current, core configuration   | tt, ss_hot, ff_cold, 5 mA          | -0.37 mA | 1.92 mA  | -3 to 10 mA    |
+| VXN threshold, 30 samples              | vxneg testbench                    | -190 mV  | -117 mV  | -225 to -75 mV |
+| VXN recovery after a 5 ns dip to -0.85 V | vxneg testbench, 30 samples      | 14.4 ns  | 21.4 ns  | at most 30 ns  |
+| Turn-off current, core configuration   | tt, ss_hot, ff_cold, 5 mA          | -0.26 mA | 2.01 mA  | -3 to 10 mA    |
 
 Efficiency counts the battery, the 10 uF input capacitor's released energy, the 1.8 V rail and the
 sequencer's logic energy (toggle and clock counts of the co-simulation times the kit Liberty's
 internal energies), and adds the output capacitor's energy change to the load energy. The AZCD
-trips from about -1.0 mA at code 0 to 18.2 mA at code 15, and the loop settles at codes 7 to 11,
+trips from about -1.0 mA at code 0 to 18.2 mA at code 15, and the loop settles at codes 8 to 10,
 where the trip current of about 8 to 13 mA makes up for the delay from the AZCD crossing to the
 low-side turn-off at 0.567 mA/ns of coil slope.
 
@@ -128,7 +139,7 @@ the schematic (``make bench-NAME CORNER=tt``), as last run while designing.
 | loizcd_drv    | shifters, tapers, dead time, VDD18 detector      | LS_ON to LSG 1.59 ns, dead time 4.70 / 4.41 ns, no overlap         |
 | loizcd_damp   | thick PMOS on a VBAT-domain gate and res_high_po | 0.8 to 1.2 kohm on (DC operating points, no testbench of its own)  |
 | loizcd_azcd   | common-gate comparator, 1:200 replicas, IDAC     | trip -1.03 / 9.36 / 18.17 mA at codes 0 / 8 / 15, 11.6 ns at code 8 |
-| loizcd_vxneg  | VX below ground and VX high detectors            | thresholds -148.5 mV and 1.03 V, 0.75 / 1.57 ns                    |
+| loizcd_vxneg  | VX below ground and VX high detectors, LSG hold  | thresholds -143.7 mV and 1.04 V, 1.68 / 2.09 ns, recovery 8.2 ns   |
 | loizcd_ipk    | 1:1000 sense FET, comparator on VBAT             | trip 41.7 mA at 3.0 V, blanking 23.8 ns, 97 uA from VBAT           |
 | loizcd_set    | 2 x 650 kohm res_high_po divider, comparator     | trip 1.6979 / 1.7028 V falling / rising, 2.55 uA                   |
 | loizcd_bias   | mirrors of IBIAS, gated branches                 | 1.005 uA a branch, ipk branch settles in 21.5 ns                   |
@@ -140,8 +151,9 @@ the schematic (``make bench-NAME CORNER=tt``), as last run while designing.
 The block testbenches were run at the four corners and at the crossings (ff at 85 C and 1.71 V, ss
 with low resistance, ff with high resistance) while designing. The results are kept in the design
 review. The stage testbench ``benches/stage.sp`` is run at every corner by ``signoff run`` in CI,
-with 30 mismatch samples at tt and 10 at ff_cold, and every stage run simulates the drawn core from
-its extracted layout. The start-up testbench ``benches/startup.sp`` runs the first 30 pulses from
+with 30 mismatch samples at tt, 10 at ff_cold and 10 at ss_cold, and every stage run simulates the
+drawn core from its extracted layout. The VX detector's testbench ``benches/blocks/vxneg_core.sp``
+runs the extracted core with 30 mismatch samples at every corner. The start-up testbench ``benches/startup.sp`` runs the first 30 pulses from
 VOUT = 0 at tt, ss_cold and ff_cold (section 3).
 
 The sequencer has a self-checking testbench (``benches/logic/pfm_seq_tb.sv``) and a reset test
@@ -152,8 +164,10 @@ and both sign flags on 1 ns VXN and VXH pulses at 16 phases of the clock, a low 
 VXN stays high across its end, code steps and saturation at 0 and 15, no step after a high-side or
 a low-side timeout, the wait for VXN to fall after a timed-out low side, EN dropped mid high side
 and RST_N dropped mid low side, the start and stop of the clock, and that neither both switches
-nor a shortened gated clock pulse ever occur. It made 494 checks with no failure, and the reset
-test found no unknown output in reset, after release, with the clock running, in a reset mid pulse
-and with EN low (``make logic``, commit 8e3a680). A planted fault that swaps the code steps makes
+nor a shortened gated clock pulse ever occur. It also checks the end of a pulse on its sign flag:
+back-to-back pulses, the clocked end of a pulse that takes no sign, a sign after that end, SET
+arriving in the sign wait and EN dropped in it. It made 748 checks with no failure, and the reset
+test found no unknown output in reset, after release, with the clock running, in a reset mid pulse,
+with EN low and after a pulse ended by its sign with the clock stopped (CI run of commit 7873b7d). A planted fault that swaps the code steps makes
 the testbench fail. The timed real-number model and the OpenROAD flow of the sequencer are not
 built, and stand in signoff/pending.
