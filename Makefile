@@ -8,7 +8,7 @@ ILOAD  ?= 5e-3
 
 COSIM := build/cosim/pfm_cosim.vvp
 
-.PHONY: all setup cosim stage startup logic plots losses mismatch-ss-hot layout test unit clean
+.PHONY: all setup cosim stage startup logic flow plots losses mismatch-ss-hot layout test unit clean
 
 all: cosim layout
 
@@ -41,6 +41,10 @@ startup: all
 # sequencer testbench and reset test in Icarus
 logic:
 	tclsh benches/logic.tcl
+
+# sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	tclsh flow/flow.tcl
 
 bench-%:
 	tclsh scripts/blockbench.tcl benches/blocks/$*.sp $(CORNER)
