@@ -15,6 +15,8 @@ proc case {name} {
     return $text
 }
 
+# The three case files are cut from the logs and reports that `make flow`
+# leaves in build/flow.
 set sta [case flow_sta.log]
 
 # ------------------------------------------------------------------------------

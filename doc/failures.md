@@ -488,3 +488,33 @@ flags, and a set still high starts the next high side at once. Only a timed-out 
 sign never comes is still ended on the clock. With the ring at 20 MHz the same point now runs at
 165 to 175 ns a pulse inside a burst at every corner, and SET falls (rows load_headroom and
 load_headroom_set).
+
+## 7. Sequencer flow
+
+7.1 Sign handshake and code unclocked in timing. taken, sign_request and sign_step clock the next
+stage through a register's clock-to-Q arc, which the timer does not follow, so sign_request,
+sign_step and the four code flops had no clock, and check_setup listed three inputs, eleven outputs
+and set_sync[0] as unconstrained. Once the clock tree is built, the SDC now generates a chain of
+clocks on the pins of sign_request and sign_step from each comparator that can start the handshake
+(vxn, vxh, zc), and refers set, EN, RST_N and the outputs to a virtual clock of their own. check_setup
+is now clean at both corners, with several clocks on a register left out because each comparator
+has its own chain.
+
+7.2 Generated clocks of the handshake without source latency. With primary clocks kept on the pins
+of sign_request, the generated clock on sign_step's output found no path from its comparator
+(STA-1062), and the code was timed against a clock with no delay from the flag that starts it.
+Every stage of the chain is now generated, each from the stage before, and the code's clock trails
+the flag by the OR and two clock-to-Q delays, as built.
+
+7.3 Bundled data to the code repaired against a false violation. With the slow and fast Liberty in
+one session, the flow's repair after the tree saw the flags reach the code 1.98 ns after its clock
+(slow data against a fast clock through the same flags) and stopped with RSZ-0062 after four
+buffers. One corner at a time, as `tclsh flow/flow.tcl` times the routed design, the same paths
+meet setup by 0.035 ns (slow) and 0.057 ns (fast) with the 5 % derate. The figures of the flow come
+from the single-corner timing only.
+
+7.4 Hold misses of 0.27 ns at the fast corner before repair, on the synchronisers and counts of the
+gated clock (vxn_sync[1], hs_count). The clock's 0.5 ns uncertainty applies to hold as well, and
+the flow inserts 55 delay cells to meet it with its 0.2 ns margin. With them, the port buffers and
+the clock buffers, the routed design holds 249 cells without fill and taps, against 153 after
+synthesis.
