@@ -63,11 +63,13 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
         -group [get_clocks *_vxh] \
         -group [get_clocks *_zc]
 
-    # Bundled data. The flags reach the code through at most three gates,
-    # ahead of the code's clock, which trails them by the OR and two
-    # clock-to-Q delays, so setup is checked on the edge that sets the flag.
-    # The code's hold is against the clear that sign_step starts, not
-    # against the flags, which hold until that clear.
+    # Bundled data. The flags reach the code through a few gates, ahead of
+    # the code's clock, which trails them by the OR and two clock-to-Q
+    # delays, so setup is checked on the edge that sets the flag. The code's
+    # hold is against the clear that sign_step starts, not against the
+    # flags, which hold until that clear. The clear reaches the flags'
+    # outputs through reset-to-Q arcs, which the timer leaves disabled, so
+    # that hold is argued with the asynchronous paths and not timed here.
     foreach comparator {vxn vxh zc} {
         set_multicycle_path 0 -setup \
             -from [get_clocks $comparator] -to [get_clocks sign_step_$comparator]

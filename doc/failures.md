@@ -518,3 +518,14 @@ gated clock (vxn_sync[1], hs_count). The clock's 0.5 ns uncertainty applies to h
 the flow inserts 55 delay cells to meet it with its 0.2 ns margin. With them, the port buffers and
 the clock buffers, the routed design holds 249 cells without fill and taps, against 153 after
 synthesis.
+
+7.5 Bundled data to the code within placement noise. With the flags timed against the code's own
+clock (7.2), the routed design meets setup at the slow corner by 0.035 ns at 40 % utilization and
+placement density 0.60, but misses by 0.020 ns at 30 % utilization, by 0.098 ns at 50 % and by
+0.105 ns at density 0.45 (slow Liberty, maximum RC, 5 % derate). The flag's clock-to-Q and three or
+four gates of code_next take about 2.3 ns at the slow corner, and the code's clock, through the OR
+and the clock-to-Q delays of sign_request and sign_step, trails the same flag by about 2.5 ns. A
+budget of 1.9 ns on the flags' paths to the code in the flow's repair after the tree could not be
+met (0.47 ns short) and left the slow corner at -0.073 ns, so it was dropped. This is a margin of
+the logic, not of the flow, and it is left open. The fast corner keeps 0.02 to 0.07 ns in every
+case.
