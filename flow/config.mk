@@ -32,6 +32,11 @@ FAST_RCX_RULES = $(RCX_DIR)/rules.openrcx.sky130A.min.calibre
 export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN  = 0.2
 
+# The low-power flow's isolation cells and level shifters belong to no power
+# domain here. The platform lists them one by one, and the pattern keeps out
+# any that the list misses.
+export DONT_USE_CELLS += sky130_fd_sc_hd__lpflow_*
+
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
