@@ -684,10 +684,25 @@ with these reasons.
        after ``ls_end``, when the first excursion is over (44 ns at 45 MHz against 5 to 15 ns).
    * - ``code``
      - clocked by ``sign_step``; read by the AZCD
-     - Bundled data: the code's input comes from the same flags through at most three gates, and
-       its clock through an OR and two clock-to-Q delays (0.64 / 1.38 / 0.40 ns at tt / ss / ff
-       against setup times of 0.11 / 0.35 / 0.07 ns in the kit's Liberty). The AZCD reads it at
-       the next low side, 60 ns or more later.
+     - Bundled data: the code's input comes from ``sign_up`` through the last two or three gates
+       of the step logic, and its clock from the same flag through an OR and the clock-to-Q
+       delays of ``sign_request`` and ``sign_step``. The SDC times it with generated clocks from
+       each comparator. The routed sequencer meets setup by 0.455 ns at the slow Liberty and
+       0.189 ns at the fast one with the 5 % derate (``signoff sim signoff/loizcd.toml flow``).
+       The AZCD reads the code at the next low side, 60 ns or more later.
+   * - ``code`` against the clear
+     - ``sign_step`` clocks the code and clears ``sign_up``, which selects its step
+     - The clear reaches the code's input through the OR of ``flag_clear``, a reset-to-Q and the
+       step gates, after the code's clock edge. The flow leaves reset-to-Q arcs untimed, so this
+       hold was timed once outside CI on the routed design of the flow run above, with OpenSTA's
+       preset and clear arcs enabled: 0.67 ns of hold slack at the fast Liberty with the derate.
+   * - ``left_at_zc``
+     - clocked by ``zc``, data ``vxn`` with ``window``; read by the sign flags and ``taken``
+     - It samples the level of ``vxn`` on ``zc`` by intent. While the low side conducts, the LSG
+       hold in loizcd_vxneg keeps ``vxn`` low, so ``vxn`` is steady at ``zc`` in the stage, and
+       the flop stays as a guard for a low side too short for the hold to act. If ``vxn`` did
+       change near ``zc``, either value gives a sign and the handshake steps the code once. The
+       SDC declares the comparators asynchronous to each other, so the flow does not time it.
    * - the clear
      - ``sign_step`` resets the flags, the synchronisers and ``pulse``; ``sign_release`` resets
        ``sign_step`` once all of them read clear

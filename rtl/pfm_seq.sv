@@ -80,7 +80,6 @@ module pfm_seq #(
     logic left_at_zc;
     logic sign_down;
     logic sign_up;
-    logic current_left;
     logic sign_step;
 
     assign flag_clear = off || !active || sign_step;
@@ -122,8 +121,6 @@ module pfm_seq #(
         else            sign_up <= ls_end && !sign_down && !left_at_zc;
     end
 
-    assign current_left = sign_down || left_at_zc;
-
     // -------------------------------------------------------------------------
     // Synchronisers
     // -------------------------------------------------------------------------
@@ -163,8 +160,8 @@ module pfm_seq #(
     logic       sign_clean;
     logic       sign_request;
     logic       sign_release;
-    logic [3:0] code_up;
-    logic [3:0] code_down;
+    (* keep *) logic [3:0] code_up;
+    (* keep *) logic [3:0] code_down;
     logic [3:0] code_next;
 
     assign taken = left_at_zc || sign_down || sign_up;
@@ -196,14 +193,20 @@ module pfm_seq #(
     end
 
     // offset code
-    assign code_up   = code == 4'd15 ? code : code + 4'd1;
-    assign code_down = code == 4'd0  ? code : code - 4'd1;
-
-    always_comb begin
-        code_next = code;
-        if (sign_up && !current_left) code_next = code_up;
-        if (current_left && !sign_up) code_next = code_down;
-    end
+    // The code is clocked only after a flag has set, and the flags lock each
+    // other out, so sign_up alone selects the step. Both steps are written as
+    // gates of the code alone, because from code + 1 and code - 1 synthesis
+    // shares one adder with sign_up as its carry, which put the code's data
+    // behind its clock.
+    assign code_up[0]   = code[0] ^ !(&code);
+    assign code_up[1]   = code[1] ^ (code[0] && !(&code));
+    assign code_up[2]   = code[2] ^ (&code[1:0] && !(&code));
+    assign code_up[3]   = code[3] ^ (&code[2:0] && !(&code));
+    assign code_down[0] = code[0] ^ (|code);
+    assign code_down[1] = code[1] ^ (!code[0] && (|code));
+    assign code_down[2] = code[2] ^ (!(|code[1:0]) && (|code));
+    assign code_down[3] = code[3] ^ (!(|code[2:0]) && (|code));
+    assign code_next    = sign_up ? code_up : code_down;
 
     always_ff @(posedge sign_step or posedge off) begin
         if (off) code <= 4'd8;

@@ -510,8 +510,8 @@ the flag by the OR and two clock-to-Q delays, as built.
 one session, the flow's repair after the tree saw the flags reach the code 1.98 ns after its clock
 (slow data against a fast clock through the same flags) and stopped with RSZ-0062 after four
 buffers. One corner at a time, as `tclsh flow/flow.tcl` times the routed design, the same paths
-meet setup by 0.035 ns (slow) and 0.057 ns (fast) with the 5 % derate. The figures of the flow come
-from the single-corner timing only.
+meet setup by positive margins with the 5 % derate (7.5 gives the present figures). The figures
+of the flow come from the single-corner timing only.
 
 7.4 Hold misses of 0.27 ns at the fast corner before repair, on the synchronisers and counts of the
 gated clock (vxn_sync[1], hs_count). The clock's 0.5 ns uncertainty applies to hold as well, and
@@ -526,6 +526,14 @@ placement density 0.60, but misses by 0.020 ns at 30 % utilization, by 0.098 ns 
 four gates of code_next take about 2.3 ns at the slow corner, and the code's clock, through the OR
 and the clock-to-Q delays of sign_request and sign_step, trails the same flag by about 2.5 ns. A
 budget of 1.9 ns on the flags' paths to the code in the flow's repair after the tree could not be
-met (0.47 ns short) and left the slow corner at -0.073 ns, so it was dropped. This is a margin of
-the logic, not of the flow, and it is left open. The fast corner keeps 0.02 to 0.07 ns in every
-case.
+met (0.47 ns short) and left the slow corner at -0.073 ns, so it was dropped. This was a margin of
+the logic, not of the flow.
+
+7.6 The code's step shared one adder with the sign as carry. Selecting the step by sign_up alone
+(the flags lock each other out, and the code is clocked only after one has set) first made the
+slack worse, -0.649 ns slow and -0.163 ns fast, because synthesis merged code + 1 and code - 1
+into one adder whose carry and operand came from sign_up, two full adders deep. A keep attribute
+on the two steps did not stop it (-0.670 ns). Both saturating steps are now written as gates of
+the code alone, and sign_up enters the last two or three gates, so the routed design meets setup
+by 0.455 ns at the slow corner and 0.189 ns at the fast corner (161 cells after synthesis,
+`signoff sim signoff/loizcd.toml flow`).
