@@ -8,7 +8,8 @@ ILOAD  ?= 5e-3
 
 COSIM := build/cosim/pfm_cosim.vvp
 
-.PHONY: all setup cosim stage startup logic plots losses mismatch-ss-hot layout test unit clean
+.PHONY: all setup cosim stage startup logic plots losses mismatch-ss-hot model model-efficiency \
+        model-startup layout test unit clean
 
 all: cosim layout
 
@@ -69,6 +70,34 @@ losses: all
 # ten fixed-seed mismatch samples at the slow corner and full load
 mismatch-ss-hot: all
 	signoff sim signoff/loizcd.toml stage --corner ss_hot --at vbat=2.2 --at iload=10e-3 --samples 10 -j 4
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+
+# The model bench at the corner writes the model's parameters from the block
+# testbenches into its run folder, and runs the transistor stage at 3.3 V,
+# 5 mA beside it. The sweeps then reuse those parameters.
+MODEL_RUN    := build/model/$(CORNER)/spec/model/$(CORNER)_iload_0.005_vbat_3.3
+MODEL_PARAMS := $(MODEL_RUN)/params_3v3.txt
+MODEL_INPUTS := $(wildcard spice/*.spice benches/blocks/*.sp benches/model/*) benches/model.tcl \
+                scripts/model.tcl model/loizcd_rnm.sv rtl/pfm_seq.sv benches/stage.sp \
+                benches/stage_fixture.spice
+
+model: $(MODEL_PARAMS)
+
+$(MODEL_PARAMS): $(COSIM) $(LAYOUT) $(MERGED) $(MODEL_INPUTS)
+	signoff sim signoff/loizcd.toml model --corner $(CORNER) --at vbat=3.3 --at iload=5e-3 \
+	    --out build/model/$(CORNER)
+	test -s $@
+
+model-efficiency: model
+	tclsh scripts/model_sweep.tcl efficiency $(MODEL_RUN) $(CORNER) \
+	    doc/model_efficiency_$(CORNER).png doc/model_efficiency_$(CORNER).txt
+
+model-startup: model
+	tclsh scripts/model_sweep.tcl startup $(MODEL_RUN) $(CORNER) \
+	    doc/model_startup_$(CORNER).png doc/model_startup_$(CORNER).txt
 
 # ------------------------------------------------------------------------------
 # Drawn core

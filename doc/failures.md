@@ -488,3 +488,36 @@ flags, and a set still high starts the next high side at once. Only a timed-out 
 sign never comes is still ended on the clock. With the ring at 20 MHz the same point now runs at
 165 to 175 ns a pulse inside a burst at every corner, and SET falls (rows load_headroom and
 load_headroom_set).
+
+## 7. Real-number model
+
+7.1 Every parameter of the model read as missing in Icarus. A `case` on a string variable with
+string labels never matched in Icarus 13, so each name fell through to the error branch. The reader
+of the parameter file compares the names in an if-else chain.
+
+7.2 Every low side of the first model ran to its timeout at tt, 3.3 V, 5 mA, and the coil reversed
+to -110 mA. VXN was modelled as a comparator with an inertial delay of its whole block-testbench delay
+on the extracted core (6.0 ns at 0.5 V of overdrive), so the dead-time dip of about 5 ns never
+reached it and the AZCD window never opened. In the transistors most of that delay lies in the
+output gates, after the common-gate input has already discharged its drain. The model now
+integrates the area of VX below the threshold and fires once it reaches what the input needs, then
+passes the flag on after the rest of the delay. The area comes from a new testbench of ring-shaped
+dips on the drawn core (benches/model/vxn_ring.sp), where the smallest turn-off current that fires
+VXN is 1.375 mA at tt on the extracted core. With it the model left 1.74 mA at turn-off against
+1.38 mA on transistors, at code 9 in both (`signoff sim signoff/loizcd.toml model --corner tt --at
+vbat=3.3 --at iload=5e-3`).
+
+7.3 ngspice reported "no such function" for a function nested three deep in a B source of the ring
+testbench, although each function alone worked. Each function there now calls at most one other.
+
+7.4 The parameter file's first line, a comment, stopped the model's reader, which took every line
+as a name and a value. The reader now skips comment and empty lines and fails on any other line
+that it cannot read.
+
+7.5 The smallest firing current of the ring testbench (in mA) reached the ring-area calculation as
+amperes, and the VXN output delay came out negative. A unit test of the detector's parameters caught
+it, and the current is now scaled to amperes.
+
+7.6 A parameter that the model bench set before the deck kept the deck's own value, because a later
+`.param` wins in ngspice. The ring testbench therefore sets no node capacitance itself, and takes it
+from the testbench that runs it.
