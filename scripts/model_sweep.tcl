@@ -48,7 +48,9 @@ proc efficiency {run corner png table} {
         lappend rows $row
     }
 
-    set text "Model efficiency at $corner, from model::point on the parameters of $run\n\n"
+    set text "Efficiency of the timed real-number model at $corner, made by scripts/model_sweep.tcl\n"
+    append text "(make model-efficiency CORNER=$corner) from the block-testbench parameters that the\n"
+    append text "model bench wrote in $::given.\n\n"
     append text [format "%-8s  %-10s  %-10s  %-10s  %-10s  %-10s  %-10s\n" load_ma \
                      eff_2v2_pct ioff_2v2_ma peak_2v2_ma eff_3v3_pct ioff_3v3_ma peak_3v3_ma]
     set data ""
@@ -56,12 +58,14 @@ proc efficiency {run corner png table} {
         append text [format "%-8.1f  %-10.2f  %-10.2f  %-10.1f  %-10.2f  %-10.2f  %-10.1f\n" {*}$row]
         append data "[join $row { }]\n"
     }
+    append text [comparison $run]
     spit $table $text
     spit [file join $work efficiency.dat] $data
 
     plot [file join $work efficiency.gp] $png \
         "Efficiency, timed real-number model at $corner" "load (mA)" "efficiency (%)" \
-        [list "set logscale x" "set xrange \[0.4:12\]" "set key right bottom"] \
+        [list "set logscale x" "set xrange \[0.4:12\]" "set xtics (0.5, 1, 2, 5, 10)" \
+              "set key right bottom"] \
         [list "'[file join $work efficiency.dat]' using 1:2 with linespoints title 'VBAT 2.2 V'" \
               "'[file join $work efficiency.dat]' using 1:5 with linespoints title 'VBAT 3.3 V'"]
     puts -nonewline $text
@@ -95,27 +99,53 @@ proc startup {run corner png table} {
     }
     spit [file join $work peaks.dat] $data
 
-    set result "Model start-up from VOUT = 0 at $corner, VBAT 3.3 V, no load, from the parameters of $run\n\n"
+    set result "Start-up of the timed real-number model from VOUT = 0 at $corner, VBAT 3.3 V, no load,\n"
+    append result "made by scripts/model_sweep.tcl (make model-startup CORNER=$corner) from the\n"
+    append result "block-testbench parameters that the model bench wrote in $::given.\n\n"
     append result [format "%-32s  %s\n" figure value]
     append result [format "%-32s  %.1f\n" "time to regulation (us)" [expr {$regulated_ns * 1e-3}]]
     append result [format "%-32s  %d\n" "pulses to regulation" $pulses]
     append result [format "%-32s  %.1f\n" "largest peak, first 30 (mA)" [expr {$peak_first * 1e3}]]
     append result [format "%-32s  %.1f\n" "largest peak, whole run (mA)" [expr {$peak * 1e3}]]
-    append result [format "%-32s  %d to %d\n" "code" $code_low $code_high]
+    append result [format "%-32s  %d to %d\n" "code, whole run" $code_low $code_high]
+    set codes {}
+    foreach record [lrange $records 0 29] {
+        lappend codes [lindex $record 4]
+    }
+    set codes [lsort -integer $codes]
+    append result [format "%-32s  %d to %d\n" "code, first 30 pulses" [lindex $codes 0] [lindex $codes end]]
     spit $table $result
 
     plot [file join $work startup.gp] $png \
         "Start-up from VOUT = 0, timed real-number model at $corner, 3.3 V" "time (us)" "VOUT (V)" \
         [list "set y2label 'peak coil current (mA)'" "set y2tics" "set ytics nomirror" \
-              "set yrange \[0:2\]" "set y2range \[0:80\]" "set key right center"] \
+              "set yrange \[0:2\]" "set y2range \[0:80\]" "set key left top"] \
         [list "'[file join $work vout.dat]' using 1:2 with lines title 'VOUT'" \
               "'[file join $work peaks.dat]' using 1:2 axes x1y2 with points pt 7 ps 0.3 title 'peak per pulse'"]
     puts -nonewline $result
 }
 
 # ------------------------------------------------------------------------------
-# Plot
+# Plot and comparison
 # ------------------------------------------------------------------------------
+
+# the model and the transistor stage at the bench's own point, from its log
+proc comparison {run} {
+    set path [file join $run command.log]
+    if {![file readable $path]} {
+        error "no log of the model bench in $run"
+    }
+    set channel [open $path]
+    set log [read $channel]
+    close $channel
+    set figures [model::figures $log {model_eff_pct stage_eff_pct model_ioff_ma stage_ioff_ma}]
+    dict with figures {}
+    set text "\nIn the same run, the model and the transistor stage (extracted core) at 3.3 V, 5 mA:\n\n"
+    append text [format "%-10s  %-8s  %-8s\n" source eff_pct ioff_ma]
+    append text [format "%-10s  %-8.2f  %-8.2f\n" model $model_eff_pct $model_ioff_ma]
+    append text [format "%-10s  %-8.2f  %-8.2f\n" stage $stage_eff_pct $stage_ioff_ma]
+    return $text
+}
 
 proc plot {script png title xlabel ylabel settings plots} {
     set text "set terminal pngcairo size 640,400 font 'sans,10'\n"
@@ -136,8 +166,8 @@ if {[llength $argv] != 5 || [lindex $argv 0] ni {efficiency startup}} {
     puts stderr "usage: model_sweep.tcl efficiency|startup RUN CORNER PNG TABLE"
     exit 1
 }
-lassign $argv mode run corner png table
-if {[catch {$mode [file normalize $run] $corner [file normalize $png] $table} message]} {
+lassign $argv mode given corner png table
+if {[catch {$mode [file normalize $given] $corner [file normalize $png] $table} message]} {
     puts stderr "model_sweep: $message"
     exit 1
 }
