@@ -3,10 +3,9 @@ loizcd_ipk testbench
 * ipk.sp  peak-current comparator testbench
 * ------------------------------------------------------------------------------
 
-.include corner.spice
-.include spice/loizcd_hs.spice
-.include spice/loizcd_ls.spice
-.include spice/loizcd_ipk.spice
+.include $ROOT/spice/loizcd_hs.spice
+.include $ROOT/spice/loizcd_ls.spice
+.include $ROOT/spice/loizcd_ipk.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
