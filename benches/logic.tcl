@@ -52,14 +52,19 @@ for {set code 0} {$code < 16} {incr code} {
     lappend walk_up azcd_trip_$code -0.02
 }
 
-# case        VBAT   VOUT  limit ns  replaced parameters
+# The start-up is run again with the ring at 45 MHz, the fast end of its
+# range, where the next pulse would start with current left in the coil if
+# the sequencer did not wait for vxn to fall.
+#
+# case          VBAT   VOUT  limit ns  replaced parameters
 set model_cases [list \
-    regulate    3.3    1.7   200000   {} \
-    disable     3.3    1.7   60000    {} \
-    short_low   3.3    1.7   20000    $short_low \
-    walk_up     3.3    1.7   20000    $walk_up \
-    hs_timeout  1.75   1.7   40000    {} \
-    startup     3.3    0     40000    {} \
+    regulate      3.3    1.7   200000   {} \
+    disable       3.3    1.7   60000    {} \
+    short_low     3.3    1.7   20000    $short_low \
+    walk_up       3.3    1.7   20000    $walk_up \
+    hs_timeout    1.75   1.7   40000    {} \
+    startup       3.3    0     40000    {} \
+    startup_fast  3.3    0     40000    {f_osc 45e6} \
 ]
 set model_load 5e-3
 set model_params tests/cases/model_tt.params

@@ -70,8 +70,8 @@ module pfm_model_tb;
     localparam real IOFF_MAX         = 10.0e-3;
     localparam real START_CURRENT    = 1.0e-3;
     localparam real PEAK_MAX         = 60.0e-3;
-    localparam real HS_TIMEOUT_NS    = 2000.0;
-    localparam real LS_TIMEOUT_NS    = 300.0;
+    localparam real HS_TIMEOUT       = 64.0;   // periods, 2 us at 32 MHz
+    localparam real LS_TIMEOUT       = 9.6;    // periods, 300 ns at 32 MHz
     localparam int  SETTLED_AFTER    = 16;
 
     // The ring fires VXN from about 1.4 mA left at tt, so a sign up with
@@ -123,15 +123,17 @@ module pfm_model_tb;
     bit    expect_hs_timeout;
     bit    expect_ls_timeout;
     bit    expect_vxn_at_zc;
+    bit    startup;
 
     initial begin
         if (!$value$plusargs("case=%s", case_name)) $fatal(1, "pfm_model_tb: no +case=");
         expect_sign         = case_name == "regulate" || case_name == "disable"
                               || case_name == "short_low" || case_name == "walk_up";
         judge_band          = case_name == "regulate";
-        judge_start_current = case_name == "startup";
+        startup             = case_name == "startup" || case_name == "startup_fast";
+        judge_start_current = startup;
         expect_hs_timeout   = case_name == "hs_timeout";
-        expect_ls_timeout   = case_name == "startup";
+        expect_ls_timeout   = startup;
         expect_vxn_at_zc    = case_name == "short_low";
     end
 
@@ -156,12 +158,11 @@ module pfm_model_tb;
     bit      first_edge_due  = 0;
     integer  stopped_edges   = 0;
     integer  clock_faults    = 0;
-    integer  osc_runs        = 0;
 
     always @(posedge osc_en) begin
-        osc_runs++;
         osc_rise_at = $realtime;
         first_edge_due = 1;
+        check(clk === 1'b0, "clk low as the oscillator starts");
         check(stopped_edges == 0, "no clock edge while the oscillator rested");
         stopped_edges = 0;
     end
@@ -234,7 +235,7 @@ module pfm_model_tb;
     logic [3:0] code_expected = 4'd8;
     logic [3:0] code_settled;
     bit         ipk_ended;
-    bit         ls_clean;
+    bit         ls_undisturbed;
     real        i_off;
     integer     down_at_zero  = 0;
     integer     up_at_fifteen = 0;
@@ -247,7 +248,7 @@ module pfm_model_tb;
     always @(posedge hs_on) begin
         pulses++;
         hs_rise_at = $realtime;
-        check(overlaps == 0, "hs_on and ls_on never high together");
+        check(overlaps == 0, "the switches never on together");
         overlaps = 0;
         check(!ls_on && ipk_en && vxneg_en && osc_en && !damp_en && !azcd_en,
               "the high side starts with ipk and vxneg enabled and the damper open");
@@ -263,8 +264,8 @@ module pfm_model_tb;
                   $sformatf("code %0d during the high side, %0d expected", code, code_expected));
             if (!ipk_ended) begin
                 hs_timeouts++;
-                check($realtime - hs_rise_at >= HS_TIMEOUT_NS
-                      && $realtime - hs_rise_at <= HS_TIMEOUT_NS + 4 * period,
+                check($realtime - hs_rise_at >= HS_TIMEOUT * period
+                      && $realtime - hs_rise_at <= (HS_TIMEOUT + 4) * period,
                       $sformatf("high side without ipk ends on its timeout (%0.1f ns)",
                                 $realtime - hs_rise_at));
             end
@@ -324,7 +325,7 @@ module pfm_model_tb;
         ls_open_at = $realtime;
         i_off = stage.i_l;
         turnoffs++;
-        if (judge_band && ls_clean && turnoffs > SETTLED_AFTER) begin
+        if (judge_band && ls_undisturbed && turnoffs > SETTLED_AFTER) begin
             check(i_off >= IOFF_MIN && i_off <= IOFF_MAX,
                   $sformatf("turn-off %0d leaves %0.3f mA", turnoffs, 1.0e3 * i_off));
             if (turnoffs == SETTLED_AFTER + 1) code_settled = code_pulse;
@@ -357,14 +358,14 @@ module pfm_model_tb;
         bit ended;
         logic [3:0] expected;
 
-        ls_clean = 1;
+        ls_undisturbed = 1;
 
         // timed out: no step, the clock ends the pulse
         if (!ipk_ended || zc !== 1'b1) begin
             if (zc !== 1'b1) begin
                 ls_timeouts++;
-                check($realtime - ls_rise_at >= LS_TIMEOUT_NS - period
-                      && $realtime - ls_rise_at <= LS_TIMEOUT_NS + 2 * period,
+                check($realtime - ls_rise_at >= (LS_TIMEOUT - 1) * period
+                      && $realtime - ls_rise_at <= (LS_TIMEOUT + 2) * period,
                       $sformatf("low side without zc ends on its timeout (%0.1f ns)",
                                 $realtime - ls_rise_at));
             end
@@ -442,7 +443,7 @@ module pfm_model_tb;
     integer judged = 0;
 
     always @(negedge ls_on) begin
-        ls_clean = 0;
+        ls_undisturbed = 0;
         if (off()) begin
             code_expected = 4'd8;
         end else begin
@@ -459,7 +460,10 @@ module pfm_model_tb;
 
     task automatic drop(input bit reset, input bit low_side);
         string what;
-        what = $sformatf("%s low mid %s side", reset ? "RST_N" : "EN", low_side ? "low" : "high");
+        if (reset) what = "RST_N low mid";
+        else       what = "EN low mid";
+        if (low_side) what = {what, " low side"};
+        else          what = {what, " high side"};
         if (low_side) begin
             @(posedge ls_on);
             #20;
@@ -489,10 +493,12 @@ module pfm_model_tb;
     // Run
     // -------------------------------------------------------------------------
 
-    real    limit_ns;
-    integer target;
+    real limit_ns;
 
     task automatic finish();
+        check(overlaps == 0, "the switches never on together");
+        check(clock_faults == 0, "whole clock phases at the model and at the gate");
+        if (osc_en !== 1'b1) check(stopped_edges == 0, "no clock edge while the oscillator rested");
         $display("pulses = %0d", pulses);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
@@ -545,7 +551,7 @@ module pfm_model_tb;
             wait (judged >= 4);
             check(hs_timeouts == judged, "high sides timed out");
             check(code == 4'd8, "timed-out high sides leave the code at 8");
-        end else if (case_name == "startup") begin
+        end else if (startup) begin
             wait (judged >= 30);
             check(ls_timeouts == judged, "low sides timed out from VOUT near 0");
             check(code == 4'd8, "timed-out low sides leave the code at 8");
