@@ -570,3 +570,41 @@ it, and the current is now scaled to amperes.
 8.6 A parameter that the model bench set before the deck kept the deck's own value, because a later
 `.param` wins in ngspice. The ring testbench therefore sets no node capacitance itself, and takes it
 from the testbench that runs it.
+
+## 10. Sequencer testbench on the model
+
+10.1 The planted fault that swaps the code steps no longer applied to the sequencer. Its hunk still
+held the adder form of the code step, which had been rewritten as gates of the code, so `patch`
+rejected it and the fault would have reached no simulation. The patch now swaps the select of
+`code_next` in the gate form, and the logic bench fails with it in both testbenches.
+
+10.2 The model bench stopped in the stage post script of a fresh clone, with no `window_start_s`.
+The stage deck loads `build/cosim/pfm_cosim.vvp`, which `benches/model.tcl` does not build, so
+ngspice ran the co-simulation with no inputs and every measure of the stage failed. The parameter
+file had already been written. The image is built by `make cosim` before the bench is run.
+
+10.3 Every pulse of the start-up case after the first failed a check that vxn is low as the high
+side starts. After a timed-out low side the coil rings with the node capacitance, undamped because
+the damper stays open while the sequencer waits, so vxn fires again on each dip of the ring after
+the synchroniser has already seen it low. The ring carries less than 0.9 mA, and the check was
+wrong. The case now checks the coil current at each pulse start (below 1 mA) instead.
+
+10.4 The short-low-side case lost vxn at zc from its fourth pulse on. Each pulse started on zc with
+the coil still carrying current, so the peak ratcheted up to 60 mA and passed the forced AZCD trip
+of 50 mA, and the low side then ran until the current fell to the trip. The forced trip is now
+0.2 A, above any current that the case reaches.
+
+10.5 A sequencer without the wait for vxn after a timed-out low side failed the start-up case only
+once (1.34 mA at one pulse start), because at 32 MHz the clocked end and the one clock without
+ready already last about as long as the coil takes to drain. The start-up case is now also run with
+the ring at 45 MHz, where the same sequencer starts 29 of 30 pulses with 8 to 10 mA left.
+
+10.6 The case name of a dropped enable printed as "   EN" in the failure messages. Icarus pads a
+conditional of two string literals to the longer one. The name is now assigned in an if-else.
+
+10.7 Open. In the short-low-side case the model closes the high side 0.33 ns after the low side
+opened, against at least 3 ns. vxn still high at zc ends the pulse at once, and with set high the
+next high side is commanded at the instant that the low side is released. The model closes each
+switch a fixed delay after its own command and has no dead time from low side to high side, while
+the driver testbench gives 4.23 ns (`dead_lh_ns`) at tt and 3.3 V. The check stays, and the model
+needs that dead time before the high side closes.
