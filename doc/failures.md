@@ -597,7 +597,7 @@ of 50 mA, and the low side then ran until the current fell to the trip. The forc
 10.5 A sequencer without the wait for vxn after a timed-out low side failed the start-up case only
 once (1.34 mA at one pulse start), because at 32 MHz the clocked end and the one clock without
 ready already last about as long as the coil takes to drain. The start-up case is now also run with
-the ring at 45 MHz, where the same sequencer starts 29 of 30 pulses with 8 to 10 mA left.
+the ring at 45 MHz, where the same sequencer starts 29 of 30 pulses with 6 to 14 mA left.
 
 10.6 The case name of a dropped enable printed as "   EN" in the failure messages. Icarus pads a
 conditional of two string literals to the longer one. The name is now assigned in an if-else.
