@@ -58,6 +58,7 @@ module loizcd_rnm (
     real t_hs_off_ns     = MISSING;
     real t_ls_on_ns      = MISSING;
     real t_ls_off_ns     = MISSING;
+    real dead_lh_ns      = MISSING;  // LSG off to HSG on, the driver's own wait
     real r_damp          = MISSING;  // ohm
 
     // peak-current comparator
@@ -210,6 +211,7 @@ module loizcd_rnm (
                 else if (name == "t_hs_off_ns")        t_hs_off_ns       = value;
                 else if (name == "t_ls_on_ns")         t_ls_on_ns        = value;
                 else if (name == "t_ls_off_ns")        t_ls_off_ns       = value;
+                else if (name == "dead_lh_ns")         dead_lh_ns        = value;
                 else if (name == "r_damp")             r_damp            = value;
                 else if (name == "ipk_threshold")      ipk_threshold     = value;
                 else if (name == "ipk_delay_ns")       ipk_delay_ns      = value;
@@ -259,6 +261,7 @@ module loizcd_rnm (
         require("q_drive", q_drive);               require("i_drive_idle", i_drive_idle);
         require("t_hs_on_ns", t_hs_on_ns);         require("t_hs_off_ns", t_hs_off_ns);
         require("t_ls_on_ns", t_ls_on_ns);         require("t_ls_off_ns", t_ls_off_ns);
+        require("dead_lh_ns", dead_lh_ns);
         require("r_damp", r_damp);                 require("ipk_threshold", ipk_threshold);
         require("ipk_delay_ns", ipk_delay_ns);     require("ipk_blank_ns", ipk_blank_ns);
         require("ipk_ivbat_on", ipk_ivbat_on);     require("ipk_ivbat_off", ipk_ivbat_off);
@@ -286,10 +289,22 @@ module loizcd_rnm (
     // Each switch opens or closes a fixed delay after its command: the
     // interface to the driver, then the driver's own delay to its gate
     // threshold. The low side's closing delay holds the analog dead time.
-    always @(posedge hs_on) hs_close_at = $realtime + t_out_ns + t_hs_on_ns;
+    // A high side commanded while the low side opens waits for the driver's
+    // dead time after the low side is off, whichever command comes first.
+    always @(posedge hs_on) begin
+        hs_close_at = $realtime + t_out_ns + t_hs_on_ns;
+        if (ls_open_at >= ls_close_at && ls_open_at + dead_lh_ns > hs_close_at)
+            hs_close_at = ls_open_at + dead_lh_ns;
+    end
+
     always @(negedge hs_on) hs_open_at  = $realtime + t_out_ns + t_hs_off_ns;
     always @(posedge ls_on) ls_close_at = $realtime + t_out_ns + t_ls_on_ns;
-    always @(negedge ls_on) ls_open_at  = $realtime + t_out_ns + t_ls_off_ns;
+
+    always @(negedge ls_on) begin
+        ls_open_at = $realtime + t_out_ns + t_ls_off_ns;
+        if (hs_on && hs_close_at > hs_open_at && ls_open_at + dead_lh_ns > hs_close_at)
+            hs_close_at = ls_open_at + dead_lh_ns;
+    end
 
     // comparator outputs reach the sequencer through its input cells
     always @(ipk_raw) ipk <= #(t_in_ns) ipk_raw;

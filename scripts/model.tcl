@@ -206,7 +206,7 @@ proc model::parameters {vdd vbat switches ipk drv azcd vxneg_core vxneg set cvx 
     dict set p c_vx [expr {[dict get $cvx cvx_low_pf] * 1e-12}]
     dict set p q_drive [expr {[dict get $drv qbat_cycle_pc] * 1e-12}]
     dict set p i_drive_idle [expr {[dict get $drv ibat_idle_na] * 1e-9}]
-    foreach name {t_hs_on_ns t_hs_off_ns t_ls_on_ns t_ls_off_ns} {
+    foreach name {t_hs_on_ns t_hs_off_ns t_ls_on_ns t_ls_off_ns dead_lh_ns} {
         dict set p $name [dict get $drv $name]
     }
 

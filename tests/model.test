@@ -99,7 +99,7 @@ proc block_figures {} {
             blank_ns$tag [expr {25.0 * $scale}] ivbat_on_ua$tag [expr {87.0 * $scale}] \
             ivdd_on_ua$tag 0.04 ivbat_off_ua$tag 0.02 ivdd_off_ua$tag 0.0
     }
-    set drv {t_hs_on_ns 2.0 t_hs_off_ns 1.7 t_ls_on_ns 6.7 t_ls_off_ns 1.6 qbat_cycle_pc 34.5
+    set drv {t_hs_on_ns 2.0 t_hs_off_ns 1.7 t_ls_on_ns 6.7 t_ls_off_ns 1.6 dead_lh_ns 4.2 qbat_cycle_pc 34.5
              ibat_idle_na 30.0}
     set azcd {ivdd_standby_ua 1.2 dead_ready_ns 10.4 dead_vx_min_v -0.718
               trip_static_code0_ma -1.0 trip_static_code4_ma 4.2 trip_static_code8_ma 9.4
@@ -153,8 +153,9 @@ test parameters-units {units and signs of the model's parameters} -body {
     list [near [dict get $p v_body] 0.718 1e-9] [near [dict get $p c_vx] 4.5e-12 1e-9] \
         [near [dict get $p q_drive] 34.5e-12 1e-9] [near [dict get $p vxn_threshold] -0.14 1e-9] \
         [near [dict get $p ipk_ivbat_on] 174e-6 1e-9] [near [dict get $p set_ivdd] 1.2e-6 1e-9] \
-        [near [dict get $p divider_i] 1.34e-6 1e-9] [dict get $p vdd18]
-} -result {1 1 1 1 1 1 1 1.8}
+        [near [dict get $p divider_i] 1.34e-6 1e-9] [near [dict get $p dead_lh_ns] 4.2 1e-9] \
+        [dict get $p vdd18]
+} -result {1 1 1 1 1 1 1 1 1.8}
 
 test parameters-codes {every code from the five measured trips and three delays} -body {
     set p [model::parameters 1.8 3.3 {*}[block_figures]]
