@@ -602,9 +602,11 @@ the ring at 45 MHz, where the same sequencer starts 29 of 30 pulses with 6 to 14
 10.6 The case name of a dropped enable printed as "   EN" in the failure messages. Icarus pads a
 conditional of two string literals to the longer one. The name is now assigned in an if-else.
 
-10.7 Open. In the short-low-side case the model closes the high side 0.33 ns after the low side
+10.7 In the short-low-side case the model closed the high side 0.33 ns after the low side
 opened, against at least 3 ns. vxn still high at zc ends the pulse at once, and with set high the
-next high side is commanded at the instant that the low side is released. The model closes each
-switch a fixed delay after its own command and has no dead time from low side to high side, while
-the driver testbench gives 4.23 ns (`dead_lh_ns`) at tt and 3.3 V. The check stays, and the model
-needs that dead time before the high side closes.
+next high side is commanded at the instant that the low side is released. The model closed each
+switch a fixed delay after its own command and had no dead time from low side to high side, while
+the driver testbench gives 4.23 ns (`dead_lh_ns`) at tt and 3.3 V. The model now takes
+`dead_lh_ns` from the driver testbench and closes a high side commanded while the low side opens
+no earlier than that time after it is off. The case passes, and the logic bench made 4943 checks
+with no failure (`tclsh benches/logic.tcl`, parameters regenerated from the model bench at tt).
