@@ -713,3 +713,38 @@ with these reasons.
      - samples ``pulse`` on the clock; read by the gating latch
      - It has half a clock period to resolve before the latch opens, so the gate closes only on a
        clock edge and never makes a runt gated clock.
+
+8. Planted faults
+=================
+
+Each planted fault is a patch under tests/faults/ that the fault check of ``signoff run`` applies
+to a copy of the project. The four faults and the rows that catch them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 30
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``drv_wait_polarity.patch``
+     - the driver's wait net of the wrong polarity (schematic of loizcd_drv)
+     - ``dead_time_hl`` of the driver testbench
+   * - ``core_missing_contact.patch``
+     - a missing contact in the drawn core
+     - LVS of signoff/core.toml
+   * - ``ipk_sense_ratio.patch``
+     - the sense FET of loizcd_ipk drawn 3 um wide instead of 4 um (1:1333 for 1:1000)
+     - ``ipk_trip`` at every corner (51.3 to 56.7 mA against 34 to 46 mA,
+       ``signoff sim signoff/loizcd.toml ipk`` on a patched copy)
+   * - ``code_direction_swapped.patch``
+     - the code's up and down steps swapped in pfm_seq
+     - ``logic_bench`` (both testbenches fail)
+
+The peak-current slip also moves the model, which takes its ipk threshold from the same
+testbench. The model bench was run once outside CI at tt, 3.3 V, 5 mA with and without the patch
+(``signoff sim signoff/loizcd.toml model --corner tt --at vbat=3.3 --at iload=5e-3``, extracted
+core, commit 4a5e268 with the stage still on its ideal ring). The model's peak coil current moved
+from 43.5 mA to 58.2 mA, and its efficiency at 1 mA from 91.2 % to 92.6 %. Its turn-off current
+stayed at 1.74 mA, because the code loop does not depend on the peak, and model_agreement held in
+both runs (0.85 and 0.38 mA).
