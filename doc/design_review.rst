@@ -744,7 +744,7 @@ to a copy of the project. The four faults and the rows that catch them are liste
 The peak-current slip also moves the model, which takes its ipk threshold from the same
 testbench. The model bench was run once outside CI at tt, 3.3 V, 5 mA with and without the patch
 (``signoff sim signoff/loizcd.toml model --corner tt --at vbat=3.3 --at iload=5e-3``, extracted
-core, commit 4a5e268 with the stage still on its ideal ring). The model's peak coil current moved
+core, the tree of commit 34ce388 with the stage still on its ideal ring). The model's peak coil current moved
 from 43.5 mA to 58.2 mA, and its efficiency at 1 mA from 91.2 % to 92.6 %. Its turn-off current
 stayed at 1.74 mA, because the code loop does not depend on the peak, and model_agreement held in
 both runs (0.85 and 0.38 mA).
