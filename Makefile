@@ -8,7 +8,7 @@ ILOAD  ?= 5e-3
 
 COSIM := build/cosim/pfm_cosim.vvp
 
-.PHONY: all setup cosim stage startup logic plots losses mismatch-ss-hot layout test unit clean
+.PHONY: all setup cosim stage startup logic plots losses mismatch-ss-hot osc-crossings layout test unit clean
 
 all: cosim layout
 
@@ -69,6 +69,12 @@ losses: all
 # ten fixed-seed mismatch samples at the slow corner and full load
 mismatch-ss-hot: all
 	signoff sim signoff/loizcd.toml stage --corner ss_hot --at vbat=2.2 --at iload=10e-3 --samples 10 -j 4
+
+# oscillator at every crossing of process, VDD18 and temperature; each
+# process corner brings its own passives
+osc-crossings: all
+	signoff sim signoff/loizcd.toml osc --corner tt,ss_hot,ff_cold \
+	    --at vdd=1.71,1.89 --at temp=-40,85 --out build/osc-crossings -j 3
 
 # ------------------------------------------------------------------------------
 # Drawn core

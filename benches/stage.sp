@@ -47,7 +47,6 @@ rload     load_mid   0          {1.7/iload}
 .csparam vdd_v = {vdd}
 .csparam cin_v = {cin_f}
 .csparam cout_v = {cout_f}
-.csparam fclk_hz = {fclk}
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -58,19 +57,24 @@ set num_threads=1
 save v(xstage.lsg) i(lcoil) v(vout_board) v(vcap) v(bat_src) v(bat_board) i(vbat_src) v(vdd_src) i(vdd_src) i(vload) v(done_short) v(done_long) v(set) v(code3) v(code2) v(code1) v(code0)
 * 1.8 V device terminals, for vmax_lv_v
 * begin generated save lines (scripts/lv_probe.tcl)
-save v(azcd_en) v(code0) v(code1) v(code2) v(code3) v(damp_en)
-save v(hs_on) v(ibias_pin) v(ipk) v(ipk_en) v(ls_on) v(set)
-save v(vdd18_pin) v(vref_pin) v(vss_pin) v(vxh) v(vxn) v(vxneg_en)
-save v(xstage.azcd_en_core) v(xstage.code0_core) v(xstage.code1_core) v(xstage.code2_core) v(xstage.code3_core) v(xstage.damp_en_core)
-save v(xstage.hs_on_core) v(xstage.ib_azcd) v(xstage.ib_set) v(xstage.ib_vxneg) v(xstage.ipk_core) v(xstage.ipk_en_core)
-save v(xstage.ls_on_core) v(xstage.set_core) v(xstage.vxh_core) v(xstage.vxn_core) v(xstage.vxneg_en_core) v(xstage.xbias.ipksrc)
+save v(azcd_en) v(clk) v(code0) v(code1) v(code2) v(code3)
+save v(damp_en) v(hs_on) v(ibias_pin) v(ipk) v(ipk_en) v(ls_on)
+save v(osc_en) v(set) v(vdd18_pin) v(vref_pin) v(vss_pin) v(vxh)
+save v(vxn) v(vxneg_en) v(xstage.azcd_en_core) v(xstage.code0_core) v(xstage.code1_core) v(xstage.code2_core)
+save v(xstage.code3_core) v(xstage.damp_en_core) v(xstage.hs_on_core) v(xstage.ib_azcd) v(xstage.ib_osc) v(xstage.ib_set)
+save v(xstage.ib_vxneg) v(xstage.ipk_core) v(xstage.ipk_en_core) v(xstage.ls_on_core) v(xstage.osc_en_core) v(xstage.osc_run)
+save v(xstage.set_core) v(xstage.vxh_core) v(xstage.vxn_core) v(xstage.vxneg_en_core) v(xstage.xbias.ipksrc) v(xstage.xbias.oscsrc)
 save v(xstage.xbias.vxnegsrc) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.kick) v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2)
 save v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.select1)
 save v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.tail)
 save v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xdamp.xshift.inb) v(xstage.xdecap.plate)
 save v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb) v(xstage.xipk.andstk) v(xstage.xipk.enlate) v(xstage.xipk.ipkn) v(xstage.xipk.kickn)
-save v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy) v(xstage.xset.first) v(xstage.xset.half)
-save v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc)
+save v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xosc.enb) v(xstage.xosc.go) v(xstage.xosc.gob)
+save v(xstage.xosc.n0) v(xstage.xosc.n1) v(xstage.xosc.n2) v(xstage.xosc.n3) v(xstage.xosc.n4) v(xstage.xosc.nbias)
+save v(xstage.xosc.p0) v(xstage.xosc.p1) v(xstage.xosc.p2) v(xstage.xosc.p3) v(xstage.xosc.p4) v(xstage.xosc.park)
+save v(xstage.xosc.ring0) v(xstage.xosc.ring1) v(xstage.xosc.ring2) v(xstage.xosc.ring3) v(xstage.xosc.ring4) v(xstage.xosc.sharp)
+save v(xstage.xosc.square) v(xstage.xset.copy) v(xstage.xset.first) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second)
+save v(xstage.xset.setn) v(xstage.zc_core) v(zc)
 * end generated save lines
 * Three quarters of VDD18, so that an unknown output, which the bridge
 * drives to half of it, never ends the run.
@@ -88,7 +92,6 @@ meas tran t_start when v(xstage.lsg)=1.0 fall=$&before
 meas tran t_end   when v(xstage.lsg)=1.0 fall=$&pulses
 echo "window_start_s = $&t_start"
 echo "window_end_s = $&t_end"
-echo "fclk_hz = $&fclk_hz"
 
 * turn-off current per judged pulse
 let k = first
@@ -142,41 +145,53 @@ echo "regulating = $&regulating"
 * largest voltage across any 1.8 V device over the run
 * begin generated stress lines (scripts/lv_probe.tcl)
 set lv_pairs = ( )
-set lv_pairs = ( $lv_pairs v(azcd_en) v(vdd18_pin) v(azcd_en) v(vss_pin) v(azcd_en) v(xstage.azcd_en_core) v(code0) v(vdd18_pin) )
-set lv_pairs = ( $lv_pairs v(code0) v(vss_pin) v(code0) v(xstage.code0_core) v(code1) v(vdd18_pin) v(code1) v(vss_pin) )
-set lv_pairs = ( $lv_pairs v(code1) v(xstage.code1_core) v(code2) v(vdd18_pin) v(code2) v(vss_pin) v(code2) v(xstage.code2_core) )
-set lv_pairs = ( $lv_pairs v(code3) v(vdd18_pin) v(code3) v(vss_pin) v(code3) v(xstage.code3_core) v(damp_en) v(vdd18_pin) )
-set lv_pairs = ( $lv_pairs v(damp_en) v(vss_pin) v(damp_en) v(xstage.damp_en_core) v(hs_on) v(vdd18_pin) v(hs_on) v(vss_pin) )
-set lv_pairs = ( $lv_pairs v(hs_on) v(xstage.hs_on_core) v(ibias_pin) v(vss_pin) v(ibias_pin) v(xstage.ib_azcd) v(ibias_pin) v(xstage.ib_set) )
-set lv_pairs = ( $lv_pairs v(ibias_pin) v(xstage.xbias.ipksrc) v(ibias_pin) v(xstage.xbias.vxnegsrc) v(ipk) v(vdd18_pin) v(ipk) v(vss_pin) )
+set lv_pairs = ( $lv_pairs v(azcd_en) v(vdd18_pin) v(azcd_en) v(vss_pin) v(azcd_en) v(xstage.azcd_en_core) v(clk) v(vdd18_pin) )
+set lv_pairs = ( $lv_pairs v(clk) v(vss_pin) v(clk) v(xstage.xosc.square) v(code0) v(vdd18_pin) v(code0) v(vss_pin) )
+set lv_pairs = ( $lv_pairs v(code0) v(xstage.code0_core) v(code1) v(vdd18_pin) v(code1) v(vss_pin) v(code1) v(xstage.code1_core) )
+set lv_pairs = ( $lv_pairs v(code2) v(vdd18_pin) v(code2) v(vss_pin) v(code2) v(xstage.code2_core) v(code3) v(vdd18_pin) )
+set lv_pairs = ( $lv_pairs v(code3) v(vss_pin) v(code3) v(xstage.code3_core) v(damp_en) v(vdd18_pin) v(damp_en) v(vss_pin) )
+set lv_pairs = ( $lv_pairs v(damp_en) v(xstage.damp_en_core) v(hs_on) v(vdd18_pin) v(hs_on) v(vss_pin) v(hs_on) v(xstage.hs_on_core) )
+set lv_pairs = ( $lv_pairs v(ibias_pin) v(vss_pin) v(ibias_pin) v(xstage.ib_azcd) v(ibias_pin) v(xstage.ib_set) v(ibias_pin) v(xstage.xbias.ipksrc) )
+set lv_pairs = ( $lv_pairs v(ibias_pin) v(xstage.xbias.oscsrc) v(ibias_pin) v(xstage.xbias.vxnegsrc) v(ipk) v(vdd18_pin) v(ipk) v(vss_pin) )
 set lv_pairs = ( $lv_pairs v(ipk) v(xstage.ipk_core) v(ipk_en) v(vdd18_pin) v(ipk_en) v(vss_pin) v(ipk_en) v(xstage.ipk_en_core) )
-set lv_pairs = ( $lv_pairs v(ls_on) v(vdd18_pin) v(ls_on) v(vss_pin) v(ls_on) v(xstage.ls_on_core) v(set) v(vdd18_pin) )
-set lv_pairs = ( $lv_pairs v(set) v(vss_pin) v(set) v(xstage.set_core) v(vdd18_pin) v(vss_pin) v(vdd18_pin) v(vxh) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(vxn) v(vdd18_pin) v(vxneg_en) v(vdd18_pin) v(xstage.azcd_en_core) v(vdd18_pin) v(xstage.code0_core) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.code1_core) v(vdd18_pin) v(xstage.code2_core) v(vdd18_pin) v(xstage.code3_core) v(vdd18_pin) v(xstage.damp_en_core) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.hs_on_core) v(vdd18_pin) v(xstage.ipk_core) v(vdd18_pin) v(xstage.ipk_en_core) v(vdd18_pin) v(xstage.ls_on_core) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.set_core) v(vdd18_pin) v(xstage.vxh_core) v(vdd18_pin) v(xstage.vxn_core) v(vdd18_pin) v(xstage.vxneg_en_core) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.compare) v(vdd18_pin) v(xstage.xcore.xazcd.en_b) v(vdd18_pin) v(xstage.xcore.xazcd.kick) v(vdd18_pin) v(xstage.xcore.xazcd.mirror) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.out2) v(vdd18_pin) v(xstage.xcore.xazcd.ready) v(vdd18_pin) v(xstage.xcore.xazcd.ready_b) v(vdd18_pin) v(xstage.xcore.xazcd.ready_ramp) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.select0) v(vdd18_pin) v(xstage.xcore.xazcd.select1) v(vdd18_pin) v(xstage.xcore.xazcd.select2) v(vdd18_pin) v(xstage.xcore.xazcd.select3) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xvxneg.vxh_b) v(vdd18_pin) v(xstage.xcore.xvxneg.vxn_b) v(vdd18_pin) v(xstage.xdamp.xshift.inb) v(vdd18_pin) v(xstage.xdrv.xshifths.inb) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xdrv.xshiftls.inb) v(vdd18_pin) v(xstage.xipk.enlate) v(vdd18_pin) v(xstage.xipk.ipkn) v(vdd18_pin) v(xstage.xipk.kickn) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.lat) v(vdd18_pin) v(xstage.xipk.latn) v(vdd18_pin) v(xstage.xset.copy) v(vdd18_pin) v(xstage.xset.first) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.mirror) v(vdd18_pin) v(xstage.xset.second) v(vdd18_pin) v(xstage.xset.setn) v(vdd18_pin) v(xstage.zc_core) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(zc) v(vref_pin) v(vss_pin) v(vref_pin) v(xstage.ib_set) v(vref_pin) v(xstage.xset.first) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(vxh) v(vss_pin) v(vxn) v(vss_pin) v(vxneg_en) v(vss_pin) v(xstage.azcd_en_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.code0_core) v(vss_pin) v(xstage.code1_core) v(vss_pin) v(xstage.code2_core) v(vss_pin) v(xstage.code3_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.damp_en_core) v(vss_pin) v(xstage.hs_on_core) v(vss_pin) v(xstage.ib_azcd) v(vss_pin) v(xstage.ib_set) )
+set lv_pairs = ( $lv_pairs v(ls_on) v(vdd18_pin) v(ls_on) v(vss_pin) v(ls_on) v(xstage.ls_on_core) v(osc_en) v(vdd18_pin) )
+set lv_pairs = ( $lv_pairs v(osc_en) v(vss_pin) v(osc_en) v(xstage.osc_en_core) v(set) v(vdd18_pin) v(set) v(vss_pin) )
+set lv_pairs = ( $lv_pairs v(set) v(xstage.set_core) v(vdd18_pin) v(vss_pin) v(vdd18_pin) v(vxh) v(vdd18_pin) v(vxn) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(vxneg_en) v(vdd18_pin) v(xstage.azcd_en_core) v(vdd18_pin) v(xstage.code0_core) v(vdd18_pin) v(xstage.code1_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.code2_core) v(vdd18_pin) v(xstage.code3_core) v(vdd18_pin) v(xstage.damp_en_core) v(vdd18_pin) v(xstage.hs_on_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.ib_osc) v(vdd18_pin) v(xstage.ipk_core) v(vdd18_pin) v(xstage.ipk_en_core) v(vdd18_pin) v(xstage.ls_on_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.osc_en_core) v(vdd18_pin) v(xstage.osc_run) v(vdd18_pin) v(xstage.set_core) v(vdd18_pin) v(xstage.vxh_core) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.vxn_core) v(vdd18_pin) v(xstage.vxneg_en_core) v(vdd18_pin) v(xstage.xcore.xazcd.compare) v(vdd18_pin) v(xstage.xcore.xazcd.en_b) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.kick) v(vdd18_pin) v(xstage.xcore.xazcd.mirror) v(vdd18_pin) v(xstage.xcore.xazcd.out2) v(vdd18_pin) v(xstage.xcore.xazcd.ready) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.ready_b) v(vdd18_pin) v(xstage.xcore.xazcd.ready_ramp) v(vdd18_pin) v(xstage.xcore.xazcd.select0) v(vdd18_pin) v(xstage.xcore.xazcd.select1) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.select2) v(vdd18_pin) v(xstage.xcore.xazcd.select3) v(vdd18_pin) v(xstage.xcore.xvxneg.vxh_b) v(vdd18_pin) v(xstage.xcore.xvxneg.vxn_b) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xdamp.xshift.inb) v(vdd18_pin) v(xstage.xdrv.xshifths.inb) v(vdd18_pin) v(xstage.xdrv.xshiftls.inb) v(vdd18_pin) v(xstage.xipk.enlate) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.ipkn) v(vdd18_pin) v(xstage.xipk.kickn) v(vdd18_pin) v(xstage.xipk.lat) v(vdd18_pin) v(xstage.xipk.latn) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.enb) v(vdd18_pin) v(xstage.xosc.go) v(vdd18_pin) v(xstage.xosc.gob) v(vdd18_pin) v(xstage.xosc.nbias) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.p0) v(vdd18_pin) v(xstage.xosc.p1) v(vdd18_pin) v(xstage.xosc.p2) v(vdd18_pin) v(xstage.xosc.p3) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.p4) v(vdd18_pin) v(xstage.xosc.park) v(vdd18_pin) v(xstage.xosc.ring0) v(vdd18_pin) v(xstage.xosc.ring1) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.ring2) v(vdd18_pin) v(xstage.xosc.ring3) v(vdd18_pin) v(xstage.xosc.ring4) v(vdd18_pin) v(xstage.xosc.sharp) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.square) v(vdd18_pin) v(xstage.xset.copy) v(vdd18_pin) v(xstage.xset.first) v(vdd18_pin) v(xstage.xset.mirror) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.second) v(vdd18_pin) v(xstage.xset.setn) v(vdd18_pin) v(xstage.zc_core) v(vdd18_pin) v(zc) )
+set lv_pairs = ( $lv_pairs v(vref_pin) v(vss_pin) v(vref_pin) v(xstage.ib_set) v(vref_pin) v(xstage.xset.first) v(vss_pin) v(vxh) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(vxn) v(vss_pin) v(vxneg_en) v(vss_pin) v(xstage.azcd_en_core) v(vss_pin) v(xstage.code0_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.code1_core) v(vss_pin) v(xstage.code2_core) v(vss_pin) v(xstage.code3_core) v(vss_pin) v(xstage.damp_en_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.hs_on_core) v(vss_pin) v(xstage.ib_azcd) v(vss_pin) v(xstage.ib_osc) v(vss_pin) v(xstage.ib_set) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.ib_vxneg) v(vss_pin) v(xstage.ipk_core) v(vss_pin) v(xstage.ipk_en_core) v(vss_pin) v(xstage.ls_on_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.set_core) v(vss_pin) v(xstage.vxh_core) v(vss_pin) v(xstage.vxn_core) v(vss_pin) v(xstage.vxneg_en_core) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xbias.ipksrc) v(vss_pin) v(xstage.xbias.vxnegsrc) v(vss_pin) v(xstage.xcore.xazcd.compare) v(vss_pin) v(xstage.xcore.xazcd.en_b) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.kick) v(vss_pin) v(xstage.xcore.xazcd.ready) v(vss_pin) v(xstage.xcore.xazcd.ready_b) v(vss_pin) v(xstage.xcore.xazcd.ready_ramp) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select0) v(vss_pin) v(xstage.xcore.xazcd.select0_stack) v(vss_pin) v(xstage.xcore.xazcd.select1) v(vss_pin) v(xstage.xcore.xazcd.select1_stack) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select2) v(vss_pin) v(xstage.xcore.xazcd.select2_stack) v(vss_pin) v(xstage.xcore.xazcd.select3) v(vss_pin) v(xstage.xcore.xazcd.select3_stack) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.tail) v(vss_pin) v(xstage.xcore.xvxneg.vxh_b) v(vss_pin) v(xstage.xcore.xvxneg.vxh_stack) v(vss_pin) v(xstage.xcore.xvxneg.vxn_b) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xvxneg.vxn_stack) v(vss_pin) v(xstage.xdamp.xshift.inb) v(vss_pin) v(xstage.xdecap.plate) v(vss_pin) v(xstage.xdrv.xshifths.inb) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xdrv.xshiftls.inb) v(vss_pin) v(xstage.xipk.andstk) v(vss_pin) v(xstage.xipk.enlate) v(vss_pin) v(xstage.xipk.ipkn) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.kickn) v(vss_pin) v(xstage.xipk.kickstk) v(vss_pin) v(xstage.xipk.lat) v(vss_pin) v(xstage.xset.copy) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.osc_en_core) v(vss_pin) v(xstage.osc_run) v(vss_pin) v(xstage.set_core) v(vss_pin) v(xstage.vxh_core) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.vxn_core) v(vss_pin) v(xstage.vxneg_en_core) v(vss_pin) v(xstage.xbias.ipksrc) v(vss_pin) v(xstage.xbias.oscsrc) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xbias.vxnegsrc) v(vss_pin) v(xstage.xcore.xazcd.compare) v(vss_pin) v(xstage.xcore.xazcd.en_b) v(vss_pin) v(xstage.xcore.xazcd.kick) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.ready) v(vss_pin) v(xstage.xcore.xazcd.ready_b) v(vss_pin) v(xstage.xcore.xazcd.ready_ramp) v(vss_pin) v(xstage.xcore.xazcd.select0) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select0_stack) v(vss_pin) v(xstage.xcore.xazcd.select1) v(vss_pin) v(xstage.xcore.xazcd.select1_stack) v(vss_pin) v(xstage.xcore.xazcd.select2) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select2_stack) v(vss_pin) v(xstage.xcore.xazcd.select3) v(vss_pin) v(xstage.xcore.xazcd.select3_stack) v(vss_pin) v(xstage.xcore.xazcd.tail) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xvxneg.vxh_b) v(vss_pin) v(xstage.xcore.xvxneg.vxh_stack) v(vss_pin) v(xstage.xcore.xvxneg.vxn_b) v(vss_pin) v(xstage.xcore.xvxneg.vxn_stack) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xdamp.xshift.inb) v(vss_pin) v(xstage.xdecap.plate) v(vss_pin) v(xstage.xdrv.xshifths.inb) v(vss_pin) v(xstage.xdrv.xshiftls.inb) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.andstk) v(vss_pin) v(xstage.xipk.enlate) v(vss_pin) v(xstage.xipk.ipkn) v(vss_pin) v(xstage.xipk.kickn) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.kickstk) v(vss_pin) v(xstage.xipk.lat) v(vss_pin) v(xstage.xosc.enb) v(vss_pin) v(xstage.xosc.go) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.gob) v(vss_pin) v(xstage.xosc.n0) v(vss_pin) v(xstage.xosc.n1) v(vss_pin) v(xstage.xosc.n2) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.n3) v(vss_pin) v(xstage.xosc.n4) v(vss_pin) v(xstage.xosc.nbias) v(vss_pin) v(xstage.xosc.park) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.ring0) v(vss_pin) v(xstage.xosc.ring1) v(vss_pin) v(xstage.xosc.ring2) v(vss_pin) v(xstage.xosc.ring3) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.ring4) v(vss_pin) v(xstage.xosc.sharp) v(vss_pin) v(xstage.xosc.square) v(vss_pin) v(xstage.xset.copy) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.first) v(vss_pin) v(xstage.xset.half) v(vss_pin) v(xstage.xset.mirror) v(vss_pin) v(xstage.xset.second) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.setn) v(vss_pin) v(xstage.zc_core) v(vss_pin) v(zc) v(vxh) v(xstage.vxh_core) )
 set lv_pairs = ( $lv_pairs v(vxn) v(xstage.vxn_core) v(vxneg_en) v(xstage.vxneg_en_core) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.en_b) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0) )
@@ -184,18 +199,33 @@ set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0_s
 set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select2_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.tail) )
 set lv_pairs = ( $lv_pairs v(xstage.code0_core) v(xstage.xcore.xazcd.select0) v(xstage.code0_core) v(xstage.xcore.xazcd.select0_stack) v(xstage.code1_core) v(xstage.xcore.xazcd.select1) v(xstage.code1_core) v(xstage.xcore.xazcd.select1_stack) )
 set lv_pairs = ( $lv_pairs v(xstage.code2_core) v(xstage.xcore.xazcd.select2) v(xstage.code2_core) v(xstage.xcore.xazcd.select2_stack) v(xstage.code3_core) v(xstage.xcore.xazcd.select3) v(xstage.code3_core) v(xstage.xcore.xazcd.select3_stack) )
-set lv_pairs = ( $lv_pairs v(xstage.damp_en_core) v(xstage.xdamp.xshift.inb) v(xstage.hs_on_core) v(xstage.xdrv.xshifths.inb) v(xstage.ib_set) v(xstage.xset.first) v(xstage.ib_set) v(xstage.xset.half) )
+set lv_pairs = ( $lv_pairs v(xstage.damp_en_core) v(xstage.xdamp.xshift.inb) v(xstage.hs_on_core) v(xstage.xdrv.xshifths.inb) v(xstage.ib_osc) v(xstage.osc_run) v(xstage.ib_osc) v(xstage.xbias.oscsrc) )
+set lv_pairs = ( $lv_pairs v(xstage.ib_osc) v(xstage.xosc.nbias) v(xstage.ib_osc) v(xstage.xosc.p0) v(xstage.ib_osc) v(xstage.xosc.p1) v(xstage.ib_osc) v(xstage.xosc.p2) )
+set lv_pairs = ( $lv_pairs v(xstage.ib_osc) v(xstage.xosc.p3) v(xstage.ib_osc) v(xstage.xosc.p4) v(xstage.ib_set) v(xstage.xset.first) v(xstage.ib_set) v(xstage.xset.half) )
 set lv_pairs = ( $lv_pairs v(xstage.ib_set) v(xstage.xset.mirror) v(xstage.ib_vxneg) v(xstage.vxneg_en_core) v(xstage.ib_vxneg) v(xstage.xbias.vxnegsrc) v(xstage.ipk_core) v(xstage.xipk.ipkn) )
 set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.andstk) v(xstage.ipk_en_core) v(xstage.xipk.enlate) v(xstage.ipk_en_core) v(xstage.xipk.ipkn) v(xstage.ipk_en_core) v(xstage.xipk.kickn) )
-set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.kickstk) v(xstage.ls_on_core) v(xstage.xdrv.xshiftls.inb) v(xstage.set_core) v(xstage.xset.setn) v(xstage.vxh_core) v(xstage.xcore.xvxneg.vxh_b) )
-set lv_pairs = ( $lv_pairs v(xstage.vxn_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xbias.vxnegsrc) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_b) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_stack) )
-set lv_pairs = ( $lv_pairs v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.ready_b) )
-set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.kick) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select1_stack) )
-set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.ready) )
-set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) v(xstage.xcore.xazcd.select1) v(xstage.xcore.xazcd.select1_stack) )
-set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xipk.andstk) v(xstage.xipk.ipkn) v(xstage.xipk.andstk) v(xstage.xipk.lat) )
-set lv_pairs = ( $lv_pairs v(xstage.xipk.enlate) v(xstage.xipk.kickn) v(xstage.xipk.enlate) v(xstage.xipk.kickstk) v(xstage.xipk.ipkn) v(xstage.xipk.lat) v(xstage.xipk.kickn) v(xstage.xipk.kickstk) )
-set lv_pairs = ( $lv_pairs v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xset.copy) v(xstage.xset.mirror) v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) )
+set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.kickstk) v(xstage.ls_on_core) v(xstage.xdrv.xshiftls.inb) v(xstage.osc_en_core) v(xstage.xosc.enb) v(xstage.osc_en_core) v(xstage.xosc.go) )
+set lv_pairs = ( $lv_pairs v(xstage.osc_en_core) v(xstage.xosc.gob) v(xstage.osc_en_core) v(xstage.xosc.sharp) v(xstage.osc_run) v(xstage.xbias.oscsrc) v(xstage.osc_run) v(xstage.xosc.gob) )
+set lv_pairs = ( $lv_pairs v(xstage.osc_run) v(xstage.xosc.park) v(xstage.osc_run) v(xstage.xosc.ring2) v(xstage.osc_run) v(xstage.xosc.ring4) v(xstage.set_core) v(xstage.xset.setn) )
+set lv_pairs = ( $lv_pairs v(xstage.vxh_core) v(xstage.xcore.xvxneg.vxh_b) v(xstage.vxn_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xbias.vxnegsrc) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_b) )
+set lv_pairs = ( $lv_pairs v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.out2) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.kick) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select0_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.mirror) v(xstage.xcore.xazcd.out2) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.select1) v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xipk.andstk) v(xstage.xipk.ipkn) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.andstk) v(xstage.xipk.lat) v(xstage.xipk.enlate) v(xstage.xipk.kickn) v(xstage.xipk.enlate) v(xstage.xipk.kickstk) v(xstage.xipk.ipkn) v(xstage.xipk.lat) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xosc.enb) v(xstage.xosc.go) v(xstage.xosc.enb) v(xstage.xosc.gob) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.enb) v(xstage.xosc.sharp) v(xstage.xosc.go) v(xstage.xosc.gob) v(xstage.xosc.go) v(xstage.xosc.n0) v(xstage.xosc.go) v(xstage.xosc.ring0) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.go) v(xstage.xosc.sharp) v(xstage.xosc.gob) v(xstage.xosc.ring4) v(xstage.xosc.gob) v(xstage.xosc.sharp) v(xstage.xosc.n0) v(xstage.xosc.ring0) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.n0) v(xstage.xosc.ring4) v(xstage.xosc.n1) v(xstage.xosc.nbias) v(xstage.xosc.n1) v(xstage.xosc.ring0) v(xstage.xosc.n1) v(xstage.xosc.ring1) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.n2) v(xstage.xosc.nbias) v(xstage.xosc.n2) v(xstage.xosc.ring1) v(xstage.xosc.n2) v(xstage.xosc.ring2) v(xstage.xosc.n3) v(xstage.xosc.nbias) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.n3) v(xstage.xosc.ring2) v(xstage.xosc.n3) v(xstage.xosc.ring3) v(xstage.xosc.n4) v(xstage.xosc.nbias) v(xstage.xosc.n4) v(xstage.xosc.ring3) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.n4) v(xstage.xosc.ring4) v(xstage.xosc.nbias) v(xstage.xosc.park) v(xstage.xosc.p0) v(xstage.xosc.ring0) v(xstage.xosc.p0) v(xstage.xosc.ring4) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.p1) v(xstage.xosc.ring0) v(xstage.xosc.p1) v(xstage.xosc.ring1) v(xstage.xosc.p2) v(xstage.xosc.ring1) v(xstage.xosc.p2) v(xstage.xosc.ring2) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.p3) v(xstage.xosc.ring2) v(xstage.xosc.p3) v(xstage.xosc.ring3) v(xstage.xosc.p4) v(xstage.xosc.ring3) v(xstage.xosc.p4) v(xstage.xosc.ring4) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.park) v(xstage.xosc.ring1) v(xstage.xosc.park) v(xstage.xosc.ring3) v(xstage.xosc.ring0) v(xstage.xosc.ring1) v(xstage.xosc.ring0) v(xstage.xosc.ring4) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.ring0) v(xstage.xosc.square) v(xstage.xosc.ring1) v(xstage.xosc.ring2) v(xstage.xosc.ring2) v(xstage.xosc.ring3) v(xstage.xosc.ring3) v(xstage.xosc.ring4) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.sharp) v(xstage.xosc.square) v(xstage.xset.copy) v(xstage.xset.mirror) v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) )
 set lv_pairs = ( $lv_pairs v(xstage.xset.first) v(xstage.xset.second) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
 let vmax_lv = 0
 let lv_missing = 0

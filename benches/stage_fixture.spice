@@ -19,10 +19,11 @@
 .include $ROOT/spice/loizcd_ipk.spice
 .include $ROOT/spice/loizcd_set.spice
 .include $ROOT/spice/loizcd_bias.spice
+.include $ROOT/spice/loizcd_osc.spice
 
 xstage vbat_pin pgnd_pin vx_pin vout_board vdd18_pin vss_pin vref_pin ibias_pin
-+      set ipk zc vxn vxh
-+      hs_on ls_on azcd_en ipk_en vxneg_en damp_en code0 code1 code2 code3
++      set ipk zc vxn vxh clk
++      hs_on ls_on azcd_en ipk_en vxneg_en damp_en osc_en code0 code1 code2 code3
 +      loizcd_stage
 
 * input and output capacitors, also used by the energy figures
@@ -95,28 +96,20 @@ cseq_ipk  ipk  vss_pin  10f
 cseq_zc   zc   vss_pin  10f
 cseq_vxn  vxn  vss_pin  10f
 cseq_vxh  vxh  vss_pin  10f
+* the clock gate's input and the clock route
+cseq_clk  clk  vss_pin  20f
 
-aseq_in  [rst_n en set ipk zc vxn vxh start_load start3 start2 start1 start0]
-+        [d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
+aseq_in  [clk rst_n en set ipk zc vxn vxh start_load start3 start2 start1 start0]
++        [d_clk d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
 +         d_start_load d_start3 d_start2 d_start1 d_start0] seq_in
 aseq     [d_clk d_rst_n d_en d_set d_ipk d_zc d_vxn d_vxh
 +         d_start_load d_start3 d_start2 d_start1 d_start0]
 +        [d_osc_en d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
 +         d_damp_en d_code3 d_code2 d_code1 d_code0] sequencer
-aseq_out [d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en d_vxneg_en
-+         d_damp_en d_code3 d_code2 d_code1 d_code0]
-+        [done_long done_short hs_on ls_on azcd_en ipk_en vxneg_en
-+         damp_en code3 code2 code1 code0] seq_out
-
-* gated clock, 32 MHz unless a row sets fclk
-* An ideal ring of one gate stands in for the stage's own oscillator, which is
-* not built yet. It rests low while osc_en is low, and its first edge comes
-* half a period after osc_en rises.
-.param fclk = 32e6
-aosc_stop  d_osc_en  d_osc_stop        osc_stop
-aosc_ring  [d_osc_stop d_clk]  d_clk   osc_ring
-.model osc_stop d_inverter rise_delay=1p fall_delay=1p
-.model osc_ring d_nor      rise_delay={0.5/fclk} fall_delay={0.5/fclk}
+aseq_out [d_osc_en d_done_long d_done_short d_hs_on d_ls_on d_azcd_en d_ipk_en
++         d_vxneg_en d_damp_en d_code3 d_code2 d_code1 d_code0]
++        [osc_en done_long done_short hs_on ls_on azcd_en ipk_en
++         vxneg_en damp_en code3 code2 code1 code0] seq_out
 
 * timestep pacer
 * The co-simulation sees its inputs only at ngspice's time points, and cannot

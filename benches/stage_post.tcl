@@ -47,21 +47,18 @@ proc main {} {
     set vdd $::env(SIGNOFF_VDD)
 
     set deck [figures [read_file [file join $folder run.log]] \
-        {window_start_s window_end_s fclk_hz e_bat_j e_vdd_j e_load_j e_cap_j e_cin_j}]
+        {window_start_s window_end_s e_bat_j e_vdd_j e_load_j e_cap_j e_cin_j}]
     dict with deck {}
     set seconds [expr {$window_end_s - $window_start_s}]
     if {$seconds <= 0} {
         error "window of $seconds s is empty"
-    }
-    if {$fclk_hz <= 0} {
-        error "clock of $fclk_hz Hz is not positive"
     }
 
     set liberty [read_file [logic_energy::liberty_path $::env(SIGNOFF_CORNER)]]
     set energies [logic_energy::energies $liberty]
     set activity [logic_energy::activity [read_file [file join $folder logic_activity.log]] \
         [expr {$window_start_s * 1e9}] [expr {$window_end_s * 1e9}]]
-    set e_logic [logic_energy::total $energies $activity $seconds $fclk_hz]
+    set e_logic [logic_energy::total $energies $activity]
 
     set e_out [expr {$e_load_j + $e_cap_j}]
     set e_in  [expr {$e_bat_j + $e_cin_j + $e_vdd_j + $e_logic}]
@@ -73,6 +70,7 @@ proc main {} {
     puts [format "eff_pct = %.4f" [expr {100.0 * $e_out / $e_in}]]
     puts [format "ivdd_ua = %.4f" [expr {1e6 * ($e_vdd_j + $e_logic) / ($vdd * $seconds)}]]
     puts [format "timeouts = %d" [dict get $activity timeouts]]
+    puts [format "clock_cycles = %d" [dict get $activity cycles]]
 }
 
 if {[catch main message]} {

@@ -123,11 +123,13 @@ proc logic_energy::energies {text} {
 # Activity log
 # ------------------------------------------------------------------------------
 
-# counts of gated clock edges, output toggles and timeouts; clock edges and
-# toggles inside [start, end] in ns, timeouts over the whole run
+# counts of gated clock edges, oscillator cycles, output toggles and
+# timeouts; edges, cycles and toggles inside [start, end] in ns, timeouts
+# over the whole run
 proc logic_energy::activity {text start end} {
     set flops ""
     set clocks 0
+    set cycles 0
     set toggles 0
     set timeouts 0
     set pulses 0
@@ -138,6 +140,8 @@ proc logic_energy::activity {text start end} {
             set flops $count
         } elseif {[regexp {^([0-9.]+) clock$} $line -> time]} {
             if {$time >= $start && $time <= $end} {incr clocks}
+        } elseif {[regexp {^([0-9.]+) cycle$} $line -> time]} {
+            if {$time >= $start && $time <= $end} {incr cycles}
         } elseif {[regexp {^([0-9.]+) toggle (\d+)$} $line -> time count]} {
             if {$time >= $start && $time <= $end} {incr toggles $count}
         } elseif {[regexp {^([0-9.]+) timeout$} $line]} {
@@ -151,7 +155,11 @@ proc logic_energy::activity {text start end} {
     if {$flops eq ""} {
         error "activity log has no flop count"
     }
-    return [dict create flops $flops clocks $clocks toggles $toggles timeouts $timeouts pulses $pulses]
+    if {$cycles == 0} {
+        error "activity log has no oscillator cycle in the window"
+    }
+    return [dict create flops $flops clocks $clocks cycles $cycles toggles $toggles \
+                timeouts $timeouts pulses $pulses]
 }
 
 # pulse number and code after each pulse, in the order logged
@@ -168,14 +176,13 @@ proc logic_energy::codes {text} {
     return $codes
 }
 
-# logic energy in joules over a window of length seconds with a free clock of
-# frequency hertz at the gate
-proc logic_energy::total {energies activity seconds hertz} {
+# logic energy in joules of the counted activity; the clock gate takes every
+# oscillator cycle, the flops only the gated ones
+proc logic_energy::total {energies activity} {
     set clock  [dict get $energies clock]
     set toggle [dict get $energies toggle]
     set gate   [dict get $energies gate]
-    set cycles [expr {$seconds * $hertz}]
     return [expr {[dict get $activity clocks] * [dict get $activity flops] * $clock
                   + [dict get $activity toggles] * $toggle
-                  + $cycles * $gate}]
+                  + [dict get $activity cycles] * $gate}]
 }

@@ -2,7 +2,8 @@
 * loizcd_bias.spice  IBIAS mirrors with gated branches
 * ------------------------------------------------------------------------------
 
-.subckt loizcd_bias IBIAS EN_VXNEG EN_IPK IB_SET IB_AZCD IB_VXNEG IB_IPK VDD18 VSS
+.subckt loizcd_bias IBIAS EN_VXNEG EN_IPK EN_OSC IB_SET IB_AZCD IB_VXNEG IB_IPK IB_OSC
++ VDD18 VSS
 
 * ------------------------------------------------------------------------------
 * reference
@@ -38,6 +39,15 @@ xvxnegsw  IB_VXNEG  EN_VXNEG  vxnegsrc VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf
 xipk      ipksrc    IBIAS     VSS      VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xipksw    IB_IPK    EN_IPK    ipksrc   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* two units, so that the oscillator's own mirror gates slew at 2 uA when it
+* starts
+xosca     oscsrc    IBIAS     VSS      VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoscb     oscsrc    IBIAS     VSS      VSS  sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoscsw    IB_OSC    EN_OSC    oscsrc   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends loizcd_bias

@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 
 .subckt loizcd_stage VBAT PGND VX VOUT VDD18 VSS VREF IBIAS
-+ SET IPK ZC VXN VXH
-+ HS_ON LS_ON AZCD_EN IPK_EN VXNEG_EN DAMP_EN CODE0 CODE1 CODE2 CODE3
++ SET IPK ZC VXN VXH CLK
++ HS_ON LS_ON AZCD_EN IPK_EN VXNEG_EN DAMP_EN OSC_EN CODE0 CODE1 CODE2 CODE3
 
 * ------------------------------------------------------------------------------
 * Power switches and drivers
@@ -25,8 +25,14 @@ xcore    VX LSG PGND azcd_en_core vxneg_en_core
 +        zc_core vxn_core vxh_core ib_azcd ib_vxneg VDD18 VSS  loizcd_core
 xipk     VX HSG VBAT ipk_en_core ipk_core ib_ipk VDD18 VSS PGND loizcd_ipk
 xset     VOUT VREF set_core ib_set VDD18 VSS            loizcd_set
-xbias    IBIAS vxneg_en_core ipk_en_core ib_set ib_azcd ib_vxneg ib_ipk
-+        VDD18 VSS                                      loizcd_bias
+xbias    IBIAS vxneg_en_core ipk_en_core osc_run ib_set ib_azcd ib_vxneg ib_ipk
++        ib_osc VDD18 VSS                               loizcd_bias
+
+* ------------------------------------------------------------------------------
+* Clock
+* ------------------------------------------------------------------------------
+
+xosc     osc_en_core CLK ib_osc osc_run VDD18 VSS       loizcd_osc
 
 * ------------------------------------------------------------------------------
 * Interface cells to the sequencer
@@ -49,6 +55,7 @@ xbuf_azcd    AZCD_EN       VSS VSS VDD18 VDD18 azcd_en_core  sky130_fd_sc_hd__bu
 xbuf_ipken   IPK_EN        VSS VSS VDD18 VDD18 ipk_en_core   sky130_fd_sc_hd__buf_2
 xbuf_vxneg   VXNEG_EN      VSS VSS VDD18 VDD18 vxneg_en_core sky130_fd_sc_hd__buf_2
 xbuf_damp    DAMP_EN       VSS VSS VDD18 VDD18 damp_en_core  sky130_fd_sc_hd__buf_2
+xbuf_osc     OSC_EN        VSS VSS VDD18 VDD18 osc_en_core   sky130_fd_sc_hd__buf_2
 xbuf_code0   CODE0         VSS VSS VDD18 VDD18 code0_core    sky130_fd_sc_hd__buf_2
 xbuf_code1   CODE1         VSS VSS VDD18 VDD18 code1_core    sky130_fd_sc_hd__buf_2
 xbuf_code2   CODE2         VSS VSS VDD18 VDD18 code2_core    sky130_fd_sc_hd__buf_2
@@ -71,5 +78,8 @@ cwire_ipk_en   ipk_en_core    VSS  20f
 cwire_damp_en  damp_en_core   VSS  20f
 cwire_ib_ipk   ib_ipk         VSS  20f
 cwire_ib_set   ib_set         VSS  20f
+cwire_osc_en   osc_en_core    VSS  20f
+cwire_osc_run  osc_run        VSS  20f
+cwire_ib_osc   ib_osc         VSS  20f
 
 .ends loizcd_stage

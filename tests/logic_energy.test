@@ -63,15 +63,24 @@ test liberty-no-unit {a missing unit fails} -body {
 # Activity log
 # ------------------------------------------------------------------------------
 
-test activity-window {clock edges and toggles are counted inside the window} -body {
+test activity-window {clock edges, cycles and toggles are counted inside the window} -body {
     set counts [logic_energy::activity $activity_text 100 200]
-    list [dict get $counts clocks] [dict get $counts toggles] [dict get $counts timeouts] [dict get $counts flops]
-} -result {2 5 1 24}
+    list [dict get $counts clocks] [dict get $counts cycles] [dict get $counts toggles] \
+        [dict get $counts timeouts] [dict get $counts flops]
+} -result {2 4 5 1 24}
 
 test activity-later-window {a later window counts the later events} -body {
     set counts [logic_energy::activity $activity_text 250 400]
-    list [dict get $counts clocks] [dict get $counts toggles]
-} -result {1 5}
+    list [dict get $counts clocks] [dict get $counts cycles] [dict get $counts toggles]
+} -result {1 1 5}
+
+test activity-no-cycle {a window without an oscillator cycle fails} -body {
+    logic_energy::activity $activity_text 210 290
+} -returnCodes error -result {activity log has no oscillator cycle in the window}
+
+test activity-garbled-cycle {a garbled cycle line fails} -body {
+    logic_energy::activity [string map {{125.000 cycle} {125.000 cycles}} $activity_text] 0 400
+} -returnCodes error -match glob -result {unreadable activity line*cycles*}
 
 test activity-garbled {an unreadable line fails} -body {
     logic_energy::activity "$activity_text\n250.0 clok\n" 0 400
@@ -92,8 +101,16 @@ test activity-no-pulse {a log without pulses has no codes} -body {
 test energy-total {clock, toggle and gate energies add up} -body {
     set counts [logic_energy::activity $activity_text 100 200]
     set energies [dict create clock 4.0e-14 toggle 1.8e-14 gate 4.0e-14]
-    near [logic_energy::total $energies $counts 100e-9 32e6] 2.138e-12 1e-9
+    near [logic_energy::total $energies $counts] 2.17e-12 1e-9
 } -result 1
+
+test energy-gate-cycles {the clock gate takes every cycle, the flops only gated edges} -body {
+    set counts [logic_energy::activity $activity_text 100 200]
+    set energies [dict create clock 0 toggle 0 gate 1.0]
+    set gate_only [logic_energy::total $energies $counts]
+    set energies [dict create clock 1.0 toggle 0 gate 0]
+    list $gate_only [logic_energy::total $energies $counts]
+} -result {4.0 48.0}
 
 # ------------------------------------------------------------------------------
 # Stage post-processing
@@ -146,30 +163,42 @@ test post-timeouts {timeouts are counted over the run} -body {
     list $status [figure $output timeouts]
 } -result {0 1}
 
-proc set_clock {folder hertz} {
-    set text [slurp [file join $folder run.log]]
-    set channel [open [file join $folder run.log] w]
-    puts -nonewline $channel [regsub -line {^fclk_hz = .*$} $text "fclk_hz = $hertz"]
+# the case's log with count oscillator cycles spread over the window
+proc set_cycles {folder count} {
+    set path [file join $folder logic_activity.log]
+    set kept {}
+    foreach line [split [slurp $path] \n] {
+        if {$line ne "" && ![string match "* cycle" $line]} {
+            lappend kept $line
+        }
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        lappend kept [format "%.3f cycle" [expr {100.0 + 900.0 * $k / $count}]]
+    }
+    set channel [open $path w]
+    puts $channel [join $kept \n]
     close $channel
 }
 
-test post-clock {the clock gate's energy follows the deck's clock frequency} -body {
+test post-clock {the clock gate's energy follows the counted oscillator cycles} -body {
     set folder [copy_case]
-    set_clock $folder 3.2e+07
+    set_cycles $folder 32
     set slow [figure [lindex [run_post $folder] 1] logic_energy_j]
-    set_clock $folder 6.4e+07
+    set_cycles $folder 64
     set fast [figure [lindex [run_post $folder] 1] logic_energy_j]
     set liberty [slurp [logic_energy::liberty_path tt]]
     set gate [dict get [logic_energy::energies $liberty] gate]
-    near [expr {$fast - $slow}] [expr {1e-6 * 32e6 * $gate}] 1e-3
+    near [expr {$fast - $slow}] [expr {32 * $gate}] 1e-3
 } -result 1
 
-test post-clock-missing {a run log without the clock frequency fails} -body {
+test post-cycles {the counted cycles are printed} -body {
+    lassign [run_post [copy_case]] status output
+    list $status [figure $output clock_cycles]
+} -result {0 4}
+
+test post-clock-missing {an activity log without oscillator cycles fails} -body {
     set folder [copy_case]
-    set text [slurp [file join $folder run.log]]
-    set channel [open [file join $folder run.log] w]
-    puts -nonewline $channel [string map {{fclk_hz = 3.2e+07} {}} $text]
-    close $channel
+    set_cycles $folder 0
     lindex [run_post $folder] 0
 } -result 1
 

@@ -22,9 +22,9 @@ module pfm_cosim (
     logic       done_short;
     logic       done_long;
 
-    // The clock comes from the testbench's gated oscillator, so that every
-    // edge is a time point of ngspice. Edges made inside the co-simulation
-    // ran it ahead of a timestep that ngspice then shortened.
+    // The clock comes from the stage's own oscillator through a bridge, so
+    // that every edge is a time point of ngspice. Edges made inside the
+    // co-simulation ran it ahead of a timestep that ngspice then shortened.
     pfm_seq sequencer (
         .clk      (inputs[12]),
         .rst_n    (inputs[11]),
@@ -73,6 +73,9 @@ module pfm_cosim (
     end
 
     always @(posedge sequencer.gclk) $fdisplay(log, "%0.3f clock", $realtime);
+
+    // every oscillator cycle at the clock gate's input, gated or not
+    always @(posedge inputs[12]) $fdisplay(log, "%0.3f cycle", $realtime);
 
     always @(state) begin
         $fdisplay(log, "%0.3f toggle %0d", $realtime, $countones(state ^ last_state));
