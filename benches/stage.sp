@@ -69,12 +69,11 @@ save v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xa
 save v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xcore.xazcd.tail)
 save v(xstage.xcore.xvxneg.vxh_b) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.xcore.xvxneg.vxn_b) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xdamp.xshift.inb) v(xstage.xdecap.plate)
 save v(xstage.xdrv.xshifths.inb) v(xstage.xdrv.xshiftls.inb) v(xstage.xipk.andstk) v(xstage.xipk.enlate) v(xstage.xipk.ipkn) v(xstage.xipk.kickn)
-save v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xosc.enb) v(xstage.xosc.go) v(xstage.xosc.gob)
-save v(xstage.xosc.n0) v(xstage.xosc.n1) v(xstage.xosc.n2) v(xstage.xosc.n3) v(xstage.xosc.n4) v(xstage.xosc.nbias)
-save v(xstage.xosc.p0) v(xstage.xosc.p1) v(xstage.xosc.p2) v(xstage.xosc.p3) v(xstage.xosc.p4) v(xstage.xosc.park)
-save v(xstage.xosc.ring0) v(xstage.xosc.ring1) v(xstage.xosc.ring2) v(xstage.xosc.ring3) v(xstage.xosc.ring4) v(xstage.xosc.sharp)
-save v(xstage.xosc.square) v(xstage.xset.copy) v(xstage.xset.first) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second)
-save v(xstage.xset.setn) v(xstage.zc_core) v(zc)
+save v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xosc.clear1) v(xstage.xosc.clear2) v(xstage.xosc.enb)
+save v(xstage.xosc.go) v(xstage.xosc.gob) v(xstage.xosc.mid) v(xstage.xosc.n0) v(xstage.xosc.n1) v(xstage.xosc.n2)
+save v(xstage.xosc.nbias) v(xstage.xosc.p0) v(xstage.xosc.p1) v(xstage.xosc.p2) v(xstage.xosc.park) v(xstage.xosc.ring0)
+save v(xstage.xosc.ring1) v(xstage.xosc.ring2) v(xstage.xosc.run1) v(xstage.xosc.square) v(xstage.xset.copy) v(xstage.xset.first)
+save v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc)
 * end generated save lines
 * Three quarters of VDD18, so that an unknown output, which the bridge
 * drives to half of it, never ends the run.
@@ -146,7 +145,7 @@ echo "regulating = $&regulating"
 * begin generated stress lines (scripts/lv_probe.tcl)
 set lv_pairs = ( )
 set lv_pairs = ( $lv_pairs v(azcd_en) v(vdd18_pin) v(azcd_en) v(vss_pin) v(azcd_en) v(xstage.azcd_en_core) v(clk) v(vdd18_pin) )
-set lv_pairs = ( $lv_pairs v(clk) v(vss_pin) v(clk) v(xstage.xosc.square) v(code0) v(vdd18_pin) v(code0) v(vss_pin) )
+set lv_pairs = ( $lv_pairs v(clk) v(vss_pin) v(clk) v(xstage.xosc.mid) v(code0) v(vdd18_pin) v(code0) v(vss_pin) )
 set lv_pairs = ( $lv_pairs v(code0) v(xstage.code0_core) v(code1) v(vdd18_pin) v(code1) v(vss_pin) v(code1) v(xstage.code1_core) )
 set lv_pairs = ( $lv_pairs v(code2) v(vdd18_pin) v(code2) v(vss_pin) v(code2) v(xstage.code2_core) v(code3) v(vdd18_pin) )
 set lv_pairs = ( $lv_pairs v(code3) v(vss_pin) v(code3) v(xstage.code3_core) v(damp_en) v(vdd18_pin) v(damp_en) v(vss_pin) )
@@ -167,10 +166,9 @@ set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.ready_b) v(vdd18_pi
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xcore.xazcd.select2) v(vdd18_pin) v(xstage.xcore.xazcd.select3) v(vdd18_pin) v(xstage.xcore.xvxneg.vxh_b) v(vdd18_pin) v(xstage.xcore.xvxneg.vxn_b) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xdamp.xshift.inb) v(vdd18_pin) v(xstage.xdrv.xshifths.inb) v(vdd18_pin) v(xstage.xdrv.xshiftls.inb) v(vdd18_pin) v(xstage.xipk.enlate) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xipk.ipkn) v(vdd18_pin) v(xstage.xipk.kickn) v(vdd18_pin) v(xstage.xipk.lat) v(vdd18_pin) v(xstage.xipk.latn) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.enb) v(vdd18_pin) v(xstage.xosc.go) v(vdd18_pin) v(xstage.xosc.gob) v(vdd18_pin) v(xstage.xosc.nbias) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.p0) v(vdd18_pin) v(xstage.xosc.p1) v(vdd18_pin) v(xstage.xosc.p2) v(vdd18_pin) v(xstage.xosc.p3) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.p4) v(vdd18_pin) v(xstage.xosc.park) v(vdd18_pin) v(xstage.xosc.ring0) v(vdd18_pin) v(xstage.xosc.ring1) )
-set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.ring2) v(vdd18_pin) v(xstage.xosc.ring3) v(vdd18_pin) v(xstage.xosc.ring4) v(vdd18_pin) v(xstage.xosc.sharp) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.enb) v(vdd18_pin) v(xstage.xosc.go) v(vdd18_pin) v(xstage.xosc.gob) v(vdd18_pin) v(xstage.xosc.mid) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.nbias) v(vdd18_pin) v(xstage.xosc.p0) v(vdd18_pin) v(xstage.xosc.p1) v(vdd18_pin) v(xstage.xosc.p2) )
+set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.park) v(vdd18_pin) v(xstage.xosc.ring0) v(vdd18_pin) v(xstage.xosc.ring1) v(vdd18_pin) v(xstage.xosc.ring2) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xosc.square) v(vdd18_pin) v(xstage.xset.copy) v(vdd18_pin) v(xstage.xset.first) v(vdd18_pin) v(xstage.xset.mirror) )
 set lv_pairs = ( $lv_pairs v(vdd18_pin) v(xstage.xset.second) v(vdd18_pin) v(xstage.xset.setn) v(vdd18_pin) v(xstage.zc_core) v(vdd18_pin) v(zc) )
 set lv_pairs = ( $lv_pairs v(vref_pin) v(vss_pin) v(vref_pin) v(xstage.ib_set) v(vref_pin) v(xstage.xset.first) v(vss_pin) v(vxh) )
@@ -187,26 +185,25 @@ set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xazcd.select2_stack) v(vss_
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xcore.xvxneg.vxh_b) v(vss_pin) v(xstage.xcore.xvxneg.vxh_stack) v(vss_pin) v(xstage.xcore.xvxneg.vxn_b) v(vss_pin) v(xstage.xcore.xvxneg.vxn_stack) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xdamp.xshift.inb) v(vss_pin) v(xstage.xdecap.plate) v(vss_pin) v(xstage.xdrv.xshifths.inb) v(vss_pin) v(xstage.xdrv.xshiftls.inb) )
 set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.andstk) v(vss_pin) v(xstage.xipk.enlate) v(vss_pin) v(xstage.xipk.ipkn) v(vss_pin) v(xstage.xipk.kickn) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.kickstk) v(vss_pin) v(xstage.xipk.lat) v(vss_pin) v(xstage.xosc.enb) v(vss_pin) v(xstage.xosc.go) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.gob) v(vss_pin) v(xstage.xosc.n0) v(vss_pin) v(xstage.xosc.n1) v(vss_pin) v(xstage.xosc.n2) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.n3) v(vss_pin) v(xstage.xosc.n4) v(vss_pin) v(xstage.xosc.nbias) v(vss_pin) v(xstage.xosc.park) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.ring0) v(vss_pin) v(xstage.xosc.ring1) v(vss_pin) v(xstage.xosc.ring2) v(vss_pin) v(xstage.xosc.ring3) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.ring4) v(vss_pin) v(xstage.xosc.sharp) v(vss_pin) v(xstage.xosc.square) v(vss_pin) v(xstage.xset.copy) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.first) v(vss_pin) v(xstage.xset.half) v(vss_pin) v(xstage.xset.mirror) v(vss_pin) v(xstage.xset.second) )
-set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.setn) v(vss_pin) v(xstage.zc_core) v(vss_pin) v(zc) v(vxh) v(xstage.vxh_core) )
-set lv_pairs = ( $lv_pairs v(vxn) v(xstage.vxn_core) v(vxneg_en) v(xstage.vxneg_en_core) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.en_b) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0) )
-set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select1) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select1_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select2) )
-set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select2_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.tail) )
-set lv_pairs = ( $lv_pairs v(xstage.code0_core) v(xstage.xcore.xazcd.select0) v(xstage.code0_core) v(xstage.xcore.xazcd.select0_stack) v(xstage.code1_core) v(xstage.xcore.xazcd.select1) v(xstage.code1_core) v(xstage.xcore.xazcd.select1_stack) )
-set lv_pairs = ( $lv_pairs v(xstage.code2_core) v(xstage.xcore.xazcd.select2) v(xstage.code2_core) v(xstage.xcore.xazcd.select2_stack) v(xstage.code3_core) v(xstage.xcore.xazcd.select3) v(xstage.code3_core) v(xstage.xcore.xazcd.select3_stack) )
-set lv_pairs = ( $lv_pairs v(xstage.damp_en_core) v(xstage.xdamp.xshift.inb) v(xstage.hs_on_core) v(xstage.xdrv.xshifths.inb) v(xstage.ib_osc) v(xstage.osc_run) v(xstage.ib_osc) v(xstage.xbias.oscsrc) )
-set lv_pairs = ( $lv_pairs v(xstage.ib_osc) v(xstage.xosc.nbias) v(xstage.ib_osc) v(xstage.xosc.p0) v(xstage.ib_osc) v(xstage.xosc.p1) v(xstage.ib_osc) v(xstage.xosc.p2) )
-set lv_pairs = ( $lv_pairs v(xstage.ib_osc) v(xstage.xosc.p3) v(xstage.ib_osc) v(xstage.xosc.p4) v(xstage.ib_set) v(xstage.xset.first) v(xstage.ib_set) v(xstage.xset.half) )
-set lv_pairs = ( $lv_pairs v(xstage.ib_set) v(xstage.xset.mirror) v(xstage.ib_vxneg) v(xstage.vxneg_en_core) v(xstage.ib_vxneg) v(xstage.xbias.vxnegsrc) v(xstage.ipk_core) v(xstage.xipk.ipkn) )
-set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.andstk) v(xstage.ipk_en_core) v(xstage.xipk.enlate) v(xstage.ipk_en_core) v(xstage.xipk.ipkn) v(xstage.ipk_en_core) v(xstage.xipk.kickn) )
-set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.kickstk) v(xstage.ls_on_core) v(xstage.xdrv.xshiftls.inb) v(xstage.osc_en_core) v(xstage.xosc.enb) v(xstage.osc_en_core) v(xstage.xosc.go) )
-set lv_pairs = ( $lv_pairs v(xstage.osc_en_core) v(xstage.xosc.gob) v(xstage.osc_en_core) v(xstage.xosc.sharp) v(xstage.osc_run) v(xstage.xbias.oscsrc) v(xstage.osc_run) v(xstage.xosc.gob) )
-set lv_pairs = ( $lv_pairs v(xstage.osc_run) v(xstage.xosc.park) v(xstage.osc_run) v(xstage.xosc.ring2) v(xstage.osc_run) v(xstage.xosc.ring4) v(xstage.set_core) v(xstage.xset.setn) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xipk.kickstk) v(vss_pin) v(xstage.xipk.lat) v(vss_pin) v(xstage.xosc.clear1) v(vss_pin) v(xstage.xosc.clear2) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.enb) v(vss_pin) v(xstage.xosc.go) v(vss_pin) v(xstage.xosc.gob) v(vss_pin) v(xstage.xosc.mid) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.n0) v(vss_pin) v(xstage.xosc.n1) v(vss_pin) v(xstage.xosc.n2) v(vss_pin) v(xstage.xosc.nbias) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.park) v(vss_pin) v(xstage.xosc.ring0) v(vss_pin) v(xstage.xosc.ring1) v(vss_pin) v(xstage.xosc.ring2) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xosc.run1) v(vss_pin) v(xstage.xosc.square) v(vss_pin) v(xstage.xset.copy) v(vss_pin) v(xstage.xset.first) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.xset.half) v(vss_pin) v(xstage.xset.mirror) v(vss_pin) v(xstage.xset.second) v(vss_pin) v(xstage.xset.setn) )
+set lv_pairs = ( $lv_pairs v(vss_pin) v(xstage.zc_core) v(vss_pin) v(zc) v(vxh) v(xstage.vxh_core) v(vxn) v(xstage.vxn_core) )
+set lv_pairs = ( $lv_pairs v(vxneg_en) v(xstage.vxneg_en_core) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.en_b) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select0_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select1) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select1_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select2) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select2_stack) )
+set lv_pairs = ( $lv_pairs v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.select3_stack) v(xstage.azcd_en_core) v(xstage.xcore.xazcd.tail) v(xstage.code0_core) v(xstage.xcore.xazcd.select0) )
+set lv_pairs = ( $lv_pairs v(xstage.code0_core) v(xstage.xcore.xazcd.select0_stack) v(xstage.code1_core) v(xstage.xcore.xazcd.select1) v(xstage.code1_core) v(xstage.xcore.xazcd.select1_stack) v(xstage.code2_core) v(xstage.xcore.xazcd.select2) )
+set lv_pairs = ( $lv_pairs v(xstage.code2_core) v(xstage.xcore.xazcd.select2_stack) v(xstage.code3_core) v(xstage.xcore.xazcd.select3) v(xstage.code3_core) v(xstage.xcore.xazcd.select3_stack) v(xstage.damp_en_core) v(xstage.xdamp.xshift.inb) )
+set lv_pairs = ( $lv_pairs v(xstage.hs_on_core) v(xstage.xdrv.xshifths.inb) v(xstage.ib_osc) v(xstage.osc_run) v(xstage.ib_osc) v(xstage.xbias.oscsrc) v(xstage.ib_osc) v(xstage.xosc.nbias) )
+set lv_pairs = ( $lv_pairs v(xstage.ib_osc) v(xstage.xosc.p0) v(xstage.ib_osc) v(xstage.xosc.p1) v(xstage.ib_osc) v(xstage.xosc.p2) v(xstage.ib_set) v(xstage.xset.first) )
+set lv_pairs = ( $lv_pairs v(xstage.ib_set) v(xstage.xset.half) v(xstage.ib_set) v(xstage.xset.mirror) v(xstage.ib_vxneg) v(xstage.vxneg_en_core) v(xstage.ib_vxneg) v(xstage.xbias.vxnegsrc) )
+set lv_pairs = ( $lv_pairs v(xstage.ipk_core) v(xstage.xipk.ipkn) v(xstage.ipk_en_core) v(xstage.xipk.andstk) v(xstage.ipk_en_core) v(xstage.xipk.enlate) v(xstage.ipk_en_core) v(xstage.xipk.ipkn) )
+set lv_pairs = ( $lv_pairs v(xstage.ipk_en_core) v(xstage.xipk.kickn) v(xstage.ipk_en_core) v(xstage.xipk.kickstk) v(xstage.ls_on_core) v(xstage.xdrv.xshiftls.inb) v(xstage.osc_en_core) v(xstage.xosc.enb) )
+set lv_pairs = ( $lv_pairs v(xstage.osc_run) v(xstage.xbias.oscsrc) v(xstage.osc_run) v(xstage.xosc.gob) v(xstage.osc_run) v(xstage.xosc.p0) v(xstage.osc_run) v(xstage.xosc.p1) )
+set lv_pairs = ( $lv_pairs v(xstage.osc_run) v(xstage.xosc.park) v(xstage.osc_run) v(xstage.xosc.ring2) v(xstage.osc_run) v(xstage.xosc.run1) v(xstage.set_core) v(xstage.xset.setn) )
 set lv_pairs = ( $lv_pairs v(xstage.vxh_core) v(xstage.xcore.xvxneg.vxh_b) v(xstage.vxn_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xbias.vxnegsrc) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_b) )
 set lv_pairs = ( $lv_pairs v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxh_stack) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_b) v(xstage.vxneg_en_core) v(xstage.xcore.xvxneg.vxn_stack) v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.out2) )
 set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.compare) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.kick) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.select0_stack) )
@@ -214,19 +211,17 @@ set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.en_b) v(xstage.xcore.xazcd.selec
 set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.out2) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_b) v(xstage.xcore.xazcd.ready_ramp) v(xstage.xcore.xazcd.select0) v(xstage.xcore.xazcd.select0_stack) )
 set lv_pairs = ( $lv_pairs v(xstage.xcore.xazcd.select1) v(xstage.xcore.xazcd.select1_stack) v(xstage.xcore.xazcd.select2) v(xstage.xcore.xazcd.select2_stack) v(xstage.xcore.xazcd.select3) v(xstage.xcore.xazcd.select3_stack) v(xstage.xipk.andstk) v(xstage.xipk.ipkn) )
 set lv_pairs = ( $lv_pairs v(xstage.xipk.andstk) v(xstage.xipk.lat) v(xstage.xipk.enlate) v(xstage.xipk.kickn) v(xstage.xipk.enlate) v(xstage.xipk.kickstk) v(xstage.xipk.ipkn) v(xstage.xipk.lat) )
-set lv_pairs = ( $lv_pairs v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xosc.enb) v(xstage.xosc.go) v(xstage.xosc.enb) v(xstage.xosc.gob) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.enb) v(xstage.xosc.sharp) v(xstage.xosc.go) v(xstage.xosc.gob) v(xstage.xosc.go) v(xstage.xosc.n0) v(xstage.xosc.go) v(xstage.xosc.ring0) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.go) v(xstage.xosc.sharp) v(xstage.xosc.gob) v(xstage.xosc.ring4) v(xstage.xosc.gob) v(xstage.xosc.sharp) v(xstage.xosc.n0) v(xstage.xosc.ring0) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.n0) v(xstage.xosc.ring4) v(xstage.xosc.n1) v(xstage.xosc.nbias) v(xstage.xosc.n1) v(xstage.xosc.ring0) v(xstage.xosc.n1) v(xstage.xosc.ring1) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.n2) v(xstage.xosc.nbias) v(xstage.xosc.n2) v(xstage.xosc.ring1) v(xstage.xosc.n2) v(xstage.xosc.ring2) v(xstage.xosc.n3) v(xstage.xosc.nbias) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.n3) v(xstage.xosc.ring2) v(xstage.xosc.n3) v(xstage.xosc.ring3) v(xstage.xosc.n4) v(xstage.xosc.nbias) v(xstage.xosc.n4) v(xstage.xosc.ring3) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.n4) v(xstage.xosc.ring4) v(xstage.xosc.nbias) v(xstage.xosc.park) v(xstage.xosc.p0) v(xstage.xosc.ring0) v(xstage.xosc.p0) v(xstage.xosc.ring4) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.p1) v(xstage.xosc.ring0) v(xstage.xosc.p1) v(xstage.xosc.ring1) v(xstage.xosc.p2) v(xstage.xosc.ring1) v(xstage.xosc.p2) v(xstage.xosc.ring2) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.p3) v(xstage.xosc.ring2) v(xstage.xosc.p3) v(xstage.xosc.ring3) v(xstage.xosc.p4) v(xstage.xosc.ring3) v(xstage.xosc.p4) v(xstage.xosc.ring4) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.park) v(xstage.xosc.ring1) v(xstage.xosc.park) v(xstage.xosc.ring3) v(xstage.xosc.ring0) v(xstage.xosc.ring1) v(xstage.xosc.ring0) v(xstage.xosc.ring4) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.ring0) v(xstage.xosc.square) v(xstage.xosc.ring1) v(xstage.xosc.ring2) v(xstage.xosc.ring2) v(xstage.xosc.ring3) v(xstage.xosc.ring3) v(xstage.xosc.ring4) )
-set lv_pairs = ( $lv_pairs v(xstage.xosc.sharp) v(xstage.xosc.square) v(xstage.xset.copy) v(xstage.xset.mirror) v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) )
-set lv_pairs = ( $lv_pairs v(xstage.xset.first) v(xstage.xset.second) v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
+set lv_pairs = ( $lv_pairs v(xstage.xipk.kickn) v(xstage.xipk.kickstk) v(xstage.xipk.lat) v(xstage.xipk.latn) v(xstage.xosc.clear1) v(xstage.xosc.clear2) v(xstage.xosc.clear1) v(xstage.xosc.enb) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.clear1) v(xstage.xosc.go) v(xstage.xosc.clear1) v(xstage.xosc.ring0) v(xstage.xosc.clear2) v(xstage.xosc.enb) v(xstage.xosc.clear2) v(xstage.xosc.ring1) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.enb) v(xstage.xosc.go) v(xstage.xosc.go) v(xstage.xosc.gob) v(xstage.xosc.go) v(xstage.xosc.n0) v(xstage.xosc.go) v(xstage.xosc.ring0) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.gob) v(xstage.xosc.run1) v(xstage.xosc.mid) v(xstage.xosc.square) v(xstage.xosc.n0) v(xstage.xosc.ring0) v(xstage.xosc.n0) v(xstage.xosc.ring2) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.n1) v(xstage.xosc.nbias) v(xstage.xosc.n1) v(xstage.xosc.ring0) v(xstage.xosc.n1) v(xstage.xosc.ring1) v(xstage.xosc.n2) v(xstage.xosc.nbias) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.n2) v(xstage.xosc.park) v(xstage.xosc.n2) v(xstage.xosc.ring1) v(xstage.xosc.n2) v(xstage.xosc.ring2) v(xstage.xosc.nbias) v(xstage.xosc.park) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.p0) v(xstage.xosc.ring0) v(xstage.xosc.p0) v(xstage.xosc.ring2) v(xstage.xosc.p1) v(xstage.xosc.ring0) v(xstage.xosc.p1) v(xstage.xosc.ring1) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.p2) v(xstage.xosc.ring1) v(xstage.xosc.p2) v(xstage.xosc.ring2) v(xstage.xosc.park) v(xstage.xosc.ring1) v(xstage.xosc.ring0) v(xstage.xosc.ring1) )
+set lv_pairs = ( $lv_pairs v(xstage.xosc.ring0) v(xstage.xosc.ring2) v(xstage.xosc.ring0) v(xstage.xosc.square) v(xstage.xosc.ring1) v(xstage.xosc.ring2) v(xstage.xosc.ring2) v(xstage.xosc.run1) )
+set lv_pairs = ( $lv_pairs v(xstage.xset.copy) v(xstage.xset.mirror) v(xstage.xset.copy) v(xstage.xset.second) v(xstage.xset.first) v(xstage.xset.mirror) v(xstage.xset.first) v(xstage.xset.second) )
+set lv_pairs = ( $lv_pairs v(xstage.xset.half) v(xstage.xset.mirror) v(xstage.xset.second) v(xstage.xset.setn) v(xstage.zc_core) v(zc) )
 let vmax_lv = 0
 let lv_missing = 0
 let lv_worst = 0

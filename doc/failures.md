@@ -488,3 +488,20 @@ flags, and a set still high starts the next high side at once. Only a timed-out 
 sign never comes is still ended on the clock. With the ring at 20 MHz the same point now runs at
 165 to 175 ns a pulse inside a burst at every corner, and SET falls (rows load_headroom and
 load_headroom_set).
+
+## 7. Oscillator
+
+7.1 Oscillator at 20.4 MHz at tt in its first cut, against 32 MHz nominal. Each starving device was
+one unit of its diode, so every stage slewed its 10 fF node at 2 uA. The starving devices are now
+two units (PMOS W 2, NMOS W 1, L 0.5), and the ring runs at 32.5 MHz at tt and 25.7 to 37.3 MHz over
+the corners and crossings, at 9 to 13 uA (`make bench-osc` and `make osc-crossings`).
+
+7.2 1.8 V stress of 2.18 V across the gate stage's pull-down (n0 to ring0) in the stage at tt, 3.3 V,
+5 mA, the first stage run on the oscillator. The run flag's device sat at the bottom of the stack and
+turned off while the ring held the upper device off, so n0 floated at ground and the flag's edge
+kicked it 0.35 V below VSS before ring0 rose to VDD18 above it. The flag's device is now on top,
+where n0 follows ring0 up before the flag falls.
+
+7.3 1.8 V stress of 2.17 V from p1 to ring1 in the stage at tt, 2.2 V, 1 mA. At rest the starving
+nodes p0, p1 and n2 sit between two off devices, and the bias gates kicked them past the rails as
+they parked. Park devices now hold those three nodes at their rails while the ring is stopped.
