@@ -489,19 +489,101 @@ sign never comes is still ended on the clock. With the ring at 20 MHz the same p
 165 to 175 ns a pulse inside a burst at every corner, and SET falls (rows load_headroom and
 load_headroom_set).
 
-## 7. Oscillator
+## 7. Sequencer flow
 
-7.1 Oscillator at 20.4 MHz at tt in its first cut, against 32 MHz nominal. Each starving device was
+7.1 Sign handshake and code unclocked in timing. taken, sign_request and sign_step clock the next
+stage through a register's clock-to-Q arc, which the timer does not follow, so sign_request,
+sign_step and the four code flops had no clock, and check_setup listed three inputs, eleven outputs
+and set_sync[0] as unconstrained. Once the clock tree is built, the SDC now generates a chain of
+clocks on the pins of sign_request and sign_step from each comparator that can start the handshake
+(vxn, vxh, zc), and refers set, EN, RST_N and the outputs to a virtual clock of their own. check_setup
+is now clean at both corners, with several clocks on a register left out because each comparator
+has its own chain.
+
+7.2 Generated clocks of the handshake without source latency. With primary clocks kept on the pins
+of sign_request, the generated clock on sign_step's output found no path from its comparator
+(STA-1062), and the code was timed against a clock with no delay from the flag that starts it.
+Every stage of the chain is now generated, each from the stage before, and the code's clock trails
+the flag by the OR and two clock-to-Q delays, as built.
+
+7.3 Bundled data to the code repaired against a false violation. With the slow and fast Liberty in
+one session, the flow's repair after the tree saw the flags reach the code 1.98 ns after its clock
+(slow data against a fast clock through the same flags) and stopped with RSZ-0062 after four
+buffers. One corner at a time, as `tclsh flow/flow.tcl` times the routed design, the same paths
+meet setup by positive margins with the 5 % derate (7.5 gives the present figures). The figures
+of the flow come from the single-corner timing only.
+
+7.4 Hold misses of 0.27 ns at the fast corner before repair, on the synchronisers and counts of the
+gated clock (vxn_sync[1], hs_count). The clock's 0.5 ns uncertainty applies to hold as well, and
+the flow inserts 55 delay cells to meet it with its 0.2 ns margin. With them, the port buffers and
+the clock buffers, the routed design holds 249 cells without fill and taps, against 153 after
+synthesis.
+
+7.5 Bundled data to the code within placement noise. With the flags timed against the code's own
+clock (7.2), the routed design meets setup at the slow corner by 0.035 ns at 40 % utilization and
+placement density 0.60, but misses by 0.020 ns at 30 % utilization, by 0.098 ns at 50 % and by
+0.105 ns at density 0.45 (slow Liberty, maximum RC, 5 % derate). The flag's clock-to-Q and three or
+four gates of code_next take about 2.3 ns at the slow corner, and the code's clock, through the OR
+and the clock-to-Q delays of sign_request and sign_step, trails the same flag by about 2.5 ns. A
+budget of 1.9 ns on the flags' paths to the code in the flow's repair after the tree could not be
+met (0.47 ns short) and left the slow corner at -0.073 ns, so it was dropped. This was a margin of
+the logic, not of the flow.
+
+7.6 The code's step shared one adder with the sign as carry. Selecting the step by sign_up alone
+(the flags lock each other out, and the code is clocked only after one has set) first made the
+slack worse, -0.649 ns slow and -0.163 ns fast, because synthesis merged code + 1 and code - 1
+into one adder whose carry and operand came from sign_up, two full adders deep. A keep attribute
+on the two steps did not stop it (-0.670 ns). Both saturating steps are now written as gates of
+the code alone, and sign_up enters the last two or three gates, so the routed design meets setup
+by 0.455 ns at the slow corner and 0.189 ns at the fast corner (161 cells after synthesis,
+`signoff sim signoff/loizcd.toml flow`).
+
+## 8. Real-number model
+
+8.1 Every parameter of the model read as missing in Icarus. A `case` on a string variable with
+string labels never matched in Icarus 13, so each name fell through to the error branch. The reader
+of the parameter file compares the names in an if-else chain.
+
+8.2 Every low side of the first model ran to its timeout at tt, 3.3 V, 5 mA, and the coil reversed
+to -110 mA. VXN was modelled as a comparator with an inertial delay of its whole block-testbench delay
+on the extracted core (6.0 ns at 0.5 V of overdrive), so the dead-time dip of about 5 ns never
+reached it and the AZCD window never opened. In the transistors most of that delay lies in the
+output gates, after the common-gate input has already discharged its drain. The model now
+integrates the area of VX below the threshold and fires once it reaches what the input needs, then
+passes the flag on after the rest of the delay. The area comes from a new testbench of ring-shaped
+dips on the drawn core (benches/model/vxn_ring.sp), where the smallest turn-off current that fires
+VXN is 1.375 mA at tt on the extracted core. With it the model left 1.74 mA at turn-off against
+1.38 mA on transistors, at code 9 in both (`signoff sim signoff/loizcd.toml model --corner tt --at
+vbat=3.3 --at iload=5e-3`).
+
+8.3 ngspice reported "no such function" for a function nested three deep in a B source of the ring
+testbench, although each function alone worked. Each function there now calls at most one other.
+
+8.4 The parameter file's first line, a comment, stopped the model's reader, which took every line
+as a name and a value. The reader now skips comment and empty lines and fails on any other line
+that it cannot read.
+
+8.5 The smallest firing current of the ring testbench (in mA) reached the ring-area calculation as
+amperes, and the VXN output delay came out negative. A unit test of the detector's parameters caught
+it, and the current is now scaled to amperes.
+
+8.6 A parameter that the model bench set before the deck kept the deck's own value, because a later
+`.param` wins in ngspice. The ring testbench therefore sets no node capacitance itself, and takes it
+from the testbench that runs it.
+
+## 9. Oscillator
+
+9.1 Oscillator at 20.4 MHz at tt in its first cut, against 32 MHz nominal. Each starving device was
 one unit of its diode, so every stage slewed its 10 fF node at 2 uA. The starving devices are now
 two units (PMOS W 2, NMOS W 1, L 0.5), and the ring runs at 32.5 MHz at tt and 25.7 to 37.3 MHz over
 the corners and crossings, at 9 to 13 uA (`make bench-osc` and `make osc-crossings`).
 
-7.2 1.8 V stress of 2.18 V across the gate stage's pull-down (n0 to ring0) in the stage at tt, 3.3 V,
+9.2 1.8 V stress of 2.18 V across the gate stage's pull-down (n0 to ring0) in the stage at tt, 3.3 V,
 5 mA, the first stage run on the oscillator. The run flag's device sat at the bottom of the stack and
 turned off while the ring held the upper device off, so n0 floated at ground and the flag's edge
 kicked it 0.35 V below VSS before ring0 rose to VDD18 above it. The flag's device is now on top,
 where n0 follows ring0 up before the flag falls.
 
-7.3 1.8 V stress of 2.17 V from p1 to ring1 in the stage at tt, 2.2 V, 1 mA. At rest the starving
+9.3 1.8 V stress of 2.17 V from p1 to ring1 in the stage at tt, 2.2 V, 1 mA. At rest the starving
 nodes p0, p1 and n2 sit between two off devices, and the bias gates kicked them past the rails as
 they parked. Park devices now hold those three nodes at their rails while the ring is stopped.
