@@ -490,8 +490,8 @@ proc model::simulate {image parameters folder arguments} {
 }
 
 # One regulating point: the window figures, the logic energy from the
-# sequencer's own activity and the efficiency, with the clock gate taken at
-# the oscillator's frequency.
+# sequencer's own activity and the efficiency, with the clock gate taken on
+# every oscillator cycle in the log.
 proc model::point {image parameters folder corner vbat iload} {
     lassign [pulses $iload] first last
     set limit [time_limit_ns $iload $vbat $last]
@@ -506,10 +506,8 @@ proc model::point {image parameters folder corner vbat iload} {
     set activity [logic_energy::activity [read $channel] [dict get $window start_ns] \
                       [dict get $window end_ns]]
     close $channel
-    set seconds [expr {1e-9 * ([dict get $window end_ns] - [dict get $window start_ns])}]
     set board [dict create {*}$model::board]
-    set e_logic [logic_energy::total [logic_energy::energies $liberty] $activity $seconds \
-                     [dict get $board f_osc]]
+    set e_logic [logic_energy::total [logic_energy::energies $liberty] $activity]
     dict set window e_logic $e_logic
     dict set window eff_pct [efficiency $window $e_logic [dict get $board c_in] [dict get $board c_out]]
     return $window

@@ -30,11 +30,17 @@ xclear    clear1  enb     clear2  VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 n
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclear1   clear2  ring1   VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+* About 10 fF on each stack node, so that a gate edge kicks it by tens of
+* mV. Bare, clear1 went 0.35 V below VSS when EN rose with ring0 low, and
+* 2.15 V lay across xclear0 with go high.
+xcclear1  clear1  VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcclear2  clear2  VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 xgobp     gob     go      VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgobn     gob     go      VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgob     gob     VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * long keeper, about a twentieth of the set and clear paths
 xkeepp    go      gob     VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -46,15 +52,19 @@ xrunpa    RUN     gob     VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 n
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrunpb    RUN     ring2   VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrunna    RUN     gob     run1    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+* ring2 on top, because it falls while gob holds the stack open
+xrunnb    RUN     ring2   run1    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrunnb    run1    ring2   VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+xrunna    run1    gob     VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xparkp    park    RUN     VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xparkn    park    RUN     VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Slow park edge, so that the parked nodes give their channel charge back to
+* VSS at a start instead of going below it.
+xcpark    park    VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -139,6 +149,8 @@ xsqp      square  ring0   VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsqn      square  ring0   VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+* holds the Miller kick of the fast middle stage off the rails
+xcsquare  square  VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xmidp     mid     square  VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmidn     mid     square  VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
