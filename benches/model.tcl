@@ -125,6 +125,7 @@ if {[catch {
     set vxneg [block vxneg benches/blocks/vxneg.sp \
                    {vxh_threshold_v vxn_delay_ns vxh_delay_ns ivdd_idle_ua ivdd_disabled_ua} \
                    $vxneg_core]
+    set osc [block osc benches/blocks/osc.sp {period_ns run_ua start_ns}]
     set set [block set benches/blocks/set.sp \
                  {vtrip_fall_v vtrip_rise_v delay_set_ns delay_clear_ns ivdd_clear_ua ivdd_set_ua
                   idivider_ua}]
@@ -143,7 +144,7 @@ if {[catch {
                                [list vbat $supply cvx $c_vx]]
         set parameters($supply) [model::parameters $vdd $supply $switches $ipk $drv($supply) \
                                      $azcd($supply) $detector $vxneg $set $cvx($supply) \
-                                     $ring($supply)]
+                                     $ring($supply) $osc]
         model::write_parameters $parameters($supply) [file join $folder params_$tag.txt]
     }
 } message]} {

@@ -46,6 +46,7 @@ module loizcd_rnm (
     real t_out_ns        = MISSING;  // sequencer output to driver input
     real f_osc           = MISSING;  // Hz
     real i_osc           = MISSING;  // A while running
+    real t_osc_start_ns  = MISSING;  // enable to the first rise, from rest
 
     // switches and drivers
     real ron_hs          = MISSING;  // ohm
@@ -200,6 +201,7 @@ module loizcd_rnm (
                 else if (name == "t_out_ns")           t_out_ns          = value;
                 else if (name == "f_osc")              f_osc             = value;
                 else if (name == "i_osc")              i_osc             = value;
+                else if (name == "t_osc_start_ns")     t_osc_start_ns    = value;
                 else if (name == "ron_hs")             ron_hs            = value;
                 else if (name == "ron_ls")             ron_ls            = value;
                 else if (name == "v_body")             v_body            = value;
@@ -254,6 +256,7 @@ module loizcd_rnm (
         require("vdd18", vdd18);                   require("i_reference", i_reference);
         require("t_in_ns", t_in_ns);               require("t_out_ns", t_out_ns);
         require("f_osc", f_osc);                   require("i_osc", i_osc);
+        require("t_osc_start_ns", t_osc_start_ns);
         require("ron_hs", ron_hs);                 require("ron_ls", ron_ls);
         require("v_body", v_body);                 require("c_vx", c_vx);
         require("q_drive", q_drive);               require("i_drive_idle", i_drive_idle);
@@ -309,17 +312,23 @@ module loizcd_rnm (
     // Gated ring oscillator
     // -------------------------------------------------------------------------
 
-    // First edge half a period after the enable, and a rise that falls due
-    // after the enable has dropped is never made, as in a gated NOR ring.
+    // The first rise follows the enable from rest by a gate delay. The enable
+    // is looked at only as a low phase begins, so a high phase always ends
+    // at full width, and the ring rests at least half a period once stopped.
     initial clk = 1'b0;
+
+    logic osc_running;
 
     always begin
         wait (osc_en === 1'b1);
-        #(0.5e9 / f_osc);
-        if (osc_en === 1'b1) begin
+        #(t_osc_start_ns);
+        osc_running = 1'b1;
+        while (osc_running) begin
             clk = 1'b1;
             #(0.5e9 / f_osc);
             clk = 1'b0;
+            osc_running = (osc_en === 1'b1);
+            #(0.5e9 / f_osc);
         end
     end
 

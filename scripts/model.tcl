@@ -13,9 +13,8 @@ source [file join [file dirname [info script]] logic_energy.tcl]
 # These belong to the board and to the stage testbench, not to a block: the
 # coil and capacitors of the specification, the package of the fixture, its
 # IBIAS source, and the delays of its bridges and co-simulation (0.15 ns in,
-# 0.5 ns plus half of a 0.2 ns edge out). The oscillator runs at its nominal
-# frequency with the 15 uA of its budget until it has a block testbench, and
-# the damper is taken at its design value of about 1 kohm.
+# 0.5 ns plus half of a 0.2 ns edge out). The damper is taken at its design
+# value of about 1 kohm.
 set model::board {
     l_coil          3e-6
     l_package       1e-9
@@ -30,8 +29,6 @@ set model::board {
     i_reference     1e-6
     t_in_ns         0.15
     t_out_ns        0.6
-    f_osc           32e6
-    i_osc           15e-6
     r_damp          1000
 }
 
@@ -195,9 +192,14 @@ proc model::edge_time {area slope floor threshold} {
 
 # The model's parameters at one VBAT, in SI units and ns, from the figures of
 # each block testbench (dicts of name and value).
-proc model::parameters {vdd vbat switches ipk drv azcd vxneg_core vxneg set cvx ring} {
+proc model::parameters {vdd vbat switches ipk drv azcd vxneg_core vxneg set cvx ring osc} {
     set tag [vbat_tag $vbat]
     set p [dict create {*}$model::board vdd18 $vdd]
+
+    # oscillator
+    dict set p f_osc [expr {1e9 / [dict get $osc period_ns]}]
+    dict set p i_osc [expr {[dict get $osc run_ua] * 1e-6}]
+    dict set p t_osc_start_ns [dict get $osc start_ns]
 
     # switches and drivers
     dict set p ron_hs [dict get $switches ron_hs_${tag}_ohm]

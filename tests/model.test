@@ -114,7 +114,8 @@ proc block_figures {} {
              ivdd_clear_ua 1.1 ivdd_set_ua 1.3 idivider_ua 1.34}
     set cvx {cvx_low_pf 4.5 cvx_high_pf 4.3}
     set ring {vxn_ring_fire_ma 1.125}
-    return [list $switches $ipk $drv $azcd $vxneg_core $vxneg $set $cvx $ring]
+    set osc {period_ns 31.25 run_ua 11.0 start_ns 1.2}
+    return [list $switches $ipk $drv $azcd $vxneg_core $vxneg $set $cvx $ring $osc]
 }
 
 test edge-time {time to an area on a ramp and past its end} -body {
@@ -155,6 +156,18 @@ test parameters-units {units and signs of the model's parameters} -body {
         [near [dict get $p ipk_ivbat_on] 174e-6 1e-9] [near [dict get $p set_ivdd] 1.2e-6 1e-9] \
         [near [dict get $p divider_i] 1.34e-6 1e-9] [dict get $p vdd18]
 } -result {1 1 1 1 1 1 1 1.8}
+
+test parameters-oscillator {the clock and its current come from the oscillator testbench} -body {
+    set p [model::parameters 1.8 3.3 {*}[block_figures]]
+    list [near [dict get $p f_osc] 32e6 1e-9] [near [dict get $p i_osc] 11e-6 1e-9] \
+        [dict get $p t_osc_start_ns]
+} -result {1 1 1.2}
+
+test parameters-oscillator-missing {a missing oscillator figure fails} -body {
+    set figures [block_figures]
+    lset figures 9 [dict remove [lindex $figures 9] period_ns]
+    model::parameters 1.8 3.3 {*}$figures
+} -returnCodes error -match glob -result {key "period_ns" not known*}
 
 test parameters-codes {every code from the five measured trips and three delays} -body {
     set p [model::parameters 1.8 3.3 {*}[block_figures]]

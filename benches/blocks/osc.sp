@@ -96,9 +96,19 @@ meas tran run_a avg i(vosc) from=$&run_from to=$&run_to
 meas tran rest_a avg i(vosc) from=$&rest_from to=$&rest_to
 let run_ua = run_a * 1e6
 let stopped_na = rest_a * 1e9
+* period over ten cycles of the long run, for the model
+let half = 0.5 * vdd_v
+meas tran ten_periods trig v(clk) val=$&half rise=3 targ v(clk) val=$&half rise=13
+let period_ns = ten_periods * 1e8
 echo "vdd_v = $&vdd_v"
+echo "period_ns = $&period_ns"
 echo "run_ua = $&run_ua"
 echo "stopped_na = $&stopped_na"
+
+* first rise from rest, for the model
+meas tran first_rise trig v(en) val=$&half rise=1 targ v(clk) val=$&half rise=1 td=$&t1
+let start_ns = first_rise * 1e9
+echo "start_ns = $&start_ns"
 
 * EN and CLK for the edge analysis
 wrdata osc_edges.txt v(en) v(clk)
