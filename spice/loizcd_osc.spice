@@ -17,6 +17,7 @@ xenbp     enb     EN      VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 n
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xenbn     enb     EN      VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcenb     enb     VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Set and clear, both well above the keeper. The EN device sits inside the
 * clear stack, because enb falls at a start while ring1 holds the bottom
@@ -40,7 +41,7 @@ xgobp     gob     go      VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 n
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgobn     gob     go      VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcgob     gob     VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcgob     gob     VSS     sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * long keeper, about a twentieth of the set and clear paths
 xkeepp    go      gob     VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -48,7 +49,9 @@ xkeepn    go      gob     VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * RUN = go or not ring2
-xrunpa    RUN     gob     VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
+* RUN rises over about 1 ns, so that the PMOS parks hand their channel
+* charge to VDD18 and ring2 is not lifted above it.
+xrunpa    RUN     gob     VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrunpb    RUN     ring2   VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -57,14 +60,16 @@ xrunnb    RUN     ring2   run1    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 n
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrunna    run1    gob     VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcrun1    run1    VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 xparkp    park    RUN     VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xparkn    park    RUN     VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+* Slow park edge, about 1 ns, so that the parked nodes give their channel
+* charge back to VSS at a start instead of going below it. The capacitor
+* keeps the edge of RUN from lifting park while the long device is slow.
+xparkn    park    RUN     VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Slow park edge, so that the parked nodes give their channel charge back to
-* VSS at a start instead of going below it.
-xcpark    park    VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcpark    park    VSS     sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -139,6 +144,7 @@ xparkp1   p1      RUN     VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 n
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xparkn2   n2      park    VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcn2      n2      VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * ------------------------------------------------------------------------------
 * Output
@@ -150,7 +156,7 @@ xsqp      square  ring0   VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf
 xsqn      square  ring0   VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 * holds the Miller kick of the fast middle stage off the rails
-xcsquare  square  VSS     sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcsquare  square  VSS     sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xmidp     mid     square  VDD18   VDD18  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmidn     mid     square  VSS     VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1

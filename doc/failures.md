@@ -587,3 +587,33 @@ where n0 follows ring0 up before the flag falls.
 9.3 1.8 V stress of 2.17 V from p1 to ring1 in the stage at tt, 2.2 V, 1 mA. At rest the starving
 nodes p0, p1 and n2 sit between two off devices, and the bias gates kicked them past the rails as
 they parked. Park devices now hold those three nodes at their rails while the ring is stopped.
+
+9.4 1.8 V stress of 2.28 V across the run flag's clear stack in the stage at tt, 3.3 V, 5 mA. The EN
+device sat next to go, and enb fell at a start while ring1 held the bottom device off, so the nodes
+below it floated at ground, were kicked 0.35 V under VSS, and go then rose above them. The EN device
+now sits inside the stack, ring2 sits on top of the RUN gate's stack for the same reason, and about
+10 fF of MIM capacitor holds each stack node and the slow control nodes (gob, park, square) against
+gate kicks. The same stage point then gave 1.91 V, set by n2 against ring2.
+
+9.5 Stage runs much slower on the oscillator. The first cut (five stages, kit flop and buffers, 88
+devices) took 95 CPU-s for the stage at tt, 3.3 V, 5 mA against 54 CPU-s on the ideal ring, with 41 %
+more Newton iterations (106 against 75 thousand) and 24 % more time per iteration. Three stages and
+a run flag of single devices (45 devices) brought it to 80 CPU-s, 99 thousand iterations and 11 %
+more time per iteration. The rest is the running ring itself, about 150 Newton iterations per clock
+cycle in an isolated run, because some ring node is always slewing through an inverter's high-gain
+region. Removing the timestep pacer, halving the pacer's frequency, slowing the output edges,
+weakening the gate stage's pull-down, parking the floating starving nodes and decoupling the bias
+gates each changed the count by 5 % or less. At tt, 2.2 V, 1 mA the run takes 132 against 78 CPU-s
+(163 against 108 thousand iterations, 239 clock cycles). This is not mended: a relaxation oscillator
+with two capacitors and a latch measured about half the iterations per cycle in the same isolated
+run and is the next candidate.
+
+9.6 1.8 V stress of 2.02 V from n2 to ring2 in the stage at ff_cold, 3.3 V, 5 mA, and 2.05 V in the
+oscillator testbench at ff_cold with the stage's stress lines added. With VDD18 at 1.89 V a node
+may go only 60 mV past a rail. At each start the fast fall of park pulled n2 about 0.1 V below VSS
+through the overlap of its park device, while the rise of RUN lifted ring2 above VDD18. The same
+testbench then showed run1, gob, park, enb and square 70 to 130 mV past a rail. park now falls over
+about 1 ns (L 2 pull-down) and RUN rises more slowly (L 1 pull-up), n2, run1 and enb carry 2 um MIM
+capacitors, and those on square, gob and park grew to 3, 4 and 4 um. The testbench reaches 1.94 V
+at ff_cold and 1.84 V at tt, and the stage at ff_cold, 3.3 V, 5 mA 1.935 V, set by ZC as before
+(failure 5.12). The ring runs about 4 % faster and draws about 1.5 uA more.
