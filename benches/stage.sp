@@ -105,6 +105,15 @@ end
 let ioff_mean_ma = total / (pulses - first + 1)
 echo "ioff_mean_ma = $&ioff_mean_ma"
 
+* turn-off current of every pulse, for the datasheet's plot
+let k = 1
+while k le pulses
+  meas tran ioff_each find i(lcoil) when v(xstage.lsg)=1.0 fall=$&k
+  let ioff_each_ma = ioff_each * 1000
+  echo "pulse $&k turnoff_ma $&ioff_each_ma"
+  let k = k + 1
+end
+
 * output voltage
 meas tran vout_mean avg v(vout_board) from=$&t_start to=$&t_end
 echo "vout_mean_v = $&vout_mean"
