@@ -59,8 +59,8 @@ proc block {name path figures {substitutions {}} {params {}}} {
 # Setting
 # ------------------------------------------------------------------------------
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VBAT
-              SIGNOFF_ILOAD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP
+              SIGNOFF_VBAT SIGNOFF_ILOAD} {
     if {![info exists ::env($name)]} {
         fail "$name is not set"
     }
@@ -70,6 +70,7 @@ set header  $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
 set corner  $::env(SIGNOFF_CORNER)
 set vdd     $::env(SIGNOFF_VDD)
+set temp    $::env(SIGNOFF_TEMP)
 set vbat    $::env(SIGNOFF_VBAT)
 set iload   $::env(SIGNOFF_ILOAD)
 set kit_cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
@@ -141,7 +142,7 @@ if {[catch {
         set c_vx [expr {[dict get $cvx($supply) cvx_low_pf] * 1e-12}]
         set ring($supply) [block ring_$tag benches/model/vxn_ring.sp vxn_ring_fire_ma {} \
                                [list vbat $supply cvx $c_vx]]
-        set parameters($supply) [model::parameters $vdd $supply $switches $ipk $drv($supply) \
+        set parameters($supply) [model::parameters $vdd $temp $supply $switches $ipk $drv($supply) \
                                      $azcd($supply) $detector $vxneg $set $cvx($supply) \
                                      $ring($supply)]
         model::write_parameters $parameters($supply) [file join $folder params_$tag.txt]

@@ -51,6 +51,8 @@ module loizcd_rnm (
     real ron_hs          = MISSING;  // ohm
     real ron_ls          = MISSING;  // ohm
     real v_body          = MISSING;  // V, body diode at the dead-time current
+    real i_body          = MISSING;  // A, that current
+    real v_thermal       = MISSING;  // V, kT/q at the corner
     real c_vx            = MISSING;  // F, VX with both switches off
     real q_drive         = MISSING;  // C from VBAT per pulse, gates and drivers
     real i_drive_idle    = MISSING;  // A from VBAT
@@ -80,7 +82,8 @@ module loizcd_rnm (
     real vxn_threshold   = MISSING;  // V
     real vxn_area_vns    = MISSING;  // V ns below the threshold that fires it
     real vxn_output_ns   = MISSING;  // flag to output
-    real vxn_release_ns  = MISSING;  // VX back above to flag clear
+    real vxn_full_vns    = MISSING;  // V ns that discharge the input's drain fully
+    real vxn_recharge    = MISSING;  // V ns per ns that the load restores above
     real vxh_threshold   = MISSING;  // V
     real vxh_delay_ns    = MISSING;
     real vxneg_ivdd_on   = MISSING;  // A
@@ -120,7 +123,7 @@ module loizcd_rnm (
 
     bit  hs_closed;
     bit  ls_closed;
-    bit  hs_diode;
+    real i_hs_diode;     // VX into VBAT through the high side's body diode
     real hs_close_at;
     real hs_open_at;
     real ls_close_at;
@@ -137,7 +140,6 @@ module loizcd_rnm (
     real azcd_cross;
     bit  vxn_flag;
     real vxn_area;
-    real vxn_above_since;
     bit  vxh_raw;
     real vxh_above_since;
     real vxh_below_since;
@@ -203,6 +205,8 @@ module loizcd_rnm (
                 else if (name == "ron_hs")             ron_hs            = value;
                 else if (name == "ron_ls")             ron_ls            = value;
                 else if (name == "v_body")             v_body            = value;
+                else if (name == "i_body")             i_body            = value;
+                else if (name == "v_thermal")          v_thermal         = value;
                 else if (name == "c_vx")               c_vx              = value;
                 else if (name == "q_drive")            q_drive           = value;
                 else if (name == "i_drive_idle")       i_drive_idle      = value;
@@ -223,7 +227,8 @@ module loizcd_rnm (
                 else if (name == "vxn_threshold")      vxn_threshold     = value;
                 else if (name == "vxn_area_vns")       vxn_area_vns      = value;
                 else if (name == "vxn_output_ns")      vxn_output_ns     = value;
-                else if (name == "vxn_release_ns")     vxn_release_ns    = value;
+                else if (name == "vxn_full_vns")       vxn_full_vns      = value;
+                else if (name == "vxn_recharge")       vxn_recharge      = value;
                 else if (name == "vxh_threshold")      vxh_threshold     = value;
                 else if (name == "vxh_delay_ns")       vxh_delay_ns      = value;
                 else if (name == "vxneg_ivdd_on")      vxneg_ivdd_on     = value;
@@ -256,6 +261,7 @@ module loizcd_rnm (
         require("f_osc", f_osc);                   require("i_osc", i_osc);
         require("ron_hs", ron_hs);                 require("ron_ls", ron_ls);
         require("v_body", v_body);                 require("c_vx", c_vx);
+        require("i_body", i_body);                 require("v_thermal", v_thermal);
         require("q_drive", q_drive);               require("i_drive_idle", i_drive_idle);
         require("t_hs_on_ns", t_hs_on_ns);         require("t_hs_off_ns", t_hs_off_ns);
         require("t_ls_on_ns", t_ls_on_ns);         require("t_ls_off_ns", t_ls_off_ns);
@@ -266,7 +272,8 @@ module loizcd_rnm (
         require("azcd_ivdd_standby", azcd_ivdd_standby);
         require("azcd_ready_ns", azcd_ready_ns);
         require("vxn_threshold", vxn_threshold);   require("vxn_area_vns", vxn_area_vns);
-        require("vxn_output_ns", vxn_output_ns);   require("vxn_release_ns", vxn_release_ns);
+        require("vxn_output_ns", vxn_output_ns);   require("vxn_full_vns", vxn_full_vns);
+        require("vxn_recharge", vxn_recharge);
         require("vxh_threshold", vxh_threshold);   require("vxh_delay_ns", vxh_delay_ns);
         require("vxneg_ivdd_on", vxneg_ivdd_on);   require("vxneg_ivdd_off", vxneg_ivdd_off);
         require("set_fall_v", set_fall_v);         require("set_rise_v", set_rise_v);
@@ -344,10 +351,51 @@ module loizcd_rnm (
         return soonest;
     endfunction
 
+    // Body diode current for a forward voltage, an ideal junction through
+    // the drop measured at the dead-time current. The exponent is capped to
+    // keep the Newton steps finite.
+    function automatic real body_diode(input real forward);
+        real exponent;
+        exponent = (forward - v_body) / v_thermal;
+        if (exponent > 20.0) exponent = 20.0;
+        return i_body * ($exp(exponent) - $exp(-v_body / v_thermal));
+    endfunction
+
+    function automatic real body_slope(input real forward);
+        real exponent;
+        exponent = (forward - v_body) / v_thermal;
+        if (exponent > 20.0) exponent = 20.0;
+        return i_body / v_thermal * $exp(exponent);
+    endfunction
+
+    // VX with both switches open, one backward-Euler step of C_VX charged by
+    // the given current and both body diodes. The diodes' conductance at
+    // their dead-time current puts a time constant of picoseconds on the
+    // node, far below the step, so the node is solved, not integrated.
+    function automatic real switch_node(input real v_start, input real i_in, input real v_supply,
+                                        input real dt);
+        real v;
+        real residue;
+        real slope;
+        real change;
+        integer iteration;
+        v = v_start + i_in / c_vx * dt;
+        if (v < -v_body - 0.1) v = -v_body - 0.1;
+        if (v > v_supply + v_body + 0.1) v = v_supply + v_body + 0.1;
+        for (iteration = 0; iteration < 50; iteration++) begin
+            residue = c_vx * (v - v_start) / dt - i_in - body_diode(-v) + body_diode(v - v_supply);
+            slope = c_vx / dt + body_slope(-v) + body_slope(v - v_supply);
+            change = residue / slope;
+            if (change > 0.1) change = 0.1;
+            if (change < -0.1) change = -0.1;
+            v = v - change;
+            if (change < 1.0e-9 && change > -1.0e-9) break;
+        end
+        return v;
+    endfunction
+
     task automatic advance(input real dt, input real now);
         real v_battery_pin;
-        real v_drop;
-        real v_before;
         real i_source;
         real i_cap;
         real g_load;
@@ -379,7 +427,7 @@ module loizcd_rnm (
         if (i_l > peak) peak = i_l;
 
         // switch node
-        hs_diode = 0;
+        i_hs_diode = 0;
         v_battery_pin = v_cin - i_battery * r_vbat_package;
         if (hs_closed) begin
             v_x = v_battery_pin - i_l * ron_hs;
@@ -389,14 +437,8 @@ module loizcd_rnm (
             i_damp = 0;
         end else begin
             i_damp = damp_on ? (v_out - v_x) / r_damp : 0.0;
-            v_before = v_x;
-            v_x = v_x + (i_damp - i_l) / c_vx * dt;
-            // body diodes clamp the ring
-            if (v_x < -v_body) v_x = -v_body;
-            if (v_x > v_battery_pin + v_body) begin
-                v_x = v_battery_pin + v_body;
-                hs_diode = 1;
-            end
+            v_x = switch_node(v_x, i_damp - i_l, v_battery_pin, dt);
+            i_hs_diode = body_diode(v_x - v_battery_pin);
         end
 
         // output: capacitor, ESR, resistive load and the set divider
@@ -409,7 +451,8 @@ module loizcd_rnm (
 
         // battery: source resistance into the input capacitor
         i_battery = i_drive_idle + (ipk_on ? ipk_ivbat_on : ipk_ivbat_off);
-        if (hs_closed || hs_diode) i_battery = i_battery + i_l;
+        if (hs_closed) i_battery = i_battery + i_l;
+        else if (!ls_closed) i_battery = i_battery - i_hs_diode;
         i_source = (vbat - v_cin) / r_source;
         v_cin = v_cin + (i_source - i_battery) / c_in * dt;
         e_battery = e_battery + vbat * i_source * dt;
@@ -430,7 +473,6 @@ module loizcd_rnm (
     // -------------------------------------------------------------------------
 
     task automatic compare(input real now, input real step_ns_taken);
-        bit below;
         bit above;
 
         // Peak current: the trip follows the threshold crossing by the
@@ -464,25 +506,23 @@ module loizcd_rnm (
         end
 
         // VX below ground: the common-gate input discharges its drain at a
-        // rate that grows with the overdrive, so the flag rises once the
-        // area of VX below the threshold reaches what discharges it, and a
-        // shallow or short dip is missed. The load recharges the drain once
-        // VX is back above, and the low side's gate holds it clear while the
-        // switch conducts. The flag reaches VXN through the output gates.
-        below = v_x < vxn_threshold;
+        // rate that grows with the overdrive, and the load recharges it at a
+        // fixed rate, so the drain is tracked as the area of VX below the
+        // threshold, less what the load restores, between empty and fully
+        // discharged. The flag is up while that area exceeds what trips the
+        // drain's inverter, so a shallow or short dip is missed. The low
+        // side's gate holds the drain clear while the switch conducts, and
+        // the flag reaches VXN through the output gates.
         if (!vxneg_on || ls_closed) begin
-            vxn_flag = 0;
             vxn_area = 0;
-            vxn_above_since = now;
-        end else if (below) begin
+        end else if (v_x < vxn_threshold) begin
             vxn_area = vxn_area + (vxn_threshold - v_x) * step_ns_taken;
-            vxn_above_since = -1;
-            if (vxn_area >= vxn_area_vns) vxn_flag = 1;
+            if (vxn_area > vxn_full_vns) vxn_area = vxn_full_vns;
         end else begin
-            vxn_area = 0;
-            if (vxn_above_since < 0) vxn_above_since = now;
-            if (now - vxn_above_since >= vxn_release_ns) vxn_flag = 0;
+            vxn_area = vxn_area - vxn_recharge * step_ns_taken;
+            if (vxn_area < 0) vxn_area = 0;
         end
+        vxn_flag = vxn_area >= vxn_area_vns;
 
         // VX high, the same filter with the detector's delay both ways
         above = vxneg_on && v_x > vxh_threshold;
@@ -579,7 +619,7 @@ module loizcd_rnm (
         azcd_cross = -1;
         vxn_flag = 0;
         vxn_area = 0;
-        vxn_above_since = 0;
+        i_hs_diode = 0;
         vxh_raw = 0;
         vxh_above_since = -1;
         vxh_below_since = 0;

@@ -178,6 +178,17 @@ proc model::ring_area {current vout inductance capacitance threshold} {
     return $area
 }
 
+# Area in V ns below threshold of a dip from 0 V to floor volts, with
+# edges of edge ns and flat ns at the floor
+proc model::dip_area {threshold floor edge flat} {
+    set depth [expr {$threshold - $floor}]
+    if {$depth <= 0 || $threshold >= 0} {
+        error "the dip never passes the threshold"
+    }
+    set below [expr {$edge * $depth / -$floor}]
+    return [expr {$depth * $flat + $depth * $below}]
+}
+
 # Time in ns from the threshold crossing until area V ns lies below the
 # threshold, on an edge of slope V/ns that stops at floor volts.
 proc model::edge_time {area slope floor threshold} {
@@ -193,9 +204,11 @@ proc model::edge_time {area slope floor threshold} {
     return [expr {$ramp + ($area - $ramp_area) / $depth}]
 }
 
-# The model's parameters at one VBAT, in SI units and ns, from the figures of
-# each block testbench (dicts of name and value).
-proc model::parameters {vdd vbat switches ipk drv azcd vxneg_core vxneg set cvx ring} {
+# The model's parameters at one VBAT and temperature in C, in SI units and
+# ns, from the figures of each block testbench (dicts of name and value).
+# The body diode is taken as an ideal junction through the drop that the
+# AZCD testbench measured at its dead-time current of 35 mA.
+proc model::parameters {vdd temp vbat switches ipk drv azcd vxneg_core vxneg set cvx ring} {
     set tag [vbat_tag $vbat]
     set p [dict create {*}$model::board vdd18 $vdd]
 
@@ -203,6 +216,8 @@ proc model::parameters {vdd vbat switches ipk drv azcd vxneg_core vxneg set cvx 
     dict set p ron_hs [dict get $switches ron_hs_${tag}_ohm]
     dict set p ron_ls [dict get $switches ron_ls_${tag}_ohm]
     dict set p v_body [expr {-[dict get $azcd dead_vx_min_v]}]
+    dict set p i_body 35e-3
+    dict set p v_thermal [expr {8.617333e-5 * ($temp + 273.15)}]
     dict set p c_vx [expr {[dict get $cvx cvx_low_pf] * 1e-12}]
     dict set p q_drive [expr {[dict get $drv qbat_cycle_pc] * 1e-12}]
     dict set p i_drive_idle [expr {[dict get $drv ibat_idle_na] * 1e-9}]
@@ -247,10 +262,19 @@ proc model::parameters {vdd vbat switches ipk drv azcd vxneg_core vxneg set cvx 
     if {$output < 0} {
         error "VXN's delay is shorter than the time to fire it"
     }
+    # The recovery dip of vxneg_core.sp (5 ns at -0.85 V, 1 ns edges from
+    # 0 V) is taken to discharge the drain fully, and the load restores it
+    # to the trip in the recovery time less the output delay.
+    set full [dip_area $threshold -0.85 1.0 5.0]
+    set release [expr {[dict get $vxneg_core vxn_recovery_ns] - $output}]
+    if {$full <= $area || $release <= 0} {
+        error "VXN's recovery leaves no time or charge for its load"
+    }
     dict set p vxn_threshold $threshold
     dict set p vxn_area_vns $area
     dict set p vxn_output_ns $output
-    dict set p vxn_release_ns [expr {[dict get $vxneg_core vxn_recovery_ns] - $output}]
+    dict set p vxn_full_vns $full
+    dict set p vxn_recharge [expr {($full - $area) / $release}]
     dict set p vxh_threshold [dict get $vxneg vxh_threshold_v]
     dict set p vxh_delay_ns [dict get $vxneg vxh_delay_ns]
     dict set p vxneg_ivdd_on [expr {[dict get $vxneg ivdd_idle_ua] * 1e-6}]

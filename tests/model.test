@@ -107,7 +107,7 @@ proc block_figures {} {
               ivdd_on_code0_ua 38 ivdd_on_code4_ua 62 ivdd_on_code8_ua 85 ivdd_on_code12_ua 106
               ivdd_on_code15_ua 121 delay_fall_code0_ns 10.0 delay_fall_code8_ns 12.0
               delay_fall_code15_ns 13.4}
-    set vxneg_core {vxn_threshold_mv -140.0 vxn_recovery_ns 17.0}
+    set vxneg_core {vxn_threshold_mv -150.0 vxn_recovery_ns 17.0}
     set vxneg {vxh_threshold_v 1.03 vxn_delay_ns 6.0 vxh_delay_ns 1.9 ivdd_idle_ua 4.0
                ivdd_disabled_ua 0.01}
     set set {vtrip_fall_v 1.698 vtrip_rise_v 1.703 delay_set_ns 156 delay_clear_ns 236
@@ -132,32 +132,49 @@ test ring-area {area of the first dip below 0 V against its closed form} -body {
 } -result {1 1 1}
 
 test parameters-detector {VXN's firing area from the ring, its output delay from the edge} -body {
-    set p [model::parameters 1.8 3.3 {*}[block_figures]]
-    set area [model::ring_area 1.125e-3 1.7 3e-6 4.5e-12 -0.14]
+    set p [model::parameters 1.8 25 3.3 {*}[block_figures]]
+    set area [model::ring_area 1.125e-3 1.7 3e-6 4.5e-12 -0.15]
     list [near [dict get $p vxn_area_vns] $area 1e-9] \
-        [near [dict get $p vxn_output_ns] [expr {6.0 - [model::edge_time $area 1.175 -0.65 -0.14]}] 1e-9] \
-        [near [dict get $p vxn_release_ns] [expr {17.0 - [dict get $p vxn_output_ns]}] 1e-9] \
+        [near [dict get $p vxn_output_ns] [expr {6.0 - [model::edge_time $area 1.175 -0.65 -0.15]}] 1e-9] \
+        [near [dict get $p vxn_full_vns] 4.0764706 1e-7] \
+        [near [dict get $p vxn_recharge] \
+             [expr {(4.0764706 - $area) / (17.0 - [dict get $p vxn_output_ns])}] 1e-7] \
         [expr {[dict get $p vxn_output_ns] > 5.0}]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
+
+test dip-area {area of a trapezoid dip below the threshold} -body {
+    list [near [model::dip_area -0.15 -0.85 1.0 5.0] 4.0764706 1e-7] [model::dip_area -0.5 -1.0 2.0 1.0]
+} -result {1 1.0}
+
+test dip-area-never {a dip that stays above the threshold fails} -body {
+    model::dip_area -0.15 -0.1 1.0 5.0
+} -returnCodes error -result {the dip never passes the threshold}
+
+test parameters-diode {junction voltage from the corner temperature} -body {
+    set cold [model::parameters 1.8 -40 3.3 {*}[block_figures]]
+    set hot  [model::parameters 1.8 85 3.3 {*}[block_figures]]
+    list [near [dict get $cold v_thermal] 0.020087 1e-3] [near [dict get $hot v_thermal] 0.030863 1e-3] \
+        [dict get $hot i_body]
+} -result {1 1 35e-3}
 
 test parameters-supply {each supply takes its own figures} -body {
-    set low  [model::parameters 1.8 2.2 {*}[block_figures]]
-    set high [model::parameters 1.8 3.3 {*}[block_figures]]
+    set low  [model::parameters 1.8 25 2.2 {*}[block_figures]]
+    set high [model::parameters 1.8 25 3.3 {*}[block_figures]]
     list [dict get $low ron_hs] [dict get $high ron_hs] [dict get $low ron_ls] [dict get $high ron_ls] \
         [expr {[dict get $low ipk_threshold] * 1e3}] [expr {[dict get $high ipk_threshold] * 1e3}] \
         [dict get $low ipk_blank_ns] [dict get $high ipk_delay_ns]
 } -result {2.6 1.7 1.5 1.1 37.0 74.0 25.0 16.0}
 
 test parameters-units {units and signs of the model's parameters} -body {
-    set p [model::parameters 1.8 3.3 {*}[block_figures]]
+    set p [model::parameters 1.8 25 3.3 {*}[block_figures]]
     list [near [dict get $p v_body] 0.718 1e-9] [near [dict get $p c_vx] 4.5e-12 1e-9] \
-        [near [dict get $p q_drive] 34.5e-12 1e-9] [near [dict get $p vxn_threshold] -0.14 1e-9] \
+        [near [dict get $p q_drive] 34.5e-12 1e-9] [near [dict get $p vxn_threshold] -0.15 1e-9] \
         [near [dict get $p ipk_ivbat_on] 174e-6 1e-9] [near [dict get $p set_ivdd] 1.2e-6 1e-9] \
         [near [dict get $p divider_i] 1.34e-6 1e-9] [dict get $p vdd18]
 } -result {1 1 1 1 1 1 1 1.8}
 
 test parameters-codes {every code from the five measured trips and three delays} -body {
-    set p [model::parameters 1.8 3.3 {*}[block_figures]]
+    set p [model::parameters 1.8 25 3.3 {*}[block_figures]]
     list [near [dict get $p azcd_trip_0] -1.0e-3 1e-9] [near [dict get $p azcd_trip_2] 1.6e-3 1e-9] \
         [near [dict get $p azcd_trip_15] 18.2e-3 1e-9] [near [dict get $p azcd_delay_ns_4] 11.0 1e-9] \
         [near [dict get $p azcd_ivdd_on_10] 95.5e-6 1e-9] [dict exists $p azcd_trip_16]
@@ -166,7 +183,7 @@ test parameters-codes {every code from the five measured trips and three delays}
 test parameters-missing {a missing block figure fails} -body {
     set figures [block_figures]
     lset figures 3 [dict remove [lindex $figures 3] trip_static_code8_ma]
-    model::parameters 1.8 3.3 {*}$figures
+    model::parameters 1.8 25 3.3 {*}$figures
 } -returnCodes error -match glob -result {key "trip_static_code8_ma" not known*}
 
 test parameters-file {the written file holds one name and value a line} -setup {
