@@ -293,10 +293,21 @@ module loizcd_rnm (
     // Each switch opens or closes a fixed delay after its command: the
     // interface to the driver, then the driver's own delay to its gate
     // threshold. The low side's closing delay holds the analog dead time.
+    // A command shorter than the difference of the two delays never closes
+    // the switch: its opening would come first, so the pending close is
+    // dropped.
     always @(posedge hs_on) hs_close_at = $realtime + t_out_ns + t_hs_on_ns;
-    always @(negedge hs_on) hs_open_at  = $realtime + t_out_ns + t_hs_off_ns;
     always @(posedge ls_on) ls_close_at = $realtime + t_out_ns + t_ls_on_ns;
-    always @(negedge ls_on) ls_open_at  = $realtime + t_out_ns + t_ls_off_ns;
+
+    always @(negedge hs_on) begin
+        hs_open_at = $realtime + t_out_ns + t_hs_off_ns;
+        if (!hs_closed && hs_close_at >= hs_open_at) hs_close_at = -1;
+    end
+
+    always @(negedge ls_on) begin
+        ls_open_at = $realtime + t_out_ns + t_ls_off_ns;
+        if (!ls_closed && ls_close_at >= ls_open_at) ls_close_at = -1;
+    end
 
     // comparator outputs reach the sequencer through its input cells
     always @(ipk_raw) ipk <= #(t_in_ns) ipk_raw;

@@ -148,7 +148,7 @@ proc comparison {run} {
 }
 
 proc plot {script png title xlabel ylabel settings plots} {
-    set text "set terminal pngcairo size 640,400 font 'sans,10'\n"
+    set text "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\n"
     append text "set output '$png'\n"
     append text "set title '$title'\n"
     append text "set xlabel '$xlabel'\n"

@@ -521,3 +521,24 @@ it, and the current is now scaled to amperes.
 7.6 A parameter that the model bench set before the deck kept the deck's own value, because a later
 `.param` wins in ngspice. The ring testbench therefore sets no node capacitance itself, and takes it
 from the testbench that runs it.
+
+7.7 Start-up of the model at ss_cold took 1757 us to regulation, with pulses about 18 us apart at
+first, against about 0.9 us on transistors (start-up testbench, CI run of 7873b7d, extracted core).
+After every timed-out low side the sequencer waits for VXN to fall. With VOUT near 0 V the ring
+after the body diode stops is centred on ground and swings about 0.8 V, so it dips below the VXN
+threshold every period. The model clamped VX hard at the diode drop, which took no energy out of
+the ring, and released VXN only after VX had stayed above the threshold for the whole recovery
+time (15.9 ns at ss_cold, longer than the ring's half period). The body diodes are now ideal
+junctions through the drop measured at the dead-time current, solved with the node, and VXN's
+drain is tracked both ways, discharged by the area below the threshold and recharged by its load
+at the rate that the recovery figure gives. The first pulses at ss_cold now come 0.8 to 1.0 us
+apart, as on transistors.
+
+7.8 The model's high side stayed closed for good at ff_cold, 2.2 V, 1 mA, and the coil current ran
+to 168 mA, so the run reached its time limit (`make model-efficiency CORNER=ff_cold`). At the end of
+a burst the sign ended a pulse while SET was still high, so the sequencer raised HS_ON at once, and
+SET fell 0.9 ns later and took HS_ON down again. The driver turns the high side off 0.91 ns faster
+than it turns it on at that corner, so the switch's opening fell before its closing, and the model
+closed it afterwards with no opening to follow. A command shorter than that difference now drops
+its pending close, as a driver that never reached its threshold would. Whether the transistor
+driver swallows such a runt has not been simulated.
