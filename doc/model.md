@@ -112,8 +112,7 @@ same point on the extracted core, in the run of `make model CORNER=tt`.
 ends, and `make model-startup CORNER=...` runs the start-up from VOUT = 0 with VBAT and VDD18
 present and no load, at 3.3 V, until 20 us after the set comparator first falls. Both first run
 the model bench at the corner (`make model`), take its parameters, and write a plot and a table
-in doc/, each named with the corner (for example doc/model_efficiency_tt.png and
-doc/model_startup_tt.txt). These figures come from the model.
+in doc/, each named after the record and the corner. These figures come from the model.
 
 The model's efficiency is compared below with the transistor stage at the points that both have.
 The stage figures at 0.5 and 1 mA are those of the CI run of commit 7873b7d (extracted core), and
