@@ -19,7 +19,9 @@ Each switch closes and opens a fixed delay after the sequencer's command: the in
 stage testbench, then the driver's own delay to its gate threshold (LSG and HSG through 1.0 V
 from their rails). The low side's closing delay holds the analog dead time. A closed switch sets
 VX through its on-resistance. With both open, VX is a node of capacitance C_VX that the coil
-current and the damper charge, clamped by the body diodes at their forward drop. The coil sees
+current and the damper charge, and the body diodes conduct from it as ideal junctions through the
+drop measured at the dead-time current. That node is solved at each step rather than integrated,
+because the diodes give it a time constant of picoseconds. The coil sees
 VX through the package and its DCR, and VOUT is the output capacitor behind its ESR with the
 resistive load and the set divider on it.
 
@@ -29,7 +31,7 @@ The comparators act on these variables as listed below.
 |--------------|------------------------------------------------------------------------------------------|
 | loizcd_ipk   | trips its delay after the coil current crosses its threshold, never before the blanking |
 | loizcd_azcd  | trips its delay after the current falls through the code's trip, masked until ready      |
-| VXN          | fires once the area of VX below its threshold reaches what discharges the input, then passes on after its output delay; held clear while the low side conducts |
+| VXN          | the input's drain is tracked as the area of VX below the threshold less what the load restores; the flag is up while that exceeds the area that trips it, and reaches VXN after the output delay; held clear while the low side conducts |
 | VXH          | rises its delay after VX stays above its threshold, falls the same way                   |
 | loizcd_set   | rises and falls at its two trip voltages, each after its delay                           |
 
@@ -78,7 +80,10 @@ The AZCD's on current per code, its standby current, the VX detectors' and the s
 supply currents, the set divider's current, the ipk supply currents and the driver's idle current
 come from the same runs. Codes between the measured ones are interpolated. The VXN firing area is
 the area below the threshold of a ring at the smallest firing current, and the VXN output delay is
-the testbench delay less the time to gather that area on the testbench's 0.5 V edge.
+the testbench delay less the time to gather that area on the testbench's 0.5 V edge. The recovery
+dip of the vxneg_core testbench (5 ns at -0.85 V) is taken to discharge the drain fully, and the
+load's recharge rate follows from the recovery time less the output delay. The body diode's
+junction voltage is kT/q at the corner temperature.
 
 Some values belong to the board or to the stage testbench rather than to a block: the coil (3 uH,
 0.314 ohm), the output capacitor (4.7 uF, 10 mohm), the input capacitor (10 uF behind 50 mohm),
@@ -90,7 +95,7 @@ yet, and the damper is taken at its design value of 1 kohm.
 ## 3. Model against transistors
 
 The model bench prints the figures below at tt, 3.3 V, 5 mA, with the stage testbench run at the
-same point on the extracted core (same run as section 2).
+same point on the extracted core, in the run of `make model CORNER=tt`.
 
 | Figure                        | Model      | Transistors |
 |-------------------------------|------------|-------------|
@@ -98,8 +103,8 @@ same point on the extracted core (same run as section 2).
 | difference (ioff_diff_ma)     | 0.36 mA    |             |
 | code after the last pulse     | 9          | 9           |
 | peak current                  | 43.5 mA    |             |
-| efficiency at 5 mA            | 92.29 %    | 91.72 %     |
-| efficiency at 1 mA, 2.2 / 3.3 V | 93.53 / 91.16 % |       |
+| efficiency at 5 mA            | 92.28 %    | 91.72 %     |
+| efficiency at 1 mA, 2.2 / 3.3 V | 93.53 / 91.15 % |       |
 
 ## 4. Records
 
@@ -107,12 +112,42 @@ same point on the extracted core (same run as section 2).
 ends, and `make model-startup CORNER=...` runs the start-up from VOUT = 0 with VBAT and VDD18
 present and no load, at 3.3 V, until 20 us after the set comparator first falls. Both first run
 the model bench at the corner (`make model`), take its parameters, and write a plot and a table
-in doc/, each named with the corner.
+in doc/, each named after the record and the corner. These figures come from the model.
+
+The model's efficiency is compared below with the transistor stage at the points that both have.
+The stage figures at 0.5 and 1 mA are those of the CI run of commit 7873b7d (extracted core), and
+those at 5 mA come from the stage run of each corner's model bench. Every model figure lies within
+1 point of the stage's.
+
+| Corner  | Load   | VBAT 2.2 V, model / stage | VBAT 3.3 V, model / stage |
+|---------|--------|---------------------------|---------------------------|
+| tt      | 0.5 mA | 92.9 / 92.0 %             | 91.1 / 90.9 %             |
+| tt      | 1 mA   | 93.5 / 92.8 %             | 91.2 / 91.6 %             |
+| tt      | 5 mA   | 93.4 / not run            | 92.3 / 91.7 %             |
+| ss_hot  | 0.5 mA | 92.2 / 91.6 %             | 90.7 / 90.5 %             |
+| ss_hot  | 1 mA   | 92.1 / 92.0 %             | 90.2 / 91.2 %             |
+| ss_hot  | 5 mA   | 92.8 / not run            | 91.7 / 91.3 %             |
+| ss_cold | 0.5 mA | 92.6 / 92.4 %             | 91.0 / 91.0 %             |
+| ss_cold | 1 mA   | 93.1 / 92.8 %             | 91.1 / 91.4 %             |
+| ss_cold | 5 mA   | 93.3 / not run            | 91.2 / 91.8 %             |
+| ff_cold | 0.5 mA | 93.3 / 93.1 %             | 91.8 / 91.5 %             |
+| ff_cold | 1 mA   | 93.8 / 93.3 %             | 91.8 / 92.0 %             |
+| ff_cold | 5 mA   | 94.2 / not run            | 92.8 / 92.6 %             |
+
+The turn-off current of the model at 3.3 V, 5 mA lies above the stage's at every corner, by 0.36 mA
+at tt, 0.54 mA at ss_hot, 1.12 mA at ss_cold and 1.52 mA at ff_cold. The model's code settles
+where its first ring dip just fires VXN, and the mean over four pulses also depends on where in
+its two-code dither the window falls.
+
+The first pulses of the start-up come 0.8 to 1.0 us apart at ss_cold, as in the stage's start-up
+testbench. The start-up from VOUT = 0 reaches regulation in 404 us at tt, 388 us at ss_hot, 411 us at ss_cold
+and 408 us at ff_cold. The code stays at 8 over the first 30 pulses at every corner, because each low
+side ends on its timeout while VOUT is low. The largest peak is 46.1 mA at tt and 48.4 mA at most (ss_hot).
 
 ## 5. Limits
 
 The model leaves out the switches' gate transitions (each switch changes state at one instant),
-the body diode's change of drop with current, the VX package inductance's ring against C_VX, and
+the body diode's series resistance and recovery, the VX package inductance's ring against C_VX, and
 the kit buffers between the comparators, the sequencer and the drivers. VXH and the set
 comparator are delay filters, not integrators. VBAT-dependent parameters are measured at 2.2 and
 3.3 V only, so the model runs at those two supplies.
