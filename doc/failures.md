@@ -575,8 +575,9 @@ from the testbench that runs it.
 
 9.1 Oscillator at 20.4 MHz at tt in its first cut, against 32 MHz nominal. Each starving device was
 one unit of its diode, so every stage slewed its 10 fF node at 2 uA. The starving devices are now
-two units (PMOS W 2, NMOS W 1, L 0.5), and the ring runs at 32.5 MHz at tt and 25.7 to 37.3 MHz over
-the corners and crossings, at 9 to 13 uA (`make bench-osc` and `make osc-crossings`).
+two units (PMOS W 2, NMOS W 1, L 0.5). With the three-stage ring of 9.5 and the capacitors of 9.6 it
+runs at 34.0 MHz at tt and 25.8 to 40.2 MHz over the corners and crossings, at 10.0 to 15.2 uA
+(`signoff sim signoff/loizcd.toml osc` and `make osc-crossings`).
 
 9.2 1.8 V stress of 2.18 V across the gate stage's pull-down (n0 to ring0) in the stage at tt, 3.3 V,
 5 mA, the first stage run on the oscillator. The run flag's device sat at the bottom of the stack and
