@@ -152,6 +152,7 @@ module pfm_model_tb;
     // -------------------------------------------------------------------------
 
     realtime osc_rise_at     = -1;
+    realtime osc_fall_at     = -1;
     realtime clk_rise_at     = -1;
     realtime clk_seq_rise_at = -1;
     realtime gclk_rise_at    = -1;
@@ -167,16 +168,20 @@ module pfm_model_tb;
         stopped_edges = 0;
     end
 
+    // The ring looks at its enable only as a low phase begins, so an enable
+    // that falls in a low phase still lets one whole high phase through.
     always @(negedge osc_en) begin
+        osc_fall_at = $realtime;
         check(clock_faults == 0, "whole clock phases at the model and at the gate");
         clock_faults = 0;
-        #(period / 2 + 0.01);
-        if (osc_en !== 1'b1) check(clk === 1'b0, "clk rests low half a period after osc_en falls");
+        #(1.5 * period + 0.01);
+        if (osc_en !== 1'b1)
+            check(clk === 1'b0, "clk rests low one and a half periods after osc_en falls");
     end
 
     always @(posedge clk) begin
         clk_rise_at = $realtime;
-        if (osc_en !== 1'b1) stopped_edges++;
+        if (osc_en !== 1'b1 && $realtime - osc_fall_at > period + 0.01) stopped_edges++;
         if (first_edge_due) begin
             first_edge_due = 0;
             check($realtime - osc_rise_at <= period,

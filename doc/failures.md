@@ -679,3 +679,10 @@ the driver testbench gives 4.23 ns (`dead_lh_ns`) at tt and 3.3 V. The model now
 `dead_lh_ns` from the driver testbench and closes a high side commanded while the low side opens
 no earlier than that time after it is off. The case passes, and the logic bench made 4943 checks
 with no failure (`tclsh benches/logic.tcl`, parameters regenerated from the model bench at tt).
+
+10.8 Once the model's clock followed the stage's own oscillator, 22 checks of the oscillator's stop
+failed in the regulate and disable cases. The checks expected the ideal ring, which stopped within
+half a period of osc_en falling. The oscillator looks at its enable only as a low phase begins, so
+an enable that falls in a low phase lets one more whole high phase through, which the clock gate
+of the sequencer has already closed against. The checks now expect clk to rest within one and a
+half periods of osc_en falling, and count as a fault any edge later than one period after it.
