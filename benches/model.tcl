@@ -100,8 +100,9 @@ set vxneg_core {
 }
 
 # The idle before the peak-current pulses only serves the testbench's idle
-# figures, which the model does not use, and is cut to save time.
-set ipk_idle {{.param idle    = 6u} {.param idle    = 2u}}
+# figures, which the model does not use, and is cut to save time. Both VBAT
+# ends are run in place of the corner's own.
+set ipk_changes {{.param idle    = 6u} {.param idle    = 2u} {.param points  = 1} {.param points  = 2}}
 
 set supplies {2.2 3.3}
 set ipk_names {}
@@ -121,7 +122,7 @@ foreach code {0 8 15} {
 if {[catch {
     set switches [block switches benches/blocks/switches.sp \
                       {ron_hs_2v2_ohm ron_hs_3v3_ohm ron_ls_2v2_ohm ron_ls_3v3_ohm qg_hs_pc}]
-    set ipk [block ipk benches/blocks/ipk.sp $ipk_names $ipk_idle]
+    set ipk [block ipk benches/blocks/ipk.sp $ipk_names $ipk_changes]
     set detector [block vxneg_core benches/blocks/vxneg_core.sp {vxn_threshold_mv vxn_recovery_ns}]
     set vxneg [block vxneg benches/blocks/vxneg.sp \
                    {vxh_threshold_v vxn_delay_ns vxh_delay_ns ivdd_idle_ua ivdd_disabled_ua} \

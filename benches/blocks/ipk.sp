@@ -21,6 +21,10 @@ loizcd_ipk testbench
 .param vx_idle = 1.76
 .csparam idle_t = {idle}
 
+* supply points: 1 runs the corner's own VBAT, 2 runs 2.2 and 3.3 V
+.param points  = 1
+.csparam points_run = {points}
+
 * first pulse starts from zero current
 .param enable1 = {idle + 300n}
 .param gate1   = {enable1 + 5n}
@@ -127,7 +131,12 @@ set measures = ( gate1 gate2 rise1 rise2 cross1 itrip ithreshold ipkblank
 +                ibaton iddon ibatoff iddoff ipkoff vxidle ibatidle )
 
 let index = 1
-while index le 3
+let last = 1
+if points_run eq 2
+  let index = 2
+  let last = 3
+end
+while index le last
   set tag = $tags[$&index]
   set value = $values[$&index]
   if index eq 1
