@@ -55,7 +55,17 @@ bench-%:
 # --at iload=5e-3 --samples 0` leaves in build/signoff/loizcd.sim.stage
 RUNS := build/signoff/loizcd.sim.stage/spec/stage
 
+# turn-off current and code per pulse, from the 5 mA stage runs at each
+# corner's own VBAT that `make test` leaves in build/signoff/loizcd
+CORNER_RUNS := build/signoff/loizcd/spec/stage
+
 plots:
+	tclsh scripts/plot_turnoff.tcl doc/turnoff_per_pulse.png \
+	    "Stage at 5 mA, each corner at its own VBAT (extracted core)" \
+	    "tt, 3.0 V=$(CORNER_RUNS)/tt_iload_0.005" \
+	    "ss_hot, 2.2 V=$(CORNER_RUNS)/ss_hot_iload_0.005" \
+	    "ss_cold, 2.2 V=$(CORNER_RUNS)/ss_cold_iload_0.005" \
+	    "ff_cold, 3.3 V=$(CORNER_RUNS)/ff_cold_iload_0.005"
 	tclsh scripts/plot_code.tcl doc/code_convergence.png \
 	    "Offset code per pulse, stage at tt, 3.3 V, 5 mA (extracted core)" \
 	    "reset code 8=$(RUNS)/tt_iload_0.005_vbat_3.3/logic_activity.log" \

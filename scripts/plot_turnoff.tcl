@@ -42,11 +42,19 @@ proc plot_turnoff::main {arguments} {
     lassign $arguments output title
     set folder [file join [file dirname $output] plot_turnoff_data]
     file mkdir $folder
+    try {
+        draw $folder $output $title [lrange $arguments 2 end]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+proc plot_turnoff::draw {folder output title pairs} {
 
     set currents {}
     set codes {}
     set index 0
-    foreach pair [lrange $arguments 2 end] {
+    foreach pair $pairs {
         if {![regexp {^([^=]+)=(.+)$} $pair -> label run]} {
             error "'$pair' is not LABEL=RUN_FOLDER"
         }
@@ -85,7 +93,6 @@ proc plot_turnoff::main {arguments} {
     puts $channel "unset multiplot"
     close $channel
     exec gnuplot $script
-    file delete -force $folder
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "plot_turnoff.tcl"} {
