@@ -16,6 +16,7 @@ loizcd switch node capacitance
 .include $ROOT/spice/loizcd_ipk.spice
 .include $ROOT/spice/loizcd_set.spice
 .include $ROOT/spice/loizcd_bias.spice
+.include $ROOT/spice/loizcd_osc.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
@@ -25,8 +26,8 @@ loizcd switch node capacitance
 * Both switches off, the damper open, the VX detectors enabled and the code
 * at 8, as in the ring that follows a low-side turn-off.
 xstage vbat 0 vx vout vdd18 0 vref ibias
-+      set ipk zc vxn vxh
-+      hs_on ls_on azcd_en ipk_en vxneg_en damp_en code0 code1 code2 code3
++      set ipk zc vxn vxh clk
++      hs_on ls_on azcd_en ipk_en vxneg_en damp_en osc_en code0 code1 code2 code3
 +      loizcd_stage
 
 vbat      vbat       0       {vbat}
@@ -42,6 +43,7 @@ vazcd_en  azcd_en    0       0
 vipk_en   ipk_en     0       0
 vvxneg_en vxneg_en   0       {vdd}
 vdamp_en  damp_en    0       0
+vosc_en   osc_en     0       0
 vcode0    code0      0       0
 vcode1    code1      0       0
 vcode2    code2      0       0
