@@ -58,7 +58,7 @@ rsupply   vdd_source vdd18   0.5
 cdecap    vdd18      0       100p
 
 ibias     vdd18      ibias   1u
-xbias     ibias en 0 ib_set ib_azcd ib_vxneg ib_ipk vdd18 0 loizcd_bias
+xbias     ibias en 0 0 ib_set ib_azcd ib_vxneg ib_ipk ib_osc vdd18 0 loizcd_bias
 vset_load ib_set     vdd18   0
 vipk_load ib_ipk     vdd18   0
 
