@@ -618,3 +618,11 @@ about 1 ns (L 2 pull-down) and RUN rises more slowly (L 1 pull-up), n2, run1 and
 capacitors, and those on square, gob and park grew to 3, 4 and 4 um. The testbench reaches 1.94 V
 at ff_cold and 1.84 V at tt, and the stage at ff_cold, 3.3 V, 5 mA 1.935 V, set by ZC as before
 (failure 5.12). The ring runs about 4 % faster and draws about 1.5 uA more.
+
+9.7 Model bench stopped on its first testbenches once the stage held the oscillator. The VX
+capacitance testbench still instantiated the stage without CLK and OSC_EN, and the VX ring
+testbench the bias block without its oscillator branch, so ngspice found too few ports. Both now
+connect the new ports and hold the oscillator stopped. With the clock taken from the oscillator
+testbench (34.0 MHz, 12.4 uA at tt) the model leaves 1.74 mA at turn-off against 0.89 mA on
+transistors at tt, 3.3 V, 5 mA, at codes 9 and 8 (`signoff sim signoff/loizcd.toml model --corner
+tt --at vbat=3.3 --at iload=5e-3`).
