@@ -109,8 +109,8 @@ schematic, the model or the extracted layout.
      - A tenfold set tail current may not push the rail past its limit.
      - Superseded by V8. The circuit faults sit in blocks that stay schematic.
      - the planted faults of section 4 (V8)
-     - superseded: the driver's fault is built (V8), the fault that moves the model comes with the
-       model and is listed in signoff/pending
+     - superseded: the driver's fault is built (V8), and the sense-ratio slip in loizcd_ipk moves
+       the model's peak (section 8)
    * - R11
      - low
      - ``ipk`` cannot run from VDD18 because its inputs sit near VBAT.
@@ -191,9 +191,8 @@ as the findings above.
      - With a quiet rail the step inside a pulse grew to several nanoseconds, comparator edges
        reached the co-simulated sequencer up to one step late, and the code wandered (8 to 12 at
        tt, 3.3 V, 5 mA, turn-off current -3.8 to +6.6 mA).
-     - ``pfm_seq`` drives OSC_EN. The clock is an ideal gated ring in the testbench, outside the
-       co-simulation, in place of the stage's own oscillator (V1). While OSC_EN is high a 200 MHz
-       sine on an idle node holds the step near 0.4 ns.
+     - ``pfm_seq`` drives OSC_EN, and the clock comes from the stage's own oscillator through a
+       bridge (V1). While OSC_EN is high a 200 MHz sine on an idle node holds the step near 0.4 ns.
      - every stage run; row ``turnoff_sigma``
      - met: a steady 7/8 dither at that point again, and no co-simulator error in the final CI run
    * - D6
@@ -220,10 +219,10 @@ A second reading of the plan found the three cases below.
    * - C1
      - CLK is the SoC clock, which needs VOUT, so the stage cannot start from VOUT = 0 or keep
        regulating while the microcontroller stops its clock.
-     - CLK must come from an always-on oscillator supplied independently of VOUT, running before
-       EN rises. A start-up case in which nothing powered from VOUT drives the stage is not built
-       yet.
-     - listed in signoff/pending
+     - The stage makes its own clock with ``loizcd_osc``, a gated ring on VDD18 that runs only
+       while a pulse needs it (V1). The start-up testbench drives the stage with nothing powered
+       from VOUT.
+     - resolved: the start-up rows hold on the stage's own oscillator (V4)
    * - C2
      - A stage that can carry only 8 mA, or that regulates at 1.80 V, still passes vout_mean,
        because the run is too short to move VOUT far from its 1.70 V start.
@@ -266,8 +265,15 @@ core.
      - The clocked sequencer needs a clock, which the first plan took from the microcontroller
        that VOUT supplies, so the stage cannot start from VOUT = 0.
      - A gated ring oscillator on VDD18, running only while a pulse needs it.
-     - oscillator bench, start-up row, rail_current
-     - not built yet, listed in signoff/pending (``startup-without-soc-clock``)
+     - rows ``osc_*`` of the oscillator testbench, the start-up rows, ``rail_current``,
+       ``load_headroom``
+     - met: ``loizcd_osc`` runs at 25.8 to 35.9 MHz over the corners and 25.8 to 40.2 MHz over the
+       crossings, its first edge comes 0.05 to 0.10 periods after OSC_EN, no runt or late edge
+       was seen, and it draws 10.0 to 12.6 uA running and 0.03 to 1.3 nA stopped (CI run of
+       commit f1e4b56, schematic; crossings from ``make osc-crossings``, commit a5357cf). The stage and start-up
+       testbenches run on it, the start-up holds at tt, ss_cold and ff_cold, and the rail current
+       at tt, 1 mA is 7.0 and 10.2 uA (CI run of commit f1e4b56, extracted core). Each stage run costs 1.5 to
+       1.7 times the CPU of the ideal ring, which put the whole CI over its budget (failure 9.8)
    * - V2
      - high
      - The loop settled at codes 1 to 3, and over 30 tt samples 8 pinned at code 0 with up to
@@ -298,18 +304,22 @@ core.
      - From VOUT = 0 the pulses start before the coil has discharged and the peaks ratchet up.
      - vxneg stays enabled after a timed-out low side until vxn falls.
      - start-up bench
-     - met with the ideal gated clock: over the first 30 pulses from VOUT = 0 at 3.3 V the largest
-       peak was 53.3, 53.3 and 51.5 mA and the largest coil current at a pulse start 0.37, 0.35 and
-       0.32 mA at tt, ss_cold and ff_cold, VOUT rose on every pulse and the code stayed at 8
-       (``signoff sim signoff/loizcd.toml startup``, extracted core, commit 8e3a680). The run with
-       the stage's own oscillator is not made, because the oscillator is not in the stage yet
+     - met on the stage's own oscillator: over the first 30 pulses from VOUT = 0 at 3.3 V the
+       largest peak was 54.4, 54.4 and 52.7 mA and the largest coil current at a pulse start 0.38,
+       0.36 and 0.52 mA at tt, ss_cold and ff_cold, VOUT rose on every pulse and the code stayed at
+       8 (CI run of commit f1e4b56, extracted core). The model reaches regulation from VOUT = 0 at every corner
+       (datasheet, section 8)
    * - V5
      - medium
      - CPU of the whole CI against 200 CPU-minutes and a 2-core machine.
      - Cost cut by profiling only.
      - wall and CPU time of CI in the README
-     - met: 15.9 minutes of wall time and 117 CPU-minutes of user time in the final CI run on 8
-       cores, with every stage run on the merged extraction of the core (failure 5.9)
+     - not met: 38.0 minutes of wall time and 256 CPU-minutes of user time in the CI run of commit
+       f1e4b56 on 8 cores, against 30 minutes and 200 CPU-minutes. The stage's own oscillator adds
+       54 % Newton iterations and 21 % time points to a stage run (tt, 2.2 V, 1 mA: 133 against
+       77 CPU-seconds), and the model, flow, ipk and oscillator benches add about 15 CPU-minutes.
+       Before the oscillator, 15.9 minutes and 117 CPU-minutes (final CI run). Failure 9.8 gives
+       the cause and the remedy that was not built
    * - V6
      - high
      - A drawn core whose children are not reachable cannot be matched.
@@ -550,12 +560,12 @@ start from VOUT = 0.45 V. The findings and their states are listed below.
      - The first sign flag ends the pulse and clocks the code, and a set still high starts the next
        high side at once. Only the timeouts and the end of a pulse that takes no sign are still
        counted in clock periods. The oscillator floor stays at 20 MHz.
-     - rows ``load_headroom`` and ``load_headroom_set`` (3.3 V, 12 mA, every corner, clock at
-       20 MHz)
+     - rows ``load_headroom`` and ``load_headroom_set`` (3.3 V, 12 mA, every corner, on the stage's
+       own oscillator)
      - met: mean VOUT 1.6997 to 1.7005 V and SET falling at every corner (CI run of commit
-       7873b7d, extracted core, ideal gated clock at 20 MHz). The pulse period inside a burst is 168
-       to 174 ns against 281 ns before, and at ff_cold it is the same at 45 MHz (``signoff sim
-       signoff/loizcd.toml stage``, extracted core)
+       f1e4b56, extracted core, the stage's own oscillator at 25.8 to 35.9 MHz). Before, on the ideal ring at 20 MHz,
+       the pulse period inside a burst was 168 to 174 ns against 281 ns before the fix (CI run of
+       commit 7873b7d)
    * - V15
      - medium
      - Once the loop settles, the turn-off current is set where the sign flips, near +0.9 mA with
@@ -563,9 +573,12 @@ start from VOUT = 0.45 V. The findings and their states are listed below.
      - The model takes C_VX and the vxn and vxh thresholds, delays and recovery from benches at the
        same corner and decides the sign from the first excursion of the ring.
      - ``model_agreement``
-     - not built yet, listed in signoff/pending. The mended detector takes no dip shorter than about
-       2.6 ns that reaches only -0.33 V (0.8 mA left at tt, 3.3 V, 5 mA, extracted core), so the
-       stage's own flip also lies near 0.9 mA (failure 2.25)
+     - met: the model leaves 1.74 mA at turn-off against 0.89 mA on the transistors at tt, 3.3 V,
+       5 mA, a difference of 0.84 mA against the limit of 2 mA (CI run of commit f1e4b56, model bench
+       on the extracted core). The model takes the smallest turn-off current whose ring fires VXN from
+       a testbench of the drawn core (1.375 mA at tt) and integrates the ring's area below the
+       threshold, because a comparator delay alone let the dead-time dip pass unseen
+       (failure 8.2)
    * - V16
      - medium
      - The stage's 1.8 V stress figure left out the extracted core's inner nets, and the vxneg

@@ -80,9 +80,10 @@ proc plot_turnoff::draw {folder output title pairs} {
     set channel [open $script w]
     puts $channel "set terminal pngcairo size 640,560 font 'sans,10'"
     puts $channel "set output '$output'"
+    puts $channel "set termoption noenhanced"
     puts $channel "set multiplot layout 2,1 title '$title'"
     puts $channel "set grid"
-    puts $channel "set key right top"
+    puts $channel "set key outside right top"
     puts $channel "set xlabel 'pulse'"
     puts $channel "set ylabel 'turn-off current (mA)'"
     puts $channel "plot [join $currents {, }]"

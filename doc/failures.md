@@ -648,6 +648,18 @@ testbench (34.0 MHz, 12.4 uA at tt) the model leaves 1.74 mA at turn-off against
 transistors at tt, 3.3 V, 5 mA, at codes 9 and 8 (`signoff sim signoff/loizcd.toml model --corner
 tt --at vbat=3.3 --at iload=5e-3`).
 
+9.8 Whole CI over its budget on the stage's own oscillator. `.ci/run` in a fresh clone of commit
+f1e4b56 took 38.0 minutes of wall time and 256 CPU-minutes of user time on 8 cores (`/usr/bin/time
+-v`), against 30 minutes and 200 CPU-minutes, and every check passed. The same stage run at tt,
+2.2 V, 1 mA took 77 CPU-seconds on the ideal ring (37536 time points, 107118 iterations) and 133
+on the oscillator (45370 time points, 165029 iterations, ngspice `rusage`), so the ring adds 21 %
+time points, 54 % Newton iterations and 13 % time per iteration, nearly all inside the pulses
+while it runs. The stage runs make up most of the CI, and the new model, flow, ipk and oscillator
+benches add about 15 CPU-minutes. Removing the timestep pacer or slowing the ring's edges moved
+the iteration count by 5 % or less (9.5). The remedy left open is a two-capacitor relaxation
+oscillator, which took about half the iterations per cycle of the ring in an isolated test and
+was not built. Until then the budget stays missed and is listed in signoff/pending.
+
 ## 10. Sequencer testbench on the model
 
 10.1 The planted fault that swaps the code steps no longer applied to the sequencer. Its hunk still
