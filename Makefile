@@ -111,9 +111,11 @@ $(MODEL_PARAMS): $(COSIM) $(LAYOUT) $(MERGED) $(MODEL_INPUTS)
 	    --out build/model/$(CORNER)
 	test -s $@
 
+# STAGE_RUNS=build/signoff/loizcd/spec/stage after `make test` adds the
+# transistor points of that run at the corner
 model-efficiency: model
 	tclsh scripts/model_sweep.tcl efficiency $(MODEL_RUN) $(CORNER) \
-	    doc/model_efficiency_$(CORNER).png doc/model_efficiency_$(CORNER).txt
+	    doc/model_efficiency_$(CORNER).png doc/model_efficiency_$(CORNER).txt $(STAGE_RUNS)
 
 model-startup: model
 	tclsh scripts/model_sweep.tcl startup $(MODEL_RUN) $(CORNER) \

@@ -538,3 +538,26 @@ proc model::point {image parameters folder corner vbat iload} {
     dict set window eff_pct [efficiency $window $e_logic [dict get $board c_in] [dict get $board c_out]]
     return $window
 }
+
+# ------------------------------------------------------------------------------
+# Transistor points beside the model's sweep
+# ------------------------------------------------------------------------------
+
+# Efficiency of the stage runs that signoff left under folder at the corner,
+# as a list of load in mA, VBAT and efficiency in %. Every point must exist.
+proc model::stage_points {folder corner} {
+    set points {}
+    foreach {load milliamps} {0.0005 0.5 0.001 1 0.005 5} {
+        foreach supply {2.2 3.3} {
+            set path [file join $folder ${corner}_iload_${load}_vbat_$supply post.log]
+            if {![file readable $path]} {
+                error "no stage run $path"
+            }
+            set channel [open $path]
+            set text [read $channel]
+            close $channel
+            lappend points [list $milliamps $supply [dict get [figures $text eff_pct] eff_pct]]
+        }
+    }
+    return $points
+}

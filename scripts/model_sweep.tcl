@@ -31,7 +31,7 @@ proc parameters {run supply} {
 # Efficiency from 0.5 to 10 mA
 # ------------------------------------------------------------------------------
 
-proc efficiency {run corner png table} {
+proc efficiency {run corner png table {stages {}}} {
     set work [file join $run sweep]
     file mkdir $work
     set image [file join $work loizcd_rnm.vvp]
@@ -62,12 +62,30 @@ proc efficiency {run corner png table} {
     spit $table $text
     spit [file join $work efficiency.dat] $data
 
+    set curves [list "'[file join $work efficiency.dat]' using 1:2 with linespoints lc 1 title 'model, VBAT 2.2 V'" \
+                     "'[file join $work efficiency.dat]' using 1:5 with linespoints lc 2 title 'model, VBAT 3.3 V'"]
+
+    # transistor points of a signoff run at the same corner
+    if {$stages ne ""} {
+        set data ""
+        append text "\nTransistor stage (extracted core) from the signoff runs in $stages:\n\n"
+        append text [format "%-8s  %-8s  %s\n" load_ma vbat_v eff_pct]
+        foreach point [model::stage_points $stages $corner] {
+            lassign $point load supply eff
+            append text [format "%-8.1f  %-8.1f  %.2f\n" $load $supply $eff]
+            append data "$load $supply $eff\n"
+        }
+        spit $table $text
+        spit [file join $work stage.dat] $data
+        lappend curves "'[file join $work stage.dat]' using 1:(\$2 < 3 ? \$3 : 1/0) with points pt 7 lc 1 title 'stage, VBAT 2.2 V'" \
+                       "'[file join $work stage.dat]' using 1:(\$2 > 3 ? \$3 : 1/0) with points pt 5 lc 2 title 'stage, VBAT 3.3 V'"
+    }
+
     plot [file join $work efficiency.gp] $png \
-        "Efficiency, timed real-number model at $corner" "load (mA)" "efficiency (%)" \
+        "Efficiency at $corner, model sweep and transistor stage" "load (mA)" "efficiency (%)" \
         [list "set logscale x" "set xrange \[0.4:12\]" "set xtics (0.5, 1, 2, 5, 10)" \
-              "set key right bottom"] \
-        [list "'[file join $work efficiency.dat]' using 1:2 with linespoints title 'VBAT 2.2 V'" \
-              "'[file join $work efficiency.dat]' using 1:5 with linespoints title 'VBAT 3.3 V'"]
+              "set key below"] \
+        $curves
     puts -nonewline $text
 }
 
@@ -162,12 +180,17 @@ proc plot {script png title xlabel ylabel settings plots} {
     exec gnuplot $script
 }
 
-if {[llength $argv] != 5 || [lindex $argv 0] ni {efficiency startup}} {
-    puts stderr "usage: model_sweep.tcl efficiency|startup RUN CORNER PNG TABLE"
+if {[llength $argv] ni {5 6} || [lindex $argv 0] ni {efficiency startup}} {
+    puts stderr "usage: model_sweep.tcl efficiency|startup RUN CORNER PNG TABLE \[STAGE_RUNS\]"
     exit 1
 }
-lassign $argv mode given corner png table
-if {[catch {$mode [file normalize $given] $corner [file normalize $png] $table} message]} {
+lassign $argv mode given corner png table stages
+if {$stages ne "" && $mode ne "efficiency"} {
+    puts stderr "model_sweep: stage runs are read by the efficiency sweep alone"
+    exit 1
+}
+set extra [expr {$mode eq "efficiency" ? [list $stages] : {}}]
+if {[catch {$mode [file normalize $given] $corner [file normalize $png] $table {*}$extra} message]} {
     puts stderr "model_sweep: $message"
     exit 1
 }

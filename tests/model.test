@@ -316,4 +316,28 @@ test pulses-judged {judged pulses as the stage takes them} -body {
     list [model::pulses 0.5e-3] [model::pulses 1e-3] [model::pulses 10e-3]
 } -result {{3 10} {17 20} {17 20}}
 
+test stage-points {efficiency of every stage point at the corner, in load and VBAT order} -body {
+    model::stage_points [file join $cases stage_points] tt
+} -result {{0.5 2.2 91.25} {0.5 3.3 92.25} {1 2.2 93.25} {1 3.3 94.25} {5 2.2 95.25} {5 3.3 96.25}}
+
+test stage-points-missing {a corner without its stage runs fails} -body {
+    model::stage_points [file join $cases stage_points] ss_hot
+} -returnCodes error -match glob -result {no stage run *ss_hot_iload_0.0005_vbat_2.2/post.log}
+
+test stage-points-garbled {a garbled efficiency fails} -setup {
+    set folder [makeDirectory stage_points_garbled]
+    foreach load {0.0005 0.001 0.005} {
+        foreach supply {2.2 3.3} {
+            file mkdir [file join $folder tt_iload_${load}_vbat_$supply]
+            set channel [open [file join $folder tt_iload_${load}_vbat_$supply post.log] w]
+            puts $channel "eff_pct = 9x.5"
+            close $channel
+        }
+    }
+} -body {
+    model::stage_points $folder tt
+} -cleanup {
+    removeDirectory stage_points_garbled
+} -returnCodes error -result {'eff_pct' is '9x.5', not a number}
+
 cleanupTests

@@ -88,23 +88,25 @@ junction voltage is kT/q at the corner temperature.
 Some values belong to the board or to the stage testbench rather than to a block: the coil (3 uH,
 0.314 ohm), the output capacitor (4.7 uF, 10 mohm), the input capacitor (10 uF behind 50 mohm),
 the package (20 mohm in each of VBAT, PGND and VX, 1 nH in VX), IBIAS (1 uA from VDD18) and the
-testbench's interface delays (0.15 ns into the sequencer, 0.6 ns out of it). The oscillator runs at
-its nominal 32 MHz and draws the 15 uA of its budget while it runs, since it has no block testbench
-yet, and the damper is taken at its design value of 1 kohm.
+testbench's interface delays (0.15 ns into the sequencer, 0.6 ns out of it). The oscillator's
+period, running current and first-edge delay come from its testbench (benches/blocks/osc.sp, 34.0
+MHz, 12.4 uA and 2.2 ns at tt), and the damper is taken at its design value of 1 kohm, since no
+testbench measures it.
 
 ## 3. Model against transistors
 
 The model bench prints the figures below at tt, 3.3 V, 5 mA, with the stage testbench run at the
-same point on the extracted core, in the run of `make model CORNER=tt`.
+same point on the extracted core and the stage's own oscillator, in the CI run of commit f1e4b56.
+The other corners are compared in the datasheet, section 8.
 
-| Figure                        | Model      | Transistors |
-|-------------------------------|------------|-------------|
-| turn-off current, pulses 17 to 20 | 1.74 mA | 1.38 mA     |
-| difference (ioff_diff_ma)     | 0.36 mA    |             |
-| code after the last pulse     | 9          | 9           |
-| peak current                  | 43.5 mA    |             |
-| efficiency at 5 mA            | 92.28 %    | 91.72 %     |
-| efficiency at 1 mA, 2.2 / 3.3 V | 93.53 / 91.15 % |       |
+| Figure                            | Model           | Transistors |
+|-----------------------------------|-----------------|-------------|
+| turn-off current, pulses 17 to 20 | 1.74 mA         | 0.89 mA     |
+| difference (ioff_diff_ma)         | 0.84 mA         |             |
+| code after the last pulse         | 9               | 8           |
+| peak current                      | 43.5 mA         |             |
+| efficiency at 5 mA                | 92.28 %         | 91.59 %     |
+| efficiency at 1 mA, 2.2 / 3.3 V   | 93.54 / 91.24 % |             |
 
 ## 4. Records
 
@@ -114,35 +116,12 @@ present and no load, at 3.3 V, until 20 us after the set comparator first falls.
 the model bench at the corner (`make model`), take its parameters, and write a plot and a table
 in doc/, each named after the record and the corner. These figures come from the model.
 
-The model's efficiency is compared below with the transistor stage at the points that both have.
-The stage figures at 0.5 and 1 mA are those of the CI run of commit 7873b7d (extracted core), and
-those at 5 mA come from the stage run of each corner's model bench. Every model figure lies within
-1 point of the stage's.
-
-| Corner  | Load   | VBAT 2.2 V, model / stage | VBAT 3.3 V, model / stage |
-|---------|--------|---------------------------|---------------------------|
-| tt      | 0.5 mA | 92.9 / 92.0 %             | 91.1 / 90.9 %             |
-| tt      | 1 mA   | 93.5 / 92.8 %             | 91.2 / 91.6 %             |
-| tt      | 5 mA   | 93.4 / not run            | 92.3 / 91.7 %             |
-| ss_hot  | 0.5 mA | 92.2 / 91.6 %             | 90.7 / 90.5 %             |
-| ss_hot  | 1 mA   | 92.1 / 92.0 %             | 90.2 / 91.2 %             |
-| ss_hot  | 5 mA   | 92.8 / not run            | 91.7 / 91.3 %             |
-| ss_cold | 0.5 mA | 92.6 / 92.4 %             | 91.0 / 91.0 %             |
-| ss_cold | 1 mA   | 93.1 / 92.8 %             | 91.1 / 91.4 %             |
-| ss_cold | 5 mA   | 93.3 / not run            | 91.2 / 91.8 %             |
-| ff_cold | 0.5 mA | 93.3 / 93.1 %             | 91.8 / 91.5 %             |
-| ff_cold | 1 mA   | 93.8 / 93.3 %             | 91.8 / 92.0 %             |
-| ff_cold | 5 mA   | 94.2 / not run            | 92.8 / 92.6 %             |
-
-The turn-off current of the model at 3.3 V, 5 mA lies above the stage's at every corner, by 0.36 mA
-at tt, 0.54 mA at ss_hot, 1.12 mA at ss_cold and 1.52 mA at ff_cold. The model's code settles
-where its first ring dip just fires VXN, and the mean over four pulses also depends on where in
-its two-code dither the window falls.
-
-The first pulses of the start-up come 0.8 to 1.0 us apart at ss_cold, as in the stage's start-up
-testbench. The start-up from VOUT = 0 reaches regulation in 404 us at tt, 388 us at ss_hot, 411 us at ss_cold
-and 408 us at ff_cold. The code stays at 8 over the first 30 pulses at every corner, because each low
-side ends on its timeout while VOUT is low. The largest peak is 46.1 mA at tt and 48.4 mA at most (ss_hot).
+The datasheet, section 8, gives these records at every corner from the runs on the tree of commit
+f1e4b56, beside the transistor points of the CI run of that commit. Every model efficiency lies
+within 1 point of the stage's, and the model's turn-off current at 3.3 V, 5 mA lies 0.34 to
+1.32 mA above the stage's. The start-up reaches regulation in 390 to 415 us, with the code at 8
+over the first 30 pulses at every corner, because each low side ends on its timeout while VOUT is
+low.
 
 ## 5. Limits
 
