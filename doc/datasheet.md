@@ -308,7 +308,9 @@ state at one instant and no ring of the VX package inductance. Which of them mak
 was not traced.
 
 The model sweeps efficiency from 0.5 to 10 mA at both ends of VBAT (``make model-efficiency``),
-and the plot below shows the sweep at tt with the transistor points of the CI run of section 4.
+and the plot below shows the sweep at tt with the transistor points at 0.5, 1 and 5 mA. The points
+come from the stage runs of `signoff run --release` on the same commit as the CI run of section 4,
+whose figures are the same as the CI run's.
 
 ![Efficiency against load](model_efficiency_tt.png)
 
@@ -417,7 +419,9 @@ code's up and down steps swapped (logic_bench).
 Not run in CI are the block testbenches at the crossings of process, temperature and VDD18, the
 model's sweeps and start-up, the loss breakdown and the ss_hot mismatch record. They are make
 targets, and their results are given in this datasheet and in the design review. `signoff run
---release` was tried once on each configuration after the CI run of section 4. RELEASE_RESULT
+--release` was tried once on each configuration after the CI run of section 4. Both ended `SIGNOFF PASS`
+(core: 6 passed, loizcd: 3 passed with 52 of 52 spec items and 3 of 3 faults), with signoff/pending
+empty at that commit. The row `ci-budget` was added to signoff/pending after these runs.
 
 The CI run of section 4 took 38.0 minutes of wall time and 256 CPU-minutes on 8 cores, against an
 aim of 30 minutes and a budget of 200 CPU-minutes. The stage's own oscillator adds 54 % Newton
