@@ -123,7 +123,7 @@ The whole `.ci/run` took 38.0 minutes of wall time and 256 CPU-minutes of user t
 99 s of system time) on 8 cores (`/usr/bin/time -v`). This misses the aim of 30 minutes and the
 budget of 200 CPU-minutes, which keep a 2-core machine within 120 minutes. The stage's own
 oscillator makes each stage run 1.5 to 1.7 times slower than the ideal ring that the testbenches
-used before, and the miss stands in signoff/pending as `ci-budget` (doc/failures.md, note 9.8).
+used before, and the miss stands in signoff/pending as `ci-budget` (failure log, note 9.8).
 
 ![Turn-off current and code per pulse](doc/turnoff_per_pulse.png)
 

@@ -241,12 +241,13 @@ another run.
 | loizcd_decap  | 100 pF thin-oxide MOS capacitor through 3 ohm    | damps the VDD18 package wires (stage testbench)                    |
 | pfm_seq       | sequencer RTL, co-simulated through d_cosim      | see section 9                                                      |
 
-The drawn core's detectors are slower than their schematics, because the extracted wiring loads
-their output stages. The model bench measures them on the extracted core at tt: VXN delay 6.0 ns
+The drawn core's detectors are slower than their schematics. The model bench measures them on
+the extracted core at tt: VXN delay 6.0 ns
 against 1.68 ns, VXH delay 4.3 ns against 2.1 ns and VXN recovery 17.3 ns against 8.2 ns
 (``signoff sim signoff/loizcd.toml model --corner tt``). The AZCD's ready time after its enable
-is 16.8 ns on the extracted core. The window opens on the dead-time dip, well before the coil
-current comes near the trip, so the stage does not depend on it.
+is 16.8 ns on the extracted core. The window opens on the dead-time dip, and at 3.3 V the coil
+current takes about 50 ns from its 40 mA peak to the trip at the settled code, so the AZCD is
+ready well before it can trip.
 
 The oscillator's figures at every corner and at the crossings of process, temperature and VDD18
 are given below, from its testbench ``benches/blocks/osc.sp`` (``signoff sim signoff/loizcd.toml osc``
@@ -270,18 +271,18 @@ edges were 0 at every point.
 
 Each process carries its corner's resistors and capacitors (ss high, ff low). The stopped current
 at ff, 85 C, 1.89 V is 90 nA against the row's 100 nA, which is judged at the four corners only.
-The frequency at tt is 34.0 MHz, 6 % above the 32 MHz aimed at, because the capacitors that hold
-the parked nodes against gate kicks also load the ring.
+The frequency at tt is 34.0 MHz, 6 % above the 32 MHz aimed at. The capacitors that hold the
+parked nodes against gate kicks raised it by about 4 %, and the ring was not tuned again.
 
 No block contains a feedback amplifier, so no loop stability applies. The comparators run open
 loop and the latches have a reset. No block biases itself: every current comes from IBIAS through
-``loizcd_bias``, so no start-up circuit applies either. Each gated branch of ``loizcd_bias`` reaches
-its current within the settling time named above once its enable rises.
+``loizcd_bias``, so no start-up circuit applies either. Of the gated branches, the ipk branch is
+the one whose settling matters, and it settles in 21.5 ns after its enable (bias testbench).
 
 ## 8. Model
 
 ``model/loizcd_rnm.sv`` is a timed real-number model of the stage that runs with the sequencer's
-RTL in Icarus. Its equations, parameters and limits are described in doc/model.md. Every block
+RTL in Icarus. Its equations, parameters and limits are given in the model's own description, sections 1 to 5. Every block
 parameter comes from that block's testbench at the corner being modelled, run by the model bench
 (``signoff sim signoff/loizcd.toml model``) on the same netlists as the stage, so the AZCD and the
 VX detectors come from the extracted core. The model's logic energy is priced from its own run of
@@ -303,7 +304,7 @@ the row model_agreement of the CI run of section 4, and the other corners come f
 | Efficiency at 1 mA, model, 2.2 / 3.3 V | 93.5 / 91.2 % | 92.2 / 90.3 % | 93.1 / 91.2 % | 93.9 / 91.9 % | at least 85 % (stretch) |
 
 The model reads high at every corner, and most at ff_cold, and it settles one code above the
-transistors. Its known simplifications, which doc/model.md lists, include switches that change
+transistors. Its known simplifications, which its description lists in section 5, include switches that change
 state at one instant and no ring of the VX package inductance. Which of them makes the difference
 was not traced.
 
@@ -332,28 +333,23 @@ more than 1 point, so none reaches the 2 points that would need a finding.
 | 10 mA  | 3.3 V | 92.1 %          | 91.6 %          | 92.1 %          | 92.8 %          |
 
 The efficiency hardly moves with load, because in PFM every pulse carries the same charge and the
-quiescent current between pulses is a few microamperes. The tables of every corner are kept in
-doc/model_efficiency_CORNER.txt with the command that made them.
+quiescent current between pulses is a few microamperes. The tables of every corner are kept beside this datasheet with the command that made them.
 
 The model also runs the start-up from VOUT = 0 to regulation at 3.3 V with no load
 (``make model-startup``), which the transistor testbench follows for its first 30 pulses only.
 
 ![Start-up from VOUT = 0](model_startup_tt.png)
 
-STARTUP_| Figure at 3.3 V, 5 mA           | tt        | ss_hot    | ss_cold   | ff_cold   | Limit        |
-|---------------------------------|-----------|-----------|-----------|-----------|--------------|
-| Turn-off current, model         | 1.74 mA   | 1.48 mA   | 1.86 mA   | 1.90 mA   |              |
-| Turn-off current, transistors   | 0.89 mA   | 1.13 mA   | 0.86 mA   | 0.58 mA   |              |
-| Difference (ioff_diff_ma)       | 0.84 mA   | 0.34 mA   | 1.00 mA   | 1.32 mA   | within 2 mA at tt |
-| Code after the last pulse, model / transistors | 9 / 8 | 11 / 10 | 11 / 10 | 9 / 8 |         |
-| Efficiency, model / transistors | 92.3 / 91.6 % | 91.7 / 91.4 % | 91.9 / 91.7 % | 92.8 / 92.5 % |  |
-| Peak coil current, model        | 43.5 mA   | 44.5 mA   | 44.0 mA   | 42.8 mA   |              |
-| Efficiency at 1 mA, model, 2.2 / 3.3 V | 93.5 / 91.2 % | 92.2 / 90.3 % | 93.1 / 91.2 % | 93.9 / 91.9 % | at least 85 % (stretch) |
+| Figure from VOUT = 0, 3.3 V, no load | tt       | ss_hot   | ss_cold  | ff_cold  |
+|--------------------------------------|----------|----------|----------|----------|
+| Time to regulation                   | 403 us   | 390 us   | 415 us   | 406 us   |
+| Pulses to regulation                 | 1637     | 1542     | 1554     | 1722     |
+| Largest peak coil current            | 46.1 mA  | 48.4 mA  | 48.2 mA  | 44.1 mA  |
+| Code over the first 30 pulses        | 8        | 8        | 8        | 8        |
+| Code over the whole run              | 3 to 10  | 3 to 11  | 1 to 11  | 2 to 9   |
 
-The model reads high at every corner, and most at ff_cold, and it settles one code above the
-transistors. Its known simplifications, which doc/model.md lists, include switches that change
-state at one instant and no ring of the VX package inductance. Which of them makes the difference
-was not traced.
+Over the first 30 pulses the model's peak stays 6 to 10 mA below the transistors' 52.7 to
+54.4 mA (section 3.3). The difference was not traced.
 
 ## 9. Sequencer
 
