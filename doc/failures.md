@@ -656,7 +656,10 @@ on the oscillator (45370 time points, 165029 iterations, ngspice `rusage`), so t
 time points, 54 % Newton iterations and 13 % time per iteration, nearly all inside the pulses
 while it runs. The stage runs make up most of the CI, and the new model, flow, ipk and oscillator
 benches add about 15 CPU-minutes. Removing the timestep pacer or slowing the ring's edges moved
-the iteration count by 5 % or less (9.5). The remedy left open is a two-capacitor relaxation
+the iteration count by 5 % or less (9.5). Two more runs of the same deck were made afterwards:
+without the pacer it took 128 CPU-seconds against 133, and without the oscillator's eleven MIM
+capacitors it had not finished after 500 CPU-seconds and was stopped, so the capacitors that hold
+its floating nodes also keep the solver's steps long. The remedy left open is a two-capacitor relaxation
 oscillator, which took about half the iterations per cycle of the ring in an isolated test and
 was not built. Until then the budget stays missed and is listed in signoff/pending.
 
