@@ -11,16 +11,6 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc spit {path text} {
     set channel [open $path w]
     puts $channel $text
@@ -41,7 +31,7 @@ proc simulate {name deck} {
     cd $folder
     set status [catch {exec ngspice -b $name.sp >& run.log} message]
     cd $::root
-    set log [slurp [file join $folder run.log]]
+    set log [deck::read_file [file join $folder run.log]]
     if {$status} {
         error "ngspice failed on $name: [lindex [split $message \n] 0]"
     }
@@ -50,7 +40,7 @@ proc simulate {name deck} {
 
 # a block testbench of the project under the sign-off header and netlist
 proc block {name path figures {substitutions {}} {params {}}} {
-    set deck [model::adapt [slurp [file join $::root $path]] $::root $::header $::netlist \
+    set deck [model::adapt [deck::read_file [file join $::root $path]] $::root $::header $::netlist \
                   $::cells $substitutions $params]
     return [model::figures [simulate $name $deck] $figures]
 }
@@ -76,7 +66,7 @@ set iload   $::env(SIGNOFF_ILOAD)
 set kit_cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
 if {[catch {
-    set cells [model::defined_cells [slurp $netlist]]
+    set cells [model::defined_cells [deck::read_file $netlist]]
     model::vbat_tag $vbat
 } message]} {
     fail $message
@@ -188,7 +178,7 @@ if {[catch {
 # The deck is the stage's own, with its fixture inlined and its post script
 # run in its folder, as the stage rows take it.
 if {[catch {
-    set deck [model::adapt [slurp [file join $root benches stage.sp]] $root $header $netlist \
+    set deck [model::adapt [deck::read_file [file join $root benches stage.sp]] $root $header $netlist \
                   $cells {} {} [list $kit_cells]]
     set log [simulate stage $deck]
     set stage_ioff [dict get [model::figures $log ioff_mean_ma] ioff_mean_ma]

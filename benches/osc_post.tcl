@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] .. scripts clock_edges.tcl]
+source [file join [file dirname [info script]] .. scripts deck_figures.tcl]
 
 # A phase shorter than this fraction of the half period is a runt.
 set runt_fraction 0.4
@@ -13,23 +14,13 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc main {} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
     set folder $::env(SIGNOFF_DIR)
 
-    set log [read_file [file join $folder run.log]]
+    set log [deck::read_file [file join $folder run.log]]
     set values [regexp -all -inline -line {^vdd_v = (\S+)\s*$} $log]
     if {[llength $values] != 2} {
         error "expected one line 'vdd_v = number' in run.log"
@@ -40,7 +31,7 @@ proc main {} {
     }
     set threshold [expr {$vdd / 2.0}]
 
-    set waves [clock_edges::read_waves [read_file [file join $folder osc_edges.txt]]]
+    set waves [clock_edges::read_waves [deck::read_file [file join $folder osc_edges.txt]]]
     set times [dict get $waves time]
     set en_edges [clock_edges::crossings $times [dict get $waves en] $threshold]
     set clk_edges [clock_edges::crossings $times [dict get $waves clk] $threshold]

@@ -4,37 +4,11 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] .. scripts logic_energy.tcl]
+source [file join [file dirname [info script]] .. scripts deck_figures.tcl]
 
 proc fail {message} {
     puts stderr "stage_post: $message"
     exit 1
-}
-
-# figures printed by the deck, one value each
-proc figures {text names} {
-    set found [dict create]
-    foreach name $names {
-        set values [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
-        if {[llength $values] != 2} {
-            error "expected one line '$name = number', found [expr {[llength $values] / 2}]"
-        }
-        set value [lindex $values 1]
-        if {![string is double -strict $value]} {
-            error "'$name' is '$value', not a number"
-        }
-        dict set found $name $value
-    }
-    return $found
-}
-
-proc read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc main {} {
@@ -46,7 +20,7 @@ proc main {} {
     set folder $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
 
-    set deck [figures [read_file [file join $folder run.log]] \
+    set deck [deck::figures [deck::read_file [file join $folder run.log]] \
         {window_start_s window_end_s e_bat_j e_vdd_j e_load_j e_cap_j e_cin_j}]
     dict with deck {}
     set seconds [expr {$window_end_s - $window_start_s}]
@@ -54,9 +28,9 @@ proc main {} {
         error "window of $seconds s is empty"
     }
 
-    set liberty [read_file [logic_energy::liberty_path $::env(SIGNOFF_CORNER)]]
+    set liberty [deck::read_file [logic_energy::liberty_path $::env(SIGNOFF_CORNER)]]
     set energies [logic_energy::energies $liberty]
-    set activity [logic_energy::activity [read_file [file join $folder logic_activity.log]] \
+    set activity [logic_energy::activity [deck::read_file [file join $folder logic_activity.log]] \
         [expr {$window_start_s * 1e9}] [expr {$window_end_s * 1e9}]]
     set e_logic [logic_energy::total $energies $activity]
 

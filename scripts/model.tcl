@@ -5,6 +5,7 @@
 namespace eval model {}
 
 source [file join [file dirname [info script]] logic_energy.tcl]
+source [file join [file dirname [info script]] deck_figures.tcl]
 
 # ------------------------------------------------------------------------------
 # Board and testbench constants
@@ -36,22 +37,8 @@ set model::board {
 # Figures printed by a deck
 # ------------------------------------------------------------------------------
 
-# one value for each name, as "name = number"
-proc model::figures {text names} {
-    set found [dict create]
-    foreach name $names {
-        set values [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
-        if {[llength $values] != 2} {
-            error "expected one line '$name = number', found [expr {[llength $values] / 2}]"
-        }
-        set value [lindex $values 1]
-        if {![string is double -strict $value]} {
-            error "'$name' is '$value', not a number"
-        }
-        dict set found $name $value
-    }
-    return $found
-}
+# figures of a deck, one value for each name
+interp alias {} model::figures {} deck::figures
 
 # ------------------------------------------------------------------------------
 # Decks under the sign-off header and netlist
