@@ -341,7 +341,7 @@ core.
        the inverted wait net. The fault that moves the model comes with the model.
      - ``[[fault]]`` of signoff/loizcd.toml on row ``dead_time_hl``
      - met: the driver fault failed dead_time_hl at every corner in the final CI run (block bench on the
-       schematic driver, 0.1 to 1.6 ns against 3 to 8 ns when first tried by hand)
+       schematic driver, 0.1 to 1.6 ns against 3 to 8 ns in its first trial run)
    * - V9
      - high
      - At rest ipk's VX-side inputs drained 57 to 140 uA from VOUT.

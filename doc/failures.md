@@ -452,7 +452,7 @@ below VSS while vxn_b rises to VDD18. The VXH stack does the same on the schemat
 2.025 V at the bench's 100 ps), so the figure is no integration artefact. A thick EN device on top
 moved the kick to vxh_b through its larger overlap (2.008 V in the same bench). A thick flag device
 on top with the thin EN device below took the stage to 1.936 V at ff_cold, 3.3 V, at 1, 5 and 10 mA,
-with the extraction edited by hand, where ZC dipping 46 mV below VSS then set the figure.
+with a hand-edited copy of the extraction, where ZC dipping 46 mV below VSS then set the figure.
 
 The flag devices of both NANDs are now thick, the NMOS (W 1, L 0.5) on top and the PMOS at W 0.42,
 and the EN devices stay thin, with the NMOS below. No 1.8 V device sees a flag any more, so the pair

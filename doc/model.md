@@ -51,8 +51,9 @@ sequencer's activity log by scripts/logic_energy.tcl, as in the stage.
 
 The model bench runs the block testbenches below at the corner, through the sign-off header and
 netlist, so a drawn block is simulated from its extracted layout. The AZCD and VX detector
-testbenches instantiate the drawn core in place of their block. The values are those of `signoff
-sim signoff/loizcd.toml model --corner tt --at vbat=3.3 --at iload=5e-3` on the extracted core.
+testbenches instantiate the drawn core in place of their block. The values are those of the run
+of `make model CORNER=tt` (`signoff sim signoff/loizcd.toml model --corner tt --at vbat=3.3 --at
+iload=5e-3`) on the tree of commit f1e4b56, extracted core.
 
 | Parameter                 | Testbench                      | Figure                      | tt, 2.2 V   | tt, 3.3 V   |
 |---------------------------|--------------------------------|-----------------------------|-------------|-------------|
