@@ -536,7 +536,8 @@ into one adder whose carry and operand came from sign_up, two full adders deep. 
 on the two steps did not stop it (-0.670 ns). Both saturating steps are now written as gates of
 the code alone, and sign_up enters the last two or three gates, so the routed design meets setup
 by 0.455 ns at the slow corner and 0.189 ns at the fast corner (161 cells after synthesis,
-`signoff sim signoff/loizcd.toml flow`).
+`signoff sim signoff/loizcd.toml flow`). The keep attribute stayed on the two steps: without it
+the same flow gave 152 cells and 0.401 and 0.045 ns.
 
 ## 8. Real-number model
 
